@@ -1,0 +1,24 @@
+PAUFLO band: code 63 in ground mode at 2.2, 2.44 and 2.7 GHz
+.param f0=2.2e9 code=63 fset=0
+.include $ROOT/benches/core_fixture.inc
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+
+tran 5p 6.5n
+wrdata band_2200.txt v(out) v(vdd2) i(vvdd2) v(vdd) i(vvdd)
+
+alterparam f0=2.44e9
+reset
+tran 5p 6.5n
+wrdata band_2440.txt v(out) v(vdd2) i(vvdd2) v(vdd) i(vvdd)
+
+alterparam f0=2.7e9
+reset
+tran 5p 6.5n
+wrdata band_2700.txt v(out) v(vdd2) i(vvdd2) v(vdd) i(vvdd)
+rusage time
+.endc
+.end

@@ -1,0 +1,45 @@
+"""function: the output of each dwell through the decoder, and adjacent dwells that do not rise."""
+
+from pauflo.bench import cpu_seconds, main, table
+from pauflo.measure import dbm, order_faults, output_power
+from pauflo.waveform import MeasurementError, Window
+
+from benches.step import clock_edge
+
+F0 = 2.44e9
+FIRST_EDGE = 2.5e-9
+CLOCK = 5e-9
+CYCLES = 6
+# (mode, code) in bench order; state C is float code 63
+DWELLS = [(1, 3), (1, 4), (1, 16), (1, 63), (0, 23), (0, 32), (0, 33), (0, 62), (0, 63)]
+STATE_C, GROUND_MATCH = 3, 4
+FLOAT_MARGIN_DB = 1.0
+
+
+def figures():
+    data = table("function.txt", ["v(out)", "v(clk)"])
+    time, out = data["time"], data["v(out)"]
+    level = 0.5 * max(data["v(clk)"])
+    edges = [clock_edge(time, data["v(clk)"], FIRST_EDGE + k * CLOCK, level) for k in range(1, len(DWELLS))]
+    ends = edges + [time[-1]]
+    found, dwells = {}, []
+    for k, ((mode, code), end) in enumerate(zip(DWELLS, ends)):
+        window = Window(end - CYCLES / F0, F0, CYCLES)
+        if window.start < FIRST_EDGE + k * CLOCK:
+            raise MeasurementError(f"dwell {k} is shorter than {CYCLES} cycles")
+        power = dbm(output_power(time, out, window))
+        found[f"dwell{k}_{'float' if mode else 'ground'}{code}_dbm"] = power
+        dwells.append((mode, power))
+    errors = len(order_faults(dwells))
+    # State C must beat the same ON cells with the floated ones grounded, or nothing floats.
+    state_c = dwells[STATE_C][1]
+    ground = dwells[GROUND_MATCH][1]
+    found["float_gain_db"] = state_c - ground
+    if not state_c >= ground + FLOAT_MARGIN_DB:
+        errors += 1
+    found["order_errors"] = errors
+    found["cpu_s"] = cpu_seconds()
+    return found
+
+
+main(figures)

@@ -1,0 +1,19 @@
+PAUFLO segment: codes 3 and 4 in ground mode, the hand-over from the binary cells to the first MSB cell
+.param f0=2.44e9 code=3 fset=0
+.include $ROOT/benches/core_fixture.inc
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+
+tran 5p 6.5n
+wrdata segment_3.txt v(out) v(vdd2) i(vvdd2) v(vdd) i(vvdd)
+
+alterparam code=4
+reset
+tran 5p 6.5n
+wrdata segment_4.txt v(out) v(vdd2) i(vvdd2) v(vdd) i(vvdd)
+rusage time
+.endc
+.end

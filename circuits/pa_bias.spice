@@ -1,0 +1,16 @@
+* PAUFLO bias: rppd ladder across vdd2 for the cascode gates and the P1 level
+* Taps at 0.77, 0.52 and 0.48 of vdd2; 14 kOhm in all, 0.4 mW at 2.4 V; no cell draws DC current from it
+* vpb sits where the coupled P1 gate averages when its top is at vdd2, so a cell turning on starts settled
+* The low ladder resistance recovers vpb in about 5 ns from the charge that cells turning on put into it
+.subckt pa_bias vcasn vcasp vpb vdd2 vss
+XR1 vdd2 vpb vss rppd w=1u l=6.35u
+XR2 vpb vcasp vss rppd w=1u l=6.74u
+XR3 vcasp vcasn vss rppd w=1u l=1.1u
+XR4 vcasn vss vss rppd w=1u l=13.3u
+
+* bypass: 10 pF on each cascode gate, eight times the 1.2 pF of gate it feeds, because the gate
+* charge of the cells turning on kicks it and the ladder takes tens of ns to pull it back
+XCpb vdd2 vpb cap_cmim w=52u l=52u
+XCcp vcasp vss cap_cmim w=81u l=81u
+XCcn vcasn vss cap_cmim w=81u l=81u
+.ends pa_bias

@@ -1,0 +1,5 @@
+* PAUFLO with its amplitude decoder (the decoder's cell netlist is built from rtl/pa_decoder.sv)
+.subckt pa_top lo_p lo_n clk rst_n code_5 code_4 code_3 code_2 code_1 code_0 mode fcount_5 fcount_4 fcount_3 fcount_2 fcount_1 fcount_0 rf_p rf_n vdd vdd2 vss
+Xdecoder clk rst_n code_5 code_4 code_3 code_2 code_1 code_0 mode fcount_5 fcount_4 fcount_3 fcount_2 fcount_1 fcount_0 en_m_14 en_m_13 en_m_12 en_m_11 en_m_10 en_m_9 en_m_8 en_m_7 en_m_6 en_m_5 en_m_4 en_m_3 en_m_2 en_m_1 en_m_0 fl_m_14 fl_m_13 fl_m_12 fl_m_11 fl_m_10 fl_m_9 fl_m_8 fl_m_7 fl_m_6 fl_m_5 fl_m_4 fl_m_3 fl_m_2 fl_m_1 fl_m_0 en_b_1 en_b_0 fl_b_1 fl_b_0 vdd vss pa_decoder
+Xcore lo_p lo_n rf_p rf_n en_m_14 en_m_13 en_m_12 en_m_11 en_m_10 en_m_9 en_m_8 en_m_7 en_m_6 en_m_5 en_m_4 en_m_3 en_m_2 en_m_1 en_m_0 fl_m_14 fl_m_13 fl_m_12 fl_m_11 fl_m_10 fl_m_9 fl_m_8 fl_m_7 fl_m_6 fl_m_5 fl_m_4 fl_m_3 fl_m_2 fl_m_1 fl_m_0 en_b_1 en_b_0 fl_b_1 fl_b_0 vdd vdd2 vss pa_core
+.ends pa_top

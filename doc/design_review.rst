@@ -1,0 +1,97 @@
+Design review
+=============
+
+The plan was reviewed before design work by working concrete cases through it. Each finding below
+names its failing case, the fix that is now in the design, and the run that covers it. Runs are the
+benches of ``signoff/pauflo.toml``. A finding whose part is not built yet says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR-1
+     - ff_cold, float mode at high codes: the floated plate follows the summing node by 1 - r,
+       up to 1.7 V of amplitude, which no thin-oxide stack survives
+     - blocker
+     - Floating only near and below 6 dB back-off, with a floor F_MIN = 36 LSB in the decoder, and the
+       plate centred at vdd2/2. The limit is the kit's 1.6 V rating of sg13_lv. Drain and source
+       junctions of N2 and P2 see up to vdd2 in every state, which the datasheet states.
+     - stress bench (float_stress) at state C with F_MIN, every corner
+   * - DR-2
+     - A cell entering FLOAT from OFF or from ON freezes its plate at 0 V or vdd2, and the swing then
+       pushes N2 or P2 past breakdown
+     - blocker
+     - PRE for one clk period on entry: both cascode midpoints are pulled to vdd, which clamps the
+       plate between about 0.7 V and 1.7 V. A 150 kOhm keeper to vdd then centres it.
+     - stress bench, entries from ON at both LO phases and from OFF
+   * - DR-3
+     - P1 held off through its bias resistor returned to vpb pulls 50 to 100 uA a cell into vpb, which
+       slows the envelope and costs back-off efficiency
+     - blocker
+     - The resistor's far end switches from vpb to vdd2 in OFF, FLOAT and PRE, and the coupling
+       capacitor rests at vdd, so its charge is the same in every state
+     - idle bench (vpb current of an OFF and a FLOAT cell), step bench (envelope_settling)
+   * - DR-4
+     - The switch of P1's bias cannot be driven from the vdd domain without 2.6 V on an oxide
+     - major
+     - A level shifter per cell into the vdd to vdd2 domain: a latch whose NMOS sit in an isolated
+       p-well at vdd, flipped by two MIM kicks, with MIM bias so that it comes up OFF
+     - powerup bench (latch states after the ramp, device voltages); fullscale (P1 fully on)
+   * - DR-5
+     - The mode step does not cancel at code 32, and the trim rule picks no floating at all
+     - blocker
+     - Mode II of the switched/floated paper: state B is ground code K_SW = 32, state C is float mode
+       with every other cell ON, and the trim picks the fcount whose state C is nearest state B
+     - not yet covered: the envelope model and its trim are not built (signoff/pending)
+   * - DR-6
+     - Float mode dips near full scale when floated cells turn ON at MSB carries
+     - major
+     - The floated set is fixed at the top of the array and the code saturates once every other
+       cell is ON
+     - function bench float dwells; decoder tests (every code, both modes); monotonic_float waits
+       for the model
+   * - DR-7
+     - A staircase through every code on pa_top does not fit in CI
+     - major
+     - Every code is checked on the model; function runs nine dwells of one clk period on
+       transistors
+     - cpu_s printed by every bench
+   * - DR-8
+     - The budget left out the plate loss of the ON cells
+     - minor
+     - A budget line for it; shared-drain N2 and P2 and a short plate wire in the layout
+     - fullscale (pvdd2_mw, de_pct)
+   * - DR-9
+     - Floating b1 makes the float-mode output fall from code 1 to code 2
+     - major
+     - A code bit naming a floated binary cell turns on the other binary cell where it is free
+     - decoder tests (ON capacitance never falls with the code, every fcount)
+   * - R2-1
+     - vdd2 up before vdd puts 2.4 V across the devices of the vdd to vdd2 domain
+     - major
+     - Requirement on the supplies: vdd2 - vdd stays between 0 V and 1.6 V during ramps, stated with
+       the ports
+     - powerup bench: vdd2 leads to 1.6 V with vdd at 0, then both rise
+   * - R2-2
+     - The function row passes with the float enables cut, because state C still beats float code 16
+     - major
+     - A ground dwell at code 63 - F_NOM = 23 follows the float dwells; order_errors counts one more
+       error unless state C is at least 1 dB above it
+     - function bench (float_gain_db)
+   * - R2-3
+     - The trim can pick an fcount below F_MIN, which the decoder then overrides
+     - major
+     - K_SW = 32; the trim search must apply the decoder's clamp, and F_MIN must lie at or below the
+       smallest trimmed count
+     - not yet covered: the trim belongs to the model (signoff/pending)
+   * - R2-4
+     - Keepers returned to vcasn pull it down at code 0, so a full-scale step starts with the
+       cascodes off
+     - major
+     - The keeper returns to vdd, which equals vdd2/2 and is stiff, and is 150 kOhm
+     - idle bench (8 uA of keeper current in OFF goes to vdd), step bench

@@ -1,0 +1,66 @@
+"""Shared steps of the benches' post scripts."""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+from .measure import dbm, drain_efficiency, hd3_dbc, output_power, supply_power
+from .waveform import MeasurementError, read_table, settled_window
+
+# Cycles averaged for a figure, and the earliest time a window may start: the enables
+# switch at 0.3 ns and the series tank settles in well under 1 ns.
+WINDOW_CYCLES = 8
+EARLIEST = 2e-9
+
+
+def run_dir():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasurementError("SIGNOFF_DIR is not set; post scripts run under signoff")
+    return Path(folder)
+
+
+def table(name, required):
+    return read_table(run_dir() / name, required=required)
+
+
+def state(data, f0, cycles=WINDOW_CYCLES, earliest=EARLIEST, load=50.0):
+    """Output power, supply powers and HD3 of one settled state."""
+    time = data["time"]
+    window = settled_window(time, data["v(out)"], f0, cycles, earliest=earliest,
+                            current=data["i(vvdd2)"], current_tolerance=0.01)
+    pout = output_power(time, data["v(out)"], window, load)
+    rail = supply_power(time, data["v(vdd2)"], data["i(vvdd2)"], window)
+    core = supply_power(time, data["v(vdd)"], data["i(vvdd)"], window)
+    return {
+        "pout_dbm": dbm(pout),
+        "de_pct": drain_efficiency(pout, rail),
+        "pvdd2_mw": rail * 1e3,
+        "pvdd_mw": core * 1e3,
+        "ptotal_mw": (rail + core) * 1e3,
+        "hd3_dbc": hd3_dbc(time, data["v(out)"], window),
+    }
+
+
+def cpu_seconds():
+    """ngspice's own analysis time for the whole deck, from rusage time at its end."""
+    text = (run_dir() / "run.log").read_text(errors="replace")
+    found = re.findall(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", text)
+    if not found:
+        raise MeasurementError("run.log has no 'Total analysis time' line; the deck must end with rusage time")
+    return float(found[-1])
+
+
+def report(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def main(body):
+    """Run a post script body, turning a measurement failure into a non-zero exit."""
+    try:
+        report(body())
+    except MeasurementError as error:
+        print(f"measurement failed: {error}", file=sys.stderr)
+        sys.exit(1)

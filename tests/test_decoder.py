@@ -1,0 +1,356 @@
+"""Amplitude decoder: RTL against a reference of its rules, and its cell netlist in ngspice."""
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+REPO = Path(__file__).resolve().parents[1]
+RTL = REPO / "rtl" / "pa_decoder.sv"
+BENCH = REPO / "tests" / "cases" / "decoder_tb.sv"
+NETLIST = REPO / "build" / "pa_decoder.spice"
+BUILD = ["yosys", "-q", "-c", "flow/synth_decoder.tcl"]
+BUILD_INPUTS = [RTL, REPO / "flow" / "synth_decoder.tcl", REPO / "flow" / "spice_netlist.py"]
+
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+KIT = PDK_ROOT / "ihp-sg13g2"
+
+MSB_CELLS = [f"m{index}" for index in range(15)]
+CELLS = MSB_CELLS + ["b1", "b0"]
+WEIGHT = {**{name: 4 for name in MSB_CELLS}, "b1": 2, "b0": 1}
+STATE = {(1, 0): "ON", (0, 0): "OFF", (0, 1): "FLOAT", (1, 1): "PRE"}
+
+PORT_ORDER = (
+    ["clk", "rst_n"] + [f"code_{bit}" for bit in range(5, -1, -1)] + ["mode"]
+    + [f"fcount_{bit}" for bit in range(5, -1, -1)]
+    + [f"en_m_{bit}" for bit in range(14, -1, -1)] + [f"fl_m_{bit}" for bit in range(14, -1, -1)]
+    + ["en_b_1", "en_b_0", "fl_b_1", "fl_b_0", "VDD", "VSS"]
+)
+
+
+# Reference of the decoding rules
+
+def floated_cells(mode, fcount, f_min):
+    floated = max(fcount, f_min) if mode else 0
+    cells = {f"m{index}" for index in range(15 - (floated >> 2), 15)}
+    if floated & 2:
+        cells.add("b1")
+    if floated & 1:
+        cells.add("b0")
+    return floated, cells
+
+
+def on_cells(code, mode, fcount, f_min):
+    floated, float_set = floated_cells(mode, fcount, f_min)
+    if code >= 63 - floated:
+        return set(CELLS) - float_set
+
+    cells = {f"m{index}" for index in range(code >> 2)}
+    wanted = {"b1"} if code & 2 else set()
+    if code & 1:
+        wanted.add("b0")
+    for cell, other in (("b1", "b0"), ("b0", "b1")):
+        if cell in wanted and cell in float_set and other not in float_set:
+            wanted.add(other)
+    cells |= wanted - float_set
+    assert not cells & float_set
+    return cells
+
+
+class Reference:
+    """Cycle model of the output registers."""
+
+    def __init__(self, f_min):
+        self.f_min = f_min
+        self.state = {cell: "OFF" for cell in CELLS}
+
+    def apply(self, edge, rst_n, code, mode, fcount):
+        if not rst_n:
+            self.state = {cell: "OFF" for cell in CELLS}
+        elif edge:
+            was_floated = {cell for cell, state in self.state.items() if state in ("FLOAT", "PRE")}
+            _, float_set = floated_cells(mode, fcount, self.f_min)
+            on_set = on_cells(code, mode, fcount, self.f_min)
+            state = {}
+            for cell in CELLS:
+                if cell in float_set:
+                    state[cell] = "FLOAT" if cell in was_floated else "PRE"
+                else:
+                    state[cell] = "ON" if cell in on_set else "OFF"
+            self.state = state
+        return dict(self.state)
+
+
+def on_capacitance(state):
+    return sum(WEIGHT[cell] for cell, value in state.items() if value == "ON")
+
+
+# RTL simulation
+
+def parse_outputs(words):
+    en_m, fl_m, en_b, fl_b = words
+    if re.search(r"[^01]", "".join(words)):
+        return None
+    enables = {f"m{index}": (int(en_m[14 - index]), int(fl_m[14 - index])) for index in range(15)}
+    enables["b1"] = (int(en_b[0]), int(fl_b[0]))
+    enables["b0"] = (int(en_b[1]), int(fl_b[1]))
+    return {cell: STATE[pair] for cell, pair in enables.items()}
+
+
+class Rtl:
+    def __init__(self, work, f_min=None):
+        if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+            pytest.fail("iverilog and vvp must be on PATH for the decoder tests")
+        self.work = work
+        self.image = work / "decoder_tb.vvp"
+        command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(self.image), "-s", "decoder_tb"]
+        if f_min is not None:
+            command.append(f"-DDECODER_F_MIN={f_min}")
+        subprocess.run(command + [str(RTL), str(BENCH)], check=True, cwd=work)
+        self.f_min, _ = self.run([])
+
+    def run(self, vectors):
+        """Returns F_MIN and one (before edge, after edge) pair of raw output words per vector."""
+        stimulus = self.work / "vectors.txt"
+        stimulus.write_text("".join(" ".join(str(value) for value in vector) + "\n"
+                                    for vector in vectors))
+        result = subprocess.run(["vvp", "-n", str(self.image), f"+vectors={stimulus}"],
+                                check=True, capture_output=True, text=True, cwd=self.work)
+        lines = result.stdout.splitlines()
+        f_min = int(lines[0].split()[1])
+        samples = [line.split() for line in lines[1:] if re.fullmatch(r"[01xz ]+", line)]
+        assert len(samples) == len(vectors)
+        return f_min, [(words[:4], words[4:]) for words in samples]
+
+    def check(self, vectors):
+        """Runs the vectors, compares every cycle with the reference and returns the states."""
+        _, samples = self.run(vectors)
+        reference = Reference(self.f_min)
+        states, previous = [], None
+        for number, (vector, (before, after)) in enumerate(zip(vectors, samples)):
+            state = parse_outputs(after)
+            assert state is not None, f"vector {number} {vector}: unknown output {after}"
+
+            # Registered outputs must not follow the inputs before the clk edge.
+            if previous is not None and vector[1] and vectors[number - 1][1]:
+                assert parse_outputs(before) == previous, f"vector {number} {vector}"
+
+            expected = reference.apply(*vector)
+            differences = {cell: (state[cell], expected[cell])
+                           for cell in CELLS if state[cell] != expected[cell]}
+            assert not differences, f"vector {number} {vector}: (rtl, reference) {differences}"
+            states.append(state)
+            previous = state
+        return states
+
+
+@pytest.fixture(scope="module")
+def rtl(tmp_path_factory):
+    return Rtl(tmp_path_factory.mktemp("rtl"))
+
+
+def reset_vectors():
+    return [(0, 0, 0, 0, 0), (1, 0, 0, 0, 0)]
+
+
+def sweep(mode, fcount):
+    return [(1, 1, code, mode, fcount) for code in range(64)]
+
+
+# RTL tests
+
+def test_reset_gives_all_off_without_unknowns(rtl):
+    _, samples = rtl.run([(0, 0, 0, 0, 0)])
+    assert parse_outputs(samples[0][1]) == {cell: "OFF" for cell in CELLS}
+
+    # Reset is asynchronous, so it must clear a floated array before any clk edge.
+    vectors = (reset_vectors() + [(1, 1, 40, 0, 0), (1, 1, 10, 1, 50), (1, 1, 10, 1, 50)]
+               + [(0, 0, 10, 1, 50), (1, 0, 10, 1, 50)])
+    states = rtl.check(vectors)
+    assert states[4]["m14"] == "FLOAT"
+    for state in states[5:]:
+        assert state == {cell: "OFF" for cell in CELLS}
+
+
+@pytest.mark.parametrize("fcount_name", ["0", "2", "3", "F_MIN-1", "F_MIN", "40", "63"])
+def test_every_code_matches_reference(rtl, fcount_name):
+    fcount = {"F_MIN-1": max(rtl.f_min - 1, 0), "F_MIN": rtl.f_min}.get(fcount_name)
+    if fcount is None:
+        fcount = int(fcount_name)
+
+    for mode in (0, 1):
+        states = rtl.check(reset_vectors() + sweep(mode, fcount))[2:]
+        floated, float_set = floated_cells(mode, fcount, rtl.f_min)
+
+        # Hand checks of the rules beside the reference
+        for code, state in enumerate(states):
+            assert {cell for cell, value in state.items() if value in ("FLOAT", "PRE")} == float_set
+            if code >= 63 - floated:
+                assert on_capacitance(state) == 63 - floated
+            elif not float_set & {"b1", "b0"}:
+                assert on_capacitance(state) == code
+
+
+def test_pre_on_entering_float_mode(rtl):
+    f_min = rtl.f_min
+    _, float_set = floated_cells(1, f_min, f_min)
+    _, wider_set = floated_cells(1, 63, f_min)
+
+    # From every cell ON and from every cell OFF in ground mode
+    for ground_code in (63, 0):
+        vectors = reset_vectors() + [(1, 1, ground_code, 0, 0)] * 2 + [(1, 1, 5, 1, f_min)] * 3
+        states = rtl.check(vectors)
+        for cell in float_set:
+            assert [state[cell] for state in states[3:]] == ["ON" if ground_code else "OFF",
+                                                            "PRE", "FLOAT", "FLOAT"]
+
+    # Raising fcount within float mode precharges only the cells that join
+    vectors = reset_vectors() + [(1, 1, 5, 1, f_min)] * 3 + [(1, 1, 5, 1, 63)] * 2
+    states = rtl.check(vectors)
+    for cell in wider_set:
+        expected = "FLOAT" if cell in float_set else "PRE"
+        assert states[5][cell] == expected and states[6][cell] == "FLOAT"
+
+    # After reset the floated set is forgotten, so float mode starts with PRE again
+    vectors = (reset_vectors() + [(1, 1, 5, 1, f_min)] * 3 + [(0, 0, 5, 1, f_min)]
+               + [(1, 1, 5, 1, f_min)] * 2)
+    states = rtl.check(vectors)
+    for cell in float_set:
+        assert [state[cell] for state in states[4:]] == ["FLOAT", "OFF", "PRE", "FLOAT"]
+
+
+def test_capacitance_rises_with_code(rtl):
+    failures = []
+    for mode in (0, 1):
+        vectors = reset_vectors()
+        for fcount in range(64):
+            vectors += sweep(mode, fcount)
+        states = rtl.check(vectors)[2:]
+        for fcount in range(64):
+            steps = [on_capacitance(state) for state in states[64 * fcount:64 * (fcount + 1)]]
+            failures += [(mode, fcount, code) for code in range(1, 64)
+                         if steps[code] < steps[code - 1]]
+    assert not failures, f"(mode, fcount, code) where capacitance falls: {failures[:10]}"
+
+
+@pytest.mark.parametrize("f_min", [0, 21, 63])
+def test_other_f_min(tmp_path, f_min):
+    rtl = Rtl(tmp_path, f_min)
+    assert rtl.f_min == f_min
+    for fcount in sorted({0, 3, max(f_min - 1, 0), f_min, min(f_min + 1, 63), 63}):
+        for mode in (0, 1):
+            states = rtl.check(reset_vectors() + sweep(mode, fcount))[2:]
+            steps = [on_capacitance(state) for state in states]
+            assert steps == sorted(steps)
+
+    # With b1 floated (F = 2), codes 1, 2 and 3 all turn on b0 alone
+    if f_min <= 2:
+        states = rtl.check(reset_vectors() + sweep(1, 2))[2:]
+        for code in (1, 2, 3):
+            assert states[code]["b1"] == "FLOAT" and states[code]["b0"] == "ON"
+            assert on_capacitance(states[code]) == 1
+
+
+# Cell netlist in ngspice
+
+def source(name, node, points, vdd):
+    """PWL input through a series resistor, with 50 ps edges."""
+    values = " ".join(f"{time * 1e-9:.4g} {level * vdd:g}" for time, level in points)
+    return f"V{name} {node}_drive 0 PWL({values})\nR{name} {node}_drive {node} 300\n"
+
+
+def levels(times, values, edge=0.05):
+    """PWL points for a logic signal holding values[k] from times[k]."""
+    points = [(0.0, values[0])]
+    for time, value, previous in zip(times[1:], values[1:], values[:-1]):
+        if value != previous:
+            points += [(time, previous), (time + edge, value)]
+    return points
+
+
+def test_netlist_in_ngspice(rtl, tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice must be on PATH for the netlist test")
+    if not NETLIST.exists() or any(NETLIST.stat().st_mtime < source.stat().st_mtime
+                                   for source in BUILD_INPUTS):
+        subprocess.run(BUILD, check=True, cwd=REPO, env={**os.environ, "TMPDIR": "/tmp"})
+
+    subckt = re.search(r"^\.subckt\s+pa_decoder\s+(.*?)^(?!\+)", NETLIST.read_text(),
+                       re.MULTILINE | re.DOTALL).group(1)
+    assert subckt.replace("+", " ").split() == PORT_ORDER
+
+    # Reset, then ground code 38, float code 13 with fcount 38 (PRE, then FLOAT), float code 63
+    vdd, period = 1.2, 5.0
+    inputs = [(0, 0, 0), (38, 0, 25), (13, 1, 38), (13, 1, 38), (63, 1, 38)]
+    edges = [period * (number + 1) for number in range(len(inputs) - 1)]
+    starts = [0.0] + [edge - period / 2 for edge in edges]
+    samples = [2.0] + [edge + 2.0 for edge in edges]
+
+    clock = [(0.0, 0)]
+    for edge in edges:
+        clock += [(edge, 0), (edge + 0.05, 1), (edge + 2.5, 1), (edge + 2.55, 0)]
+    stimulus = source("clk", "clk", clock, vdd)
+    stimulus += source("rst", "rst_n", levels([0.0, 3.0], [0, 1]), vdd)
+    stimulus += source("mode", "mode", levels(starts, [mode for _, mode, _ in inputs]), vdd)
+    for bit in range(6):
+        stimulus += source(f"code{bit}", f"code_{bit}",
+                           levels(starts, [code >> bit & 1 for code, _, _ in inputs]), vdd)
+        stimulus += source(f"fcount{bit}", f"fcount_{bit}",
+                           levels(starts, [fcount >> bit & 1 for _, _, fcount in inputs]), vdd)
+
+    outputs = PORT_ORDER[15:-2]
+    nodes = " ".join(PORT_ORDER[:-2] + ["vdd", "0"])
+    loads = "".join(f"C{port} {port} 0 5f\n" for port in outputs)
+    probes = " ".join(f"v({port})" for port in outputs)
+    deck = f"""* pa_decoder cell netlist at tt
+.lib {KIT}/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.include {KIT}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include {NETLIST}
+.option method=gear reltol=1e-4
+
+Vdd vdd 0 {vdd}
+Xdecoder {nodes} pa_decoder
+{loads}
+{stimulus}
+.control
+set num_threads=1
+tran 50p {samples[-1] + 0.5}n
+set wr_singlescale
+set wr_vecnames
+wrdata {tmp_path / "outputs.txt"} {probes}
+.endc
+.end
+"""
+    (tmp_path / "decoder.cir").write_text(deck)
+    # The kit's MOS wrappers also declare NQS model cards, so we load that model as well to
+    # avoid thousands of "unknown model type" warnings in the log.
+    osdi = KIT / "libs.tech" / "ngspice" / "osdi"
+    (tmp_path / ".spiceinit").write_text(
+        f"osdi '{osdi}/psp103.osdi'\nosdi '{osdi}/psp103_nqs.osdi'\nset num_threads=1\n")
+    result = subprocess.run(["ngspice", "-b", "decoder.cir"], cwd=tmp_path, capture_output=True,
+                            text=True, timeout=120)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+
+    table = np.loadtxt(tmp_path / "outputs.txt", skiprows=1)
+    time, waves = table[:, 0], table[:, 1:]
+
+    # Expected states from the reference, and the same vectors through the RTL
+    vectors = [(0, 0) + inputs[0]] + [(1, 1) + value for value in inputs[1:]]
+    reference = Reference(rtl.f_min)
+    expected = [reference.apply(*vector) for vector in vectors]
+    assert rtl.check(vectors) == expected
+
+    for sample, state in zip(samples, expected):
+        voltages = [np.interp(sample * 1e-9, time, wave) for wave in waves.T]
+        bits = {}
+        for port, voltage in zip(outputs, voltages):
+            assert voltage < 0.1 * vdd or voltage > 0.9 * vdd, f"{port} at {voltage:.3f} V"
+            bits[port] = int(voltage > vdd / 2)
+        seen = {f"m{index}": (bits[f"en_m_{index}"], bits[f"fl_m_{index}"]) for index in range(15)}
+        seen["b1"] = (bits["en_b_1"], bits["fl_b_1"])
+        seen["b0"] = (bits["en_b_0"], bits["fl_b_0"])
+        assert {cell: STATE[pair] for cell, pair in seen.items()} == state, f"at {sample} ns"
