@@ -1,5 +1,5 @@
 PAUFLO backoff: peak, then float-mode states around 6 dB and 12 dB below it
-* Float mode holds fset = 40 LSBs floated (F_NOM); state 1 is state C, with every other cell ON
+* Float mode floats F_MIN = 30 LSBs, the decoder's floor; state 1 is state C, with every other cell ON
 .param f0=2.44e9 code=63 fset=0
 .include $ROOT/benches/core_fixture.inc
 
@@ -11,28 +11,28 @@ option numdgt=7
 tran 5p 6.5n
 wrdata backoff_0.txt v(out) v(vdd2) i(vvdd2) v(vdd) i(vvdd)
 
-alterparam fset=40
+alterparam fset=30
 alterparam code=63
 reset
 tran 5p 6.5n
 wrdata backoff_1.txt v(out) v(vdd2) i(vvdd2) v(vdd) i(vvdd)
 
-alterparam code=19
+alterparam code=26
 reset
 tran 5p 6.5n
 wrdata backoff_2.txt v(out) v(vdd2) i(vvdd2) v(vdd) i(vvdd)
 
-alterparam code=14
+alterparam code=22
 reset
 tran 5p 6.5n
 wrdata backoff_3.txt v(out) v(vdd2) i(vvdd2) v(vdd) i(vvdd)
 
-alterparam code=10
+alterparam code=15
 reset
 tran 5p 6.5n
 wrdata backoff_4.txt v(out) v(vdd2) i(vvdd2) v(vdd) i(vvdd)
 
-alterparam code=7
+alterparam code=12
 reset
 tran 5p 6.5n
 wrdata backoff_5.txt v(out) v(vdd2) i(vvdd2) v(vdd) i(vvdd)

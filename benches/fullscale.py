@@ -12,4 +12,5 @@ def figures():
     return found
 
 
-main(figures)
+if __name__ == "__main__":
+    main(figures)

@@ -1,17 +1,16 @@
 """function: the output of each dwell through the decoder, and adjacent dwells that do not rise."""
 
-from pauflo.bench import cpu_seconds, main, table
+from pauflo.bench import clock_edge, cpu_seconds, main, table
 from pauflo.measure import dbm, order_faults, output_power
 from pauflo.waveform import MeasurementError, Window
 
-from benches.step import clock_edge
 
 F0 = 2.44e9
 FIRST_EDGE = 2.5e-9
 CLOCK = 5e-9
 CYCLES = 6
 # (mode, code) in bench order; state C is float code 63
-DWELLS = [(1, 3), (1, 4), (1, 16), (1, 63), (0, 23), (0, 32), (0, 33), (0, 62), (0, 63)]
+DWELLS = [(1, 3), (1, 4), (1, 16), (1, 63), (0, 27), (0, 32), (0, 33), (0, 62), (0, 63)]
 STATE_C, GROUND_MATCH = 3, 4
 FLOAT_MARGIN_DB = 1.0
 
@@ -42,4 +41,5 @@ def figures():
     return found
 
 
-main(figures)
+if __name__ == "__main__":
+    main(figures)

@@ -26,9 +26,9 @@ Rfl fl_s fl_i 200
 Xden en en_i vdd_bench 0 sg13g2_buf_2
 Xdfl fl fl_i vdd_bench 0 sg13g2_buf_2
 
-* the summing node as the other cells hold it: DC to ground through the balun, 0.6 pF of array
+* the summing node as the other cells hold it: DC to ground through the balun, 0.9 pF of array
 Rrf rf 0 50
-Crf rf 0 0.6p
+Crf rf 0 0.9p
 Xcell rf plate lo_a en fl vcasn vcasp vpb vdd vdd2 0 pa_cell units=4
 
 .tran 5p 40n

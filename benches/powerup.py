@@ -1,4 +1,7 @@
-"""powerup: device voltages of one cell while the rails come up, and the state its level shifters land in."""
+"""powerup: device voltages of one cell while the rails come up, and the state its level shifters land in.
+
+Under reset the cell must come up OFF: the on latch (h) at vdd and the hold latch (q) at vdd2.
+"""
 
 from pauflo.bench import cpu_seconds, main, table
 from pauflo.measure import device_stress
@@ -15,9 +18,10 @@ def figures():
     print(f"# worst: {device} {pair} at {when * 1e9:.2f} ns")
     end = -1
     return {"powerup_vmax_v": volts,
-            "powerup_h_above_vdd_v": data["v(xcell.h)"][end] - data["v(vdd)"][end],
-            "powerup_q_above_vdd_v": data["v(xcell.q)"][end] - data["v(vdd)"][end],
+            "powerup_on_latch_above_vdd_v": data["v(xcell.h)"][end] - data["v(vdd)"][end],
+            "powerup_hold_latch_below_vdd2_v": data["v(vdd2)"][end] - data["v(xcell.q)"][end],
             "cpu_s": cpu_seconds()}
 
 
-main(figures)
+if __name__ == "__main__":
+    main(figures)

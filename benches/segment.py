@@ -22,4 +22,5 @@ def figures():
             "cpu_s": cpu_seconds()}
 
 
-main(figures)
+if __name__ == "__main__":
+    main(figures)

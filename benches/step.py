@@ -1,25 +1,11 @@
 """step: envelope settling after a full-scale code step through the decoder."""
 
-from pauflo.bench import cpu_seconds, main, table
+from pauflo.bench import clock_edge, cpu_seconds, main, table
 from pauflo.measure import envelope_settling
-from pauflo.waveform import MeasurementError, cycle_envelope
+from pauflo.waveform import cycle_envelope
 
 F0 = 2.44e9
 EDGE = 7.5e-9
-
-
-def clock_edge(time, clock, near, level):
-    """Time of the rising clk crossing of level nearest to near, from the simulated clock."""
-    above = clock >= level
-    rising = [i for i in range(1, len(clock)) if above[i] and not above[i - 1]]
-    if not rising:
-        raise MeasurementError("the clock never rises")
-    times = [time[i - 1] + (level - clock[i - 1]) * (time[i] - time[i - 1]) / (clock[i] - clock[i - 1])
-             for i in rising]
-    best = min(times, key=lambda t: abs(t - near))
-    if abs(best - near) > 0.5e-9:
-        raise MeasurementError(f"no clk edge near {near:.3g} s")
-    return best
 
 
 def figures():
@@ -31,4 +17,5 @@ def figures():
     return {"settle_pct": settle[0], "final_v": settle[2], "cpu_s": cpu_seconds()}
 
 
-main(figures)
+if __name__ == "__main__":
+    main(figures)

@@ -2,11 +2,11 @@
 * Every inductor has Q 10 at 2.44 GHz (series R = 2 pi f L / 10); the kit has no inductor model
 .subckt balun rf_p rf_n out vss
 
-* series tuning of the 0.6 pF array half
-Ls_p rf_p ls_p 7.0n
-Rs_p ls_p m_p {6.2832*2.44e9*7.0n/10}
-Ls_n rf_n ls_n 7.0n
-Rs_n ls_n m_n {6.2832*2.44e9*7.0n/10}
+* series tuning of the 0.9 pF array half
+Ls_p rf_p ls_p 4.75n
+Rs_p ls_p m_p {6.2832*2.44e9*4.75n/10}
+Ls_n rf_n ls_n 4.75n
+Rs_n ls_n m_n {6.2832*2.44e9*4.75n/10}
 
 * lattice, Z0 = sqrt(100 * 50) = 70.7 ohm at 2.44 GHz
 Lb_p m_p lb_p 4.61n

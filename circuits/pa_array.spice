@@ -40,41 +40,41 @@ Xmn14 rf_n pl_mn14 lo_b en_m_14 fl_m_14 vcasn vcasp vpb vdd vdd2 vss pa_cell uni
 Xbn1 rf_n pl_bn1 lo_b en_b_1 fl_b_1 vcasn vcasp vpb vdd vdd2 vss pa_cell_b1
 Xbn0 rf_n pl_bn0 lo_b en_b_0 fl_b_0 vcasn vcasp vpb vdd vdd2 vss pa_cell_b0
 
-* bottom plate to substrate and plate wiring, 3 fF an MSB cell until the array is drawn
-Cpl_mp0 pl_mp0 vss 3f
-Cpl_mp1 pl_mp1 vss 3f
-Cpl_mp2 pl_mp2 vss 3f
-Cpl_mp3 pl_mp3 vss 3f
-Cpl_mp4 pl_mp4 vss 3f
-Cpl_mp5 pl_mp5 vss 3f
-Cpl_mp6 pl_mp6 vss 3f
-Cpl_mp7 pl_mp7 vss 3f
-Cpl_mp8 pl_mp8 vss 3f
-Cpl_mp9 pl_mp9 vss 3f
-Cpl_mp10 pl_mp10 vss 3f
-Cpl_mp11 pl_mp11 vss 3f
-Cpl_mp12 pl_mp12 vss 3f
-Cpl_mp13 pl_mp13 vss 3f
-Cpl_mp14 pl_mp14 vss 3f
-Cpl_bp1 pl_bp1 vss 1.5f
-Cpl_bp0 pl_bp0 vss 1f
-Cpl_mn0 pl_mn0 vss 3f
-Cpl_mn1 pl_mn1 vss 3f
-Cpl_mn2 pl_mn2 vss 3f
-Cpl_mn3 pl_mn3 vss 3f
-Cpl_mn4 pl_mn4 vss 3f
-Cpl_mn5 pl_mn5 vss 3f
-Cpl_mn6 pl_mn6 vss 3f
-Cpl_mn7 pl_mn7 vss 3f
-Cpl_mn8 pl_mn8 vss 3f
-Cpl_mn9 pl_mn9 vss 3f
-Cpl_mn10 pl_mn10 vss 3f
-Cpl_mn11 pl_mn11 vss 3f
-Cpl_mn12 pl_mn12 vss 3f
-Cpl_mn13 pl_mn13 vss 3f
-Cpl_mn14 pl_mn14 vss 3f
-Cpl_bn1 pl_bn1 vss 1.5f
-Cpl_bn0 pl_bn0 vss 1f
+* bottom plate to substrate and plate wiring, 4.5 fF an MSB cell until the array is drawn
+Cpl_mp0 pl_mp0 vss 4.5f
+Cpl_mp1 pl_mp1 vss 4.5f
+Cpl_mp2 pl_mp2 vss 4.5f
+Cpl_mp3 pl_mp3 vss 4.5f
+Cpl_mp4 pl_mp4 vss 4.5f
+Cpl_mp5 pl_mp5 vss 4.5f
+Cpl_mp6 pl_mp6 vss 4.5f
+Cpl_mp7 pl_mp7 vss 4.5f
+Cpl_mp8 pl_mp8 vss 4.5f
+Cpl_mp9 pl_mp9 vss 4.5f
+Cpl_mp10 pl_mp10 vss 4.5f
+Cpl_mp11 pl_mp11 vss 4.5f
+Cpl_mp12 pl_mp12 vss 4.5f
+Cpl_mp13 pl_mp13 vss 4.5f
+Cpl_mp14 pl_mp14 vss 4.5f
+Cpl_bp1 pl_bp1 vss 2.2f
+Cpl_bp0 pl_bp0 vss 1.1f
+Cpl_mn0 pl_mn0 vss 4.5f
+Cpl_mn1 pl_mn1 vss 4.5f
+Cpl_mn2 pl_mn2 vss 4.5f
+Cpl_mn3 pl_mn3 vss 4.5f
+Cpl_mn4 pl_mn4 vss 4.5f
+Cpl_mn5 pl_mn5 vss 4.5f
+Cpl_mn6 pl_mn6 vss 4.5f
+Cpl_mn7 pl_mn7 vss 4.5f
+Cpl_mn8 pl_mn8 vss 4.5f
+Cpl_mn9 pl_mn9 vss 4.5f
+Cpl_mn10 pl_mn10 vss 4.5f
+Cpl_mn11 pl_mn11 vss 4.5f
+Cpl_mn12 pl_mn12 vss 4.5f
+Cpl_mn13 pl_mn13 vss 4.5f
+Cpl_mn14 pl_mn14 vss 4.5f
+Cpl_bn1 pl_bn1 vss 2.2f
+Cpl_bn0 pl_bn0 vss 1.1f
 
 * summing node on TopMetal, about 250 um a side
 Cw_p rf_p vss 30f

@@ -14,41 +14,71 @@ Xonb_p onb on vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 * on drives the AOIs, so a separate copy kicks the level shifter with a fast edge
 Xon2_n on2 onb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 Xon2_p on2 onb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-Xpreb_n1 preb en pre_m vss sg13_lv_nmos w=1u l=0.13u ng=1
-Xpreb_n2 pre_m fl vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-Xpreb_p1 preb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-Xpreb_p2 preb fl vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+Xpreb_n1 preb en pre_m vss sg13_lv_nmos w=2u l=0.13u ng=1
+Xpreb_n2 pre_m fl vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+Xpreb_p1 preb en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+Xpreb_p2 preb fl vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 Xpre_n pre preb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 Xpre_p pre preb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+Xoff_n1 off en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+Xoff_n2 off fl vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+Xoff_p1 off_m en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+Xoff_p2 off fl off_m vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
-* N1 gate driver, AOI21: gn = not((on and lo) or fl)
-* The two drivers are the same gate so that N1 and P1 switch together; series stacks sized 2x for equal rise and fall
-Xgn_na gn on gn_m vss sg13_lv_nmos w={0.75u*units} l=0.13u ng=1
-Xgn_nb gn_m lo vss vss sg13_lv_nmos w={0.75u*units} l=0.13u ng=1
-Xgn_nf gn fl vss vss sg13_lv_nmos w={0.5u*units} l=0.13u ng=1
-Xgn_pa gn_u on vdd vdd sg13_lv_pmos w={2u*units} l=0.13u ng={units}
-Xgn_pb gn_u lo vdd vdd sg13_lv_pmos w={2u*units} l=0.13u ng={units}
-Xgn_pf gn fl gn_u vdd sg13_lv_pmos w={2u*units} l=0.13u ng={units}
+* hold = pre or off, the states in which P2's midpoint is held at vdd
+Xholdb_n1 holdb pre vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+Xholdb_n2 holdb off vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+Xholdb_p1 hold_m pre vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+Xholdb_p2 holdb off hold_m vdd sg13_lv_pmos w=4u l=0.13u ng=1
+Xhold_n hold holdb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+Xhold_p hold holdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
-* P1 coupling driver, the same AOI21 with its third input grounded: gp = not(on and lo)
-Xgp_na gp on gp_m vss sg13_lv_nmos w={0.75u*units} l=0.13u ng=1
-Xgp_nb gp_m lo vss vss sg13_lv_nmos w={0.75u*units} l=0.13u ng=1
-Xgp_nf gp vss vss vss sg13_lv_nmos w={0.5u*units} l=0.13u ng=1
-Xgp_pa gp_u on vdd vdd sg13_lv_pmos w={2u*units} l=0.13u ng={units}
-Xgp_pb gp_u lo vdd vdd sg13_lv_pmos w={2u*units} l=0.13u ng={units}
-Xgp_pf gp vss gp_u vdd sg13_lv_pmos w={2u*units} l=0.13u ng={units}
+* fl through two inverters, so that N1 turns off only after the PRE clamp on its midpoint is on
+Xfld1_n fld1 fl vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+Xfld1_p fld1 fl vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+Xfld_n fld fld1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+Xfld_p fld fld1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
-* cascode inverter, about 180 ohm per MSB stack (12.5 ohm per side with every cell ON)
-XN1 a gn vss vss sg13_lv_nmos w={2u*units} l=0.13u ng={2*units}
-XN2 plate vcasn a vss sg13_lv_nmos w={2u*units} l=0.13u ng={2*units}
-XP2 plate vcasp b vdd2 sg13_lv_pmos w={6u*units} l=0.13u ng={3*units}
-XP1 b gpp vdd2 vdd2 sg13_lv_pmos w={6u*units} l=0.13u ng={3*units}
+* gate drivers: an AOI21 gate then two inverters for each of N1 and P1's coupling capacitor
+* Both paths use the same gate and stage count so that N1 and P1 switch together; the last inverter
+* is sized to its load (25 fF of N1 gate, about 60 fF of P1 gate through the coupling capacitor).
+* N1 path: gn = not((on and lo) or fl)
+Xgn_na gn0 on gn_m vss sg13_lv_nmos w={0.5u*units} l=0.13u ng=1
+Xgn_nb gn_m lo vss vss sg13_lv_nmos w={0.5u*units} l=0.13u ng=1
+Xgn_nf gn0 fld vss vss sg13_lv_nmos w={0.25u*units} l=0.13u ng=1
+Xgn_pa gn_u on vdd vdd sg13_lv_pmos w={1u*units} l=0.13u ng=1
+Xgn_pb gn_u lo vdd vdd sg13_lv_pmos w={1u*units} l=0.13u ng=1
+Xgn_pf gn0 fld gn_u vdd sg13_lv_pmos w={1u*units} l=0.13u ng=1
+Xgn_n1 gn1 gn0 vss vss sg13_lv_nmos w={0.25u*units} l=0.13u ng=1
+Xgn_p1 gn1 gn0 vdd vdd sg13_lv_pmos w={0.6u*units} l=0.13u ng=1
+Xgn_n2 gn gn1 vss vss sg13_lv_nmos w={0.75u*units} l=0.13u ng=1
+Xgn_p2 gn gn1 vdd vdd sg13_lv_pmos w={1.9u*units} l=0.13u ng=1
 
-* unit capacitor, top plate on the summing node; 5x5 um is 38 fF, one MSB of 4 LSB
-XC rf plate cap_cmim w={2.5u*sqrt(units)} l={2.5u*sqrt(units)}
+* P1 path, the same AOI21 with its third input grounded: gp = not(on and lo)
+Xgp_na gp0 on gp_m vss sg13_lv_nmos w={0.5u*units} l=0.13u ng=1
+Xgp_nb gp_m lo vss vss sg13_lv_nmos w={0.5u*units} l=0.13u ng=1
+Xgp_nf gp0 vss vss vss sg13_lv_nmos w={0.25u*units} l=0.13u ng=1
+Xgp_pa gp_u on vdd vdd sg13_lv_pmos w={1u*units} l=0.13u ng=1
+Xgp_pb gp_u lo vdd vdd sg13_lv_pmos w={1u*units} l=0.13u ng=1
+Xgp_pf gp0 vss gp_u vdd sg13_lv_pmos w={1u*units} l=0.13u ng=1
+Xgp_n1 gp1 gp0 vss vss sg13_lv_nmos w={0.5u*units} l=0.13u ng=1
+Xgp_p1 gp1 gp0 vdd vdd sg13_lv_pmos w={1.25u*units} l=0.13u ng=1
+Xgp_n2 gp gp1 vss vss sg13_lv_nmos w={2.25u*units} l=0.13u ng={units}
+Xgp_p2 gp gp1 vdd vdd sg13_lv_pmos w={5.6u*units} l=0.13u ng={units}
 
-* P1 drive: AC coupled, 10x P1's gate capacitance, so the gate swings about 1.1 V
-XCcc gpp gp cap_cmim w={8u*sqrt(units)} l={8u*sqrt(units)}
+* cascode inverter, about 120 ohm per MSB stack (7.6 ohm per side with every cell ON), so that
+* t stays near 4 at ss_hot with the 50 ohm side load
+XN1 a gn vss vss sg13_lv_nmos w={3u*units} l=0.13u ng={3*units}
+XN2 plate vcasn a vss sg13_lv_nmos w={3u*units} l=0.13u ng={3*units}
+XP2 plate vcasp b vdd2 sg13_lv_pmos w={9u*units} l=0.13u ng={3*units}
+XP1 b gpp vdd2 vdd2 sg13_lv_pmos w={9u*units} l=0.13u ng={3*units}
+
+* unit capacitor, top plate on the summing node; 6.1x6.1 um is 57 fF, one MSB of 4 LSB, so the
+* array keeps C_b/C of the wider switches and its tank a lower X
+XC rf plate cap_cmim w={3.06u*sqrt(units)} l={3.06u*sqrt(units)}
+
+* P1 drive: AC coupled, 9x P1's gate capacitance, so the gate swings about 1.1 V
+XCcc gpp gp cap_cmim w={9.8u*sqrt(units)} l={9.8u*sqrt(units)}
 * 6 kOhm, 2.5 ns with the MSB coupling capacitor
 XRb gpp f vss rppd w=0.5u l=11.5u
 
@@ -67,29 +97,31 @@ Xlhb_n hb h vdd vdd sg13_lv_nmos w=0.5u l=0.13u ng=1
 XKh h on2 cap_cmim w=5u l=5u
 XKhb hb onb cap_cmim w=5u l=5u
 
-* level shifter for pre
+* level shifter for hold
 Xlq_p q qb vdd2 vdd2 sg13_lv_pmos w=0.5u l=0.13u ng=1
 Xlq_n q qb vdd vdd sg13_lv_nmos w=0.5u l=0.13u ng=1
 Xlqb_p qb q vdd2 vdd2 sg13_lv_pmos w=0.5u l=0.13u ng=1
 Xlqb_n qb q vdd vdd sg13_lv_nmos w=0.5u l=0.13u ng=1
-XKq q pre cap_cmim w=5u l=5u
-XKqb qb preb cap_cmim w=5u l=5u
+XKq q hold cap_cmim w=5u l=5u
+XKqb qb holdb cap_cmim w=5u l=5u
 
-* power-up bias: h and q follow vdd and their complements vdd2, so both latches come up OFF
+* power-up bias: h and qb follow vdd and their complements vdd2, so both latches come up in the OFF state
 XBh h vdd cap_cmim w=2.5u l=2.5u
 XBhb vdd2 hb cap_cmim w=2.5u l=2.5u
-XBq q vdd cap_cmim w=2.5u l=2.5u
-XBqb vdd2 qb cap_cmim w=2.5u l=2.5u
+XBq vdd2 q cap_cmim w=2.5u l=2.5u
+XBqb qb vdd cap_cmim w=2.5u l=2.5u
 
 * Both latches start in the OFF state, as at power-up under reset, because a DC solution alone lands them
 * midway. A power-up run sets preset=0 and lets the ramp decide.
 .if (preset == 1)
-.ic v(h)={vdd} v(hb)={vdd2} v(q)={vdd} v(qb)={vdd2}
+.ic v(h)={vdd} v(hb)={vdd2} v(q)={vdd2} v(qb)={vdd}
 .endif
 
 * PRE: both cascode midpoints to vdd, which clamps the plate between about 0.7 V and 1.7 V
-XSa a preb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XSb b q vdd vdd sg13_lv_nmos w=1u l=0.13u ng=1
+* P2's midpoint also stays at vdd in OFF, so P2 sees vdd rather than vcasp + Vth with the plate at 0
+* 4 um each, to carry the 1 mA that the summing node drives through C while the plate is clamped
+XSa a preb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+XSb b q vdd vdd sg13_lv_nmos w=4u l=0.13u ng=2
 
 * keeper: 150 kOhm to vdd (vdd2/2), 8 uA in OFF
 XRk plate vdd vss rhigh w=0.5u l=46u

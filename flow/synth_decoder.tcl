@@ -14,7 +14,7 @@ read_slang -j 1 rtl/pa_decoder.sv --top pa_decoder
 hierarchy -check -top pa_decoder
 
 # One flop per enable
-# Without keep, flops with the same D input are merged (fl_m[14:6] at F_MIN 36), which would
+# Without keep, flops with the same D input are merged (fl_m[14:8] at F_MIN 30), which would
 # short output ports together and leave several enables on one flop. The pass is called as
 # "yosys proc" because Tcl's own proc command hides it.
 yosys proc

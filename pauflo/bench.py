@@ -43,6 +43,20 @@ def state(data, f0, cycles=WINDOW_CYCLES, earliest=EARLIEST, load=50.0):
     }
 
 
+def clock_edge(time, clock, near, level):
+    """Time of the rising clk crossing of level nearest to near, from the simulated clock."""
+    above = clock >= level
+    rising = [i for i in range(1, len(clock)) if above[i] and not above[i - 1]]
+    if not rising:
+        raise MeasurementError("the clock never rises")
+    times = [time[i - 1] + (level - clock[i - 1]) * (time[i] - time[i - 1]) / (clock[i] - clock[i - 1])
+             for i in rising]
+    best = min(times, key=lambda t: abs(t - near))
+    if abs(best - near) > 0.5e-9:
+        raise MeasurementError(f"no clk edge near {near:.3g} s")
+    return best
+
+
 def cpu_seconds():
     """ngspice's own analysis time for the whole deck, from rusage time at its end."""
     text = (run_dir() / "run.log").read_text(errors="replace")

@@ -7,7 +7,10 @@
 // period in PRE before it floats.
 
 module pa_decoder #(
-  parameter int unsigned F_MIN = 36
+  // The floor keeps float mode near 6 dB back-off or below, where a floated plate stays inside
+  // its ratings. 30 lies under the trimmed float count at every corner (about 32 at ss_hot,
+  // 36 at tt), so the trim is never overridden.
+  parameter int unsigned F_MIN = 30
 ) (
   input  logic        clk,
   input  logic        rst_n,
