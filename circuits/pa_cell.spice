@@ -30,14 +30,18 @@ Xholdb_n1 holdb pre vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 Xholdb_n2 holdb off vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 Xholdb_p1 hold_m pre vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 Xholdb_p2 holdb off hold_m vdd sg13_lv_pmos w=4u l=0.13u ng=1
-Xhold_n hold holdb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-Xhold_p hold holdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+* the NOR's rising edge is slow at ss, so two inverters drive the level shifter's kicks
+Xhold_n hold holdb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+Xhold_p hold holdb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+Xholdb2_n holdb2 hold vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+Xholdb2_p holdb2 hold vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 
 * fl through two inverters, so that N1 turns off only after the PRE clamp on its midpoint is on
+* The second inverter is strong because it holds the AOI21's series PMOS gate against the LO's kick.
 Xfld1_n fld1 fl vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 Xfld1_p fld1 fl vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-Xfld_n fld fld1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-Xfld_p fld fld1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+Xfld_n fld fld1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+Xfld_p fld fld1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
 * gate drivers: an AOI21 gate then two inverters for each of N1 and P1's coupling capacitor
 * Both paths use the same gate and stage count so that N1 and P1 switch together; the last inverter
@@ -103,7 +107,7 @@ Xlq_n q qb vdd vdd sg13_lv_nmos w=0.5u l=0.13u ng=1
 Xlqb_p qb q vdd2 vdd2 sg13_lv_pmos w=0.5u l=0.13u ng=1
 Xlqb_n qb q vdd vdd sg13_lv_nmos w=0.5u l=0.13u ng=1
 XKq q hold cap_cmim w=5u l=5u
-XKqb qb holdb cap_cmim w=5u l=5u
+XKqb qb holdb2 cap_cmim w=5u l=5u
 
 * power-up bias: h and qb follow vdd and their complements vdd2, so both latches come up in the OFF state
 XBh h vdd cap_cmim w=2.5u l=2.5u
@@ -120,8 +124,8 @@ XBqb qb vdd cap_cmim w=2.5u l=2.5u
 * PRE: both cascode midpoints to vdd, which clamps the plate between about 0.7 V and 1.7 V
 * P2's midpoint also stays at vdd in OFF, so P2 sees vdd rather than vcasp + Vth with the plate at 0
 * 4 um each, to carry the 1 mA that the summing node drives through C while the plate is clamped
-XSa a preb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-XSb b q vdd vdd sg13_lv_nmos w=4u l=0.13u ng=2
+XSa a preb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XSb b q vdd vdd sg13_lv_nmos w=1u l=0.13u ng=1
 
 * keeper: 150 kOhm to vdd (vdd2/2), 8 uA in OFF
 XRk plate vdd vss rhigh w=0.5u l=46u

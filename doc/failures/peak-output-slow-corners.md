@@ -1,0 +1,21 @@
+# Peak output below 10 dBm at the slow corners
+
+**Seen:** the first cut gave 11.7 dBm at tt but 7.5 dBm at ss_hot and 7.6 dBm at ss_cold (fullscale,
+schematic). The drain efficiency there was 28% to 29%.
+
+**Cause:** at 1.08 V and the ss corner the LO chain and the AOI drivers no longer reached the rails.
+lo_a swung 0.15 V to 1.05 V, and the coupled P1 gate never rose to vdd2, so P1 never turned fully off.
+The switch resistance also doubles at ss. With the Q-10 series inductor (10.7 ohm a side) and the
+50 ohm side load, the slow corners lose about 1.3 dB more than tt.
+
+**Attempts (fullscale, schematic):**
+
+| Attempt | Change | ss_hot | ss_cold | tt |
+|---|---|---|---|---|
+| 1 | first cut | 7.51 dBm, 27.6% | 7.63 dBm, 29.1% | 11.69 dBm, 38.2% |
+| 2 | LO chain 2.5/10/40 um, AOI21 plus two inverters in each gate path | not run | 8.64 dBm, 30.4% | 11.91 dBm, 36.9% |
+| 3 | switches and unit capacitor 1.5x, series inductor 4.75 nH | 9.39 dBm, 28.1% | 9.97 dBm, 31.7% | 13.09 dBm, 37.5% |
+
+**Status:** still short at both slow corners, so pout_peak (and de_peak at ss_hot) stay in
+signoff/pending with these figures. The next step is a lower-loss output network rather than wider
+switches, because C_b, and with it r and the float-mode efficiency, grows with the switch width.
