@@ -8,33 +8,33 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 
-tran 5p 6.5n
+tran 5p 8n
 wrdata backoff_0.txt v(out) v(vdd2) i(vvdd2) v(vdd) i(vvdd)
 
 alterparam fset=30
 alterparam code=63
 reset
-tran 5p 6.5n
+tran 5p 8n
 wrdata backoff_1.txt v(out) v(vdd2) i(vvdd2) v(vdd) i(vvdd)
 
 alterparam code=26
 reset
-tran 5p 6.5n
+tran 5p 8n
 wrdata backoff_2.txt v(out) v(vdd2) i(vvdd2) v(vdd) i(vvdd)
 
 alterparam code=22
 reset
-tran 5p 6.5n
+tran 5p 8n
 wrdata backoff_3.txt v(out) v(vdd2) i(vvdd2) v(vdd) i(vvdd)
 
 alterparam code=15
 reset
-tran 5p 6.5n
+tran 5p 8n
 wrdata backoff_4.txt v(out) v(vdd2) i(vvdd2) v(vdd) i(vvdd)
 
 alterparam code=12
 reset
-tran 5p 6.5n
+tran 5p 8n
 wrdata backoff_5.txt v(out) v(vdd2) i(vvdd2) v(vdd) i(vvdd)
 rusage time
 .endc

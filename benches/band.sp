@@ -7,17 +7,17 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 
-tran 5p 6.5n
+tran 5p 8n
 wrdata band_2200.txt v(out) v(vdd2) i(vvdd2) v(vdd) i(vvdd)
 
 alterparam f0=2.44e9
 reset
-tran 5p 6.5n
+tran 5p 8n
 wrdata band_2440.txt v(out) v(vdd2) i(vvdd2) v(vdd) i(vvdd)
 
 alterparam f0=2.7e9
 reset
-tran 5p 6.5n
+tran 5p 8n
 wrdata band_2700.txt v(out) v(vdd2) i(vvdd2) v(vdd) i(vvdd)
 rusage time
 .endc

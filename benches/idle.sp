@@ -44,8 +44,8 @@ meas tran float_plate_v avg v(plate) from=30n to=40n
 
 let off_total = -1e6*(i_off_vdd + i_off_vdd2)
 let float_total = -1e6*(i_float_vdd + i_float_vdd2)
-let off_vpb = 1e6*i_off_vpb
-let float_vpb = 1e6*i_float_vpb
+let off_vpb = 1e6*abs(i_off_vpb)
+let float_vpb = 1e6*abs(i_float_vpb)
 echo "idle_off_ua = $&off_total"
 echo "idle_float_ua = $&float_total"
 echo "vpb_off_ua = $&off_vpb"

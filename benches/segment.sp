@@ -7,12 +7,12 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 
-tran 5p 6.5n
+tran 5p 8n
 wrdata segment_3.txt v(out) v(vdd2) i(vvdd2) v(vdd) i(vvdd)
 
 alterparam code=4
 reset
-tran 5p 6.5n
+tran 5p 8n
 wrdata segment_4.txt v(out) v(vdd2) i(vvdd2) v(vdd) i(vvdd)
 rusage time
 .endc

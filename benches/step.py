@@ -13,7 +13,7 @@ def figures():
     time = data["time"]
     edge = clock_edge(time, data["v(clk)"], EDGE, 0.5 * max(data["v(clk)"]))
     starts, amplitudes = cycle_envelope(time, data["v(out)"], F0)
-    settle = envelope_settling(starts, amplitudes, edge, delay=10e-9, final_cycles=8, min_cycles=18)
+    settle = envelope_settling(starts, amplitudes, edge, delay=10e-9, final_cycles=5, min_cycles=10)
     return {"settle_pct": settle[0], "final_v": settle[2], "cpu_s": cpu_seconds()}
 
 

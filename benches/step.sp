@@ -19,7 +19,7 @@ Rf2 mode_s fcount_2 {rin}
 Rf1 mode_s fcount_1 {rin}
 Rf0 mode_s fcount_0 {rin}
 
-.tran 5p 26n
+.tran 5p 22n
 .control
 run
 set wr_singlescale

@@ -124,8 +124,8 @@ XBqb qb vdd cap_cmim w=2.5u l=2.5u
 * PRE: both cascode midpoints to vdd, which clamps the plate between about 0.7 V and 1.7 V
 * P2's midpoint also stays at vdd in OFF, so P2 sees vdd rather than vcasp + Vth with the plate at 0
 * 4 um each, to carry the 1 mA that the summing node drives through C while the plate is clamped
-XSa a preb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XSb b q vdd vdd sg13_lv_nmos w=1u l=0.13u ng=1
+XSa a preb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+XSb b q vdd vdd sg13_lv_nmos w=4u l=0.13u ng=2
 
 * keeper: 150 kOhm to vdd (vdd2/2), 8 uA in OFF
 XRk plate vdd vss rhigh w=0.5u l=46u

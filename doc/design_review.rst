@@ -18,7 +18,7 @@ benches of ``signoff/pauflo.toml``. A finding whose part is not built yet says s
      - ff_cold, float mode at high codes: the floated plate follows the summing node by 1 - r,
        up to 1.7 V of amplitude, which no thin-oxide stack survives
      - blocker
-     - Floating only near and below 6 dB back-off, with a floor F_MIN = 36 LSB in the decoder, and the
+     - Floating only near and below 6 dB back-off, with a floor F_MIN = 30 LSB in the decoder, and the
        plate centred at vdd2/2. The limit is the kit's 1.6 V rating of sg13_lv. Drain and source
        junctions of N2 and P2 see up to vdd2 in every state, which the datasheet states.
      - stress bench (float_stress) at state C with F_MIN, every corner
@@ -27,7 +27,8 @@ benches of ``signoff/pauflo.toml``. A finding whose part is not built yet says s
        pushes N2 or P2 past breakdown
      - blocker
      - PRE for one clk period on entry: both cascode midpoints are pulled to vdd, which clamps the
-       plate between about 0.7 V and 1.7 V. A 150 kOhm keeper to vdd then centres it.
+       plate between about 0.7 V and 1.7 V. A 150 kOhm keeper to vdd then centres it. N1 turns off
+       only after the clamp on its midpoint is on, and P2's midpoint is also held at vdd in OFF.
      - stress bench, entries from ON at both LO phases and from OFF
    * - DR-3
      - P1 held off through its bias resistor returned to vpb pulls 50 to 100 uA a cell into vpb, which
@@ -80,14 +81,14 @@ benches of ``signoff/pauflo.toml``. A finding whose part is not built yet says s
    * - R2-2
      - The function row passes with the float enables cut, because state C still beats float code 16
      - major
-     - A ground dwell at code 63 - F_NOM = 23 follows the float dwells; order_errors counts one more
+     - A ground dwell at code 63 - F_NOM = 27 follows the float dwells; order_errors counts one more
        error unless state C is at least 1 dB above it
      - function bench (float_gain_db)
    * - R2-3
      - The trim can pick an fcount below F_MIN, which the decoder then overrides
      - major
-     - K_SW = 32; the trim search must apply the decoder's clamp, and F_MIN must lie at or below the
-       smallest trimmed count
+     - K_SW = 32 and F_MIN = 30, below the float count that puts state C nearest state B at every
+       corner; the trim search must apply the decoder's clamp
      - not yet covered: the trim belongs to the model (signoff/pending)
    * - R2-4
      - Keepers returned to vcasn pull it down at code 0, so a full-scale step starts with the

@@ -1,0 +1,97 @@
+# PAUFLO datasheet
+
+PAUFLO is a polar switched/floated-capacitor power amplifier for 2.44 GHz in IHP SG13G2. It is one
+differential array of 17 cells a side: 15 thermometer-coded MSB cells of 4 LSB, and binary cells b1
+(2 LSB) and b0 (1 LSB). Each cell switches a cap_cmim unit capacitor between vss and vdd2 with the LO,
+and the two array halves sum into a lumped balun outside the core that drives 50 ohms. The LO phase
+carries the phase modulation and is not part of this IP. Every figure below is from the schematic with
+estimated wire loads. The array is not drawn yet.
+
+## How it works
+
+Each cell is a cascode inverter on vdd2 (N1, N2, P2, P1 from vss up). N1's gate is driven from the vdd
+domain. P1's gate is AC coupled from the same kind of driver, and an rppd resistor sets its DC level.
+The plate between N2 and P2 drives the bottom of the unit capacitor, whose top plate is the summing
+node. Two enables from the decoder (en, fl) set the cell's state.
+
+| State | en | fl | N1 | P1 | Plate |
+|---|---|---|---|---|---|
+| ON | 1 | 0 | switches with the LO | switches with the LO, coupled gate with its top at vdd2 | vss and vdd2 at the LO |
+| OFF | 0 | 0 | on | off, gate at vdd2 | vss, and P2's midpoint held at vdd |
+| FLOAT | 0 | 1 | off | off, gate at vdd2 | floating, held at vdd by a 150 kOhm keeper |
+| PRE | 1 | 1 | off | off | both cascode midpoints at vdd, which clamps the plate to about 0.7 V to 1.7 V |
+
+P1's bias resistor ends on vpb while the cell is ON and on vdd2 otherwise. The coupling capacitor's
+driver side rests at vdd when the cell is idle, so the capacitor holds the same charge in every state
+and a cell turning on starts settled. No idle cell draws current from vpb. The switches that end the
+bias resistor and hold P2's midpoint sit in the vdd to vdd2 domain. They are driven by two latches per
+cell, whose NMOS sit in an isolated p-well tied to vdd. The latches are flipped by MIM kicks from the
+vdd-domain decode and come up OFF at power-up.
+
+The decoder registers every enable on the rising clk edge. In float mode it floats the top
+F = max(fcount, F_MIN) LSBs of the array whatever the code, and the code fills the other cells from the
+bottom until it saturates at 63 - F. A cell joining the floated set spends one clk period in PRE.
+
+## Changes from the published design
+
+The switched/floated-capacitor cell comes from the quadrature switched/floated capacitor PA of Yang,
+Qian and Luo (IEEE Journal of Solid-State Circuits, December 2021), Section III-B. PAUFLO differs as
+follows.
+
+| Change | Cause |
+|---|---|
+| sg13_lv devices at 1.2 V, stacked as cascode inverters on a 2.4 V rail | The kit and the supply of the microcontroller radio; the stack keeps every gate oxide at vdd |
+| No Doherty path and no reconfigurable transformer; one differential array | A microcontroller radio needs +10 dBm, not a watt |
+| The load stays 50 ohms a side in float mode, so t falls with the ON count | The reconfigurable transformer that raised the load in mode II is gone |
+| A 4-bit thermometer segment and a 2-bit binary segment a side, instead of a 6-bit thermometer segment and one LSB cell | 63 levels from 17 cells a side keep the array and its decoder small |
+| Floating only at and below about 6 dB back-off, with a floor F_MIN | A floated plate follows the summing node by 1 - r, which thin-oxide devices survive only near and below 6 dB back-off |
+| PRE state, keeper, and the bias resistor switched between vpb and vdd2 through level shifters | Plate centring on entry into FLOAT, and no current from vpb in idle cells |
+| Floated-cell ratio r of about 0.36 | The bottom-plate capacitance of cap_cmim and the drain capacitance of the wide sg13_lv switches that the switch resistance needs |
+
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| vdd | supply | 1.2 V (1.08 V to 1.32 V) | LO driver, cell gating, decoder, low rail of the level shifters |
+| vdd2 | supply | 2 vdd | Output rail of the cascode inverters |
+| vss | ground | 0 V | |
+| lo_p, lo_n | input | 0 to vdd | LO phases, 2.44 GHz, from a 50 ohm source |
+| clk | input | 0 to vdd, 200 MHz at most | Amplitude sample clock |
+| rst_n | input | active low, asynchronous | Every cell OFF |
+| code[5:0] | input | | Amplitude code, in LSBs of ON capacitance |
+| mode | input | | 0 ground mode, 1 float mode |
+| fcount[5:0] | input | | Floated LSBs in float mode (the trim pin); F_MIN applies below it |
+| rf_p, rf_n | output | | Summing nodes, to the balun primary |
+
+The supplies must keep vdd2 - vdd between 0 V and 1.6 V while they ramp up or down. The level shifters
+and P1's bias switches span vdd to vdd2, so a larger difference overstresses them.
+
+## Design constants
+
+| Constant | Value | Reason |
+|---|---|---|
+| K_SW | 32 | Ground code 6 dB below full scale, the mode switch (state B) |
+| F_NOM | 36 | Float count whose state C lies nearest state B at tt (backoff bench: state_b_dbm and state_c_fnom_dbm) |
+| F_MIN | 30 | Lies under the float count that places state C nearest state B at every corner (about 32 at ss_hot), so the trim is never overridden |
+
+## Cell
+
+CELL_TABLE
+
+## Performance
+
+PERFORMANCE_TABLE
+
+## Limitations and open items
+
+- The drain and source junctions of N2 and P2 see up to vdd2 in every state of every cell, because
+  the specified stacked rail puts vdd2 on them. The float_stress row covers gate-source, gate-drain,
+  gate-bulk and drain-source voltages only.
+- While a cell is ON, N2's drain-source voltage peaks at about 2.0 V on the plate's rising edge
+  (on_vmax_v of the stress bench). This is above the 1.6 V rating and needs a design change before
+  layout, for example a higher vcasn or a third device in the stack.
+- An OFF cell draws about 10.7 uA from vdd, 8 uA of it through the keeper, against a budget of 10 uA.
+- Peak output and drain efficiency fall short at the slow corners, and float-mode efficiency at 6 dB
+  back-off falls short at every corner. signoff/pending lists each with its best figure.
+- ngspice has no periodic noise analysis and its devices make no noise in a transient, so no noise
+  figure is given.

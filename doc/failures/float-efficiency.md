@@ -1,0 +1,21 @@
+# Float-mode efficiency at 6 dB back-off
+
+**Seen:** the backoff bench gives 20.35% at tt but about 14% at ss_hot (interpolated at exactly 6 dB
+below the bench's own peak, float mode with F_MIN = 30, schematic). The limit is 20% at every corner.
+
+**Cause:** the published design raised the load in mode II with its reconfigurable transformer, so
+that t, the ratio of load to switch resistance, stayed the same when only part of the array switched.
+PAUFLO keeps the 50 ohm side load. At state C about half the switches are ON, so t falls from about
+6.6 to about 3.3 at tt and lower at ss_hot. The floated plates also swing past the cascode window
+(vcasn - Vth to vcasp + Vth), so N2 and P2 conduct briefly every cycle. The ON cells still pay
+C_b vdd2^2 f each.
+
+**Attempts (state C, schematic):**
+
+| Attempt | Change | tt | ss_hot |
+|---|---|---|---|
+| 1 | first cut, r = 0.375, F = 36 | 17.5% at -6.5 dB | not run |
+| 2 | switches and unit capacitor 1.5x | 22.9% at -4.7 dB (F = 32) | 13.6% at -5.9 dB (F = 32) |
+
+**Status:** unmet at the slow corners and in signoff/pending. A higher float-mode load would need the
+balun to switch, which the specification leaves for later ("a balun tuned by switched capacitors").
