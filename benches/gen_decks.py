@@ -105,11 +105,11 @@ def powerup_deck():
     connections.update(vss="0", lo="lo_a")
     devices = instance_devices(ports, devices, "xcell", connections)
     return f"""PAUFLO powerup: one MSB cell and the bias while vdd2 leads vdd by the most the ports allow
-{GENERATED}* vdd2 rises to 1.6 V with vdd at 0, then both rise together until vdd2 = 2 vdd; enables held low as under reset
+{GENERATED}* vdd2 rises to 1.5 V with vdd at 0, then both rise together until vdd2 = 2 vdd; enables held low as under reset
 .param t1=20n t2=80n
 
 Vvdd vdd 0 pwl(0 0 {{t1}} 0 {{t2}} {{vdd}})
-Vvdd2 vdd2 0 pwl(0 0 {{t1}} 1.6 {{t2}} {{vdd2}})
+Vvdd2 vdd2 0 pwl(0 0 {{t1}} 1.5 {{t2}} {{vdd2}})
 Xbias vcasn vcasp vpb vdd2 0 pa_bias
 Xlodrv 0 vdd lo_a lo_b vdd 0 pa_lodrv
 Xden en 0 vdd 0 sg13g2_buf_2

@@ -75,9 +75,10 @@ benches of ``signoff/pauflo.toml``. A finding whose part is not built yet says s
    * - R2-1
      - vdd2 up before vdd puts 2.4 V across the devices of the vdd to vdd2 domain
      - major
-     - Requirement on the supplies: vdd2 - vdd stays between 0 V and 1.6 V during ramps, stated with
+     - Requirement on the supplies: vdd2 - vdd stays between 0 V and 1.5 V during ramps, stated with
        the ports
-     - powerup bench: vdd2 leads to 1.6 V with vdd at 0, then both rise
+     - powerup bench (rows powerup_stress, powerup_on_latch, powerup_hold_latch): vdd2 leads to
+       1.5 V with vdd at 0, then both rise
    * - R2-2
      - The function row passes with the float enables cut, because state C still beats float code 16
      - major

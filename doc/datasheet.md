@@ -63,8 +63,9 @@ follows.
 | fcount[5:0] | input | | Floated LSBs in float mode (the trim pin); F_MIN applies below it |
 | rf_p, rf_n | output | | Summing nodes, to the balun primary |
 
-The supplies must keep vdd2 - vdd between 0 V and 1.6 V while they ramp up or down. The level shifters
-and P1's bias switches span vdd to vdd2, so a larger difference overstresses them.
+The supplies must keep vdd2 - vdd between 0 V and 1.5 V while they ramp up or down. The level shifters
+and P1's bias switches span vdd to vdd2, so a larger difference overstresses them (the rating is 1.6 V,
+and 0.1 V is left for ringing on the rails).
 
 ## Design constants
 
