@@ -1,9 +1,9 @@
 # PAUFLO: make builds every view and runs the typical benches; make test is what CI runs.
 PYTHON ?= python3
 CONFIG := signoff/pauflo.toml
-TYPICAL := fullscale backoff band step function stress segment idle powerup
+TYPICAL := fullscale backoff band step function stress segment idle powerup cellchar
 
-.PHONY: all decoder typical test pytest signoff clean
+.PHONY: all decoder typical corners test pytest signoff clean
 
 all: decoder typical
 
@@ -13,8 +13,15 @@ build/pa_decoder.spice: rtl/pa_decoder.sv flow/synth_decoder.tcl flow/spice_netl
 	mkdir -p build
 	TMPDIR=/tmp yosys -q -c flow/synth_decoder.tcl
 
+# a missed row or a failed run makes the target fail, after every bench has run
 typical: decoder
-	for bench in $(TYPICAL); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
+	status=0; for bench in $(TYPICAL); do signoff sim $(CONFIG) $$bench --corner tt || status=1; done; exit $$status
+
+# every bench at every corner, one run folder each; signoff run only simulates a bench where a row needs it
+corners: decoder
+	status=0; for bench in $(TYPICAL); do for corner in tt ss_hot ss_cold ff_cold; do \
+		signoff sim $(CONFIG) $$bench --corner $$corner --out build/corners/$$bench-$$corner || status=1; done; done; \
+	exit $$status
 
 test: decoder pytest signoff
 

@@ -25,7 +25,32 @@ is in [doc/design_review.rst](doc/design_review.rst), and each design failure me
 
 ## Results
 
-RESULTS_TABLE
+Figures are from the schematic with estimated wire loads; the array is not drawn yet. They come from
+`signoff run signoff/pauflo.toml` on commit d5b91ab (CI's command, every corner), except t and r, which come
+from `signoff sim signoff/pauflo.toml cellchar --corner tt` on the same commit.
+
+| Row | Limit | tt | Worst corner | Bench | Status |
+|---|---|---|---|---|---|
+| pout_peak | at least 10 dBm | 13.07 dBm | 9.19 dBm (ss_hot) | fullscale | unmet at ss_hot and ss_cold |
+| de_peak | at least 30% | 37.7% | 27.7% (ss_hot) | fullscale | unmet at ss_hot |
+| de_float_6db | at least 20% | 20.2% | 13.1% (ss_hot) | backoff | unmet except at tt |
+| band_flatness (tt) | at most 1.5 dB | 0.35 dB | | band | met |
+| supply_power (tt) | at most 130 mW | 87.3 mW | | fullscale | met |
+| envelope_settling | at most 5% | 0.045% | STEP_WORST | step | STEP_STATUS |
+| function_typical, function | 0 order errors | 0 | FUNCTION_WORST | function | FUNCTION_STATUS |
+| float_stress | at most 1.6 V | 1.61 V | STRESS_WORST | stress | unmet |
+| mismatch_monotonic (5 samples) | at least 0 LSB | SEGMENT | | segment | SEGMENT_STATUS |
+| de_float_12db (stretch) | at least 12% | 10.1% | | backoff | unmet |
+| hd3_peak (stretch) | at most -35 dBc | -23.7 dBc | | fullscale | unmet |
+
+| Cell figure at tt | Value | Bench |
+|---|---|---|
+| t, side load over switch resistance with every cell ON | 6.57 | cellchar |
+| r = C_par / C of a floated MSB cell | 0.367 | cellchar |
+
+The envelope model, the decoder's logic bench and its OpenROAD flow are not built yet, so their rows stand
+in `signoff/pending` with every unmet row above. The float-mode efficiency and the slow-corner peak output
+are the design's main open problems. Their causes and the attempts so far are in doc/failures/.
 
 ## Commands
 

@@ -77,7 +77,26 @@ and 0.1 V is left for ringing on the rails).
 
 ## Cell
 
-CELL_TABLE
+An MSB cell (units = 4) is sized as below; b1 and b0 scale the switch path by 1/2 and 1/4.
+
+| Item | MSB cell | Reason |
+|---|---|---|
+| N1, N2 | 12 um / 0.13 um each | about 120 ohm for the N stack, 7.6 ohm a side with every cell ON |
+| P1, P2 | 36 um / 0.13 um each | the same resistance as the N stack with the coupled P1 drive |
+| C (cap_cmim) | 6.1 um square, 57 fF | 63 LSB make 0.9 pF a side, tuned by 4.75 nH |
+| Coupling capacitor | 19.6 um square cap_cmim | about 9 times P1's gate, for a 1.1 V swing |
+| P1 bias resistor | rppd, 6 kOhm | 2.5 ns with the coupling capacitor |
+| Keeper | rhigh, 150 kOhm to vdd | 8 uA in OFF |
+
+| Figure at tt | Value | Run |
+|---|---|---|
+| t | 6.57 | cellchar |
+| r = C_par / C | 0.367 (C 56.7 fF, C_par 20.8 fF) | cellchar |
+| Current of an OFF cell | 10.8 uA from vdd and vdd2 | idle |
+| Current of a FLOAT cell | 1.9 uA | idle |
+| Current from vpb, OFF or FLOAT | below 0.001 uA | idle |
+
+These come from `signoff sim signoff/pauflo.toml BENCH --corner tt` on commit d5b91ab.
 
 ## Performance
 

@@ -1,7 +1,7 @@
 # Float-mode efficiency at 6 dB back-off
 
-**Seen:** the backoff bench gives 20.35% at tt but about 14% at ss_hot (interpolated at exactly 6 dB
-below the bench's own peak, float mode with F_MIN = 30, schematic). The limit is 20% at every corner.
+**Seen:** the backoff bench gives 20.2% at tt but 13.1% at ss_hot, 15.1% at ss_cold and 19.9% at ff_cold (interpolated at exactly 6 dB
+below the bench's own peak, float mode with F_MIN = 30, schematic, `signoff run` on commit d5b91ab). The limit is 20% at every corner.
 
 **Cause:** the published design raised the load in mode II with its reconfigurable transformer, so
 that t, the ratio of load to switch resistance, stayed the same when only part of the array switched.
@@ -10,7 +10,8 @@ PAUFLO keeps the 50 ohm side load. At state C about half the switches are ON, so
 (vcasn - Vth to vcasp + Vth), so N2 and P2 conduct briefly every cycle. The ON cells still pay
 C_b vdd2^2 f each.
 
-**Attempts (state C, schematic):**
+**Attempts (state C, schematic):** these are state-C runs of the backoff fixture made while designing,
+on the working tree of the time, and are not kept in the project.
 
 | Attempt | Change | tt | ss_hot |
 |---|---|---|---|

@@ -18,7 +18,8 @@ plates from -0.75 V to 2.52 V. After the first fix it still gave 1.90 V.
 - The stress bench measures each cell from the last fall of its N1 gate, the moment it stops
   switching. It prints the ON-state peak separately as on_vmax_v.
 
-After the fix the floated-cell figure at tt is 1.58 V.
+After the fix the floated-cell figure is 1.61 V at tt, 1.46 V at ss_hot and 1.56 V at ss_cold
+(`signoff run` on commit d5b91ab), so the row is still just unmet at tt and stays in signoff/pending.
 
-**Open:** the ON-state peak is 1.99 V on N2's drain-source at tt (on_vmax_v), during the rising edge
+**Open:** the ON-state peak is 1.98 V on N2's drain-source at tt (on_vmax_v), during the rising edge
 of the plate. It is outside the float_stress row but is a reliability item for the datasheet.

@@ -8,13 +8,20 @@ lo_a swung 0.15 V to 1.05 V, and the coupled P1 gate never rose to vdd2, so P1 n
 The switch resistance also doubles at ss. With the Q-10 series inductor (10.7 ohm a side) and the
 50 ohm side load, the slow corners lose about 1.3 dB more than tt.
 
-**Attempts (fullscale, schematic):**
+**Attempts (fullscale, schematic):** attempts 1 to 3 are `signoff sim` runs of fullscale on the working
+tree of the time.
 
 | Attempt | Change | ss_hot | ss_cold | tt |
 |---|---|---|---|---|
 | 1 | first cut | 7.51 dBm, 27.6% | 7.63 dBm, 29.1% | 11.69 dBm, 38.2% |
 | 2 | LO chain 2.5/10/40 um, AOI21 plus two inverters in each gate path | not run | 8.64 dBm, 30.4% | 11.91 dBm, 36.9% |
 | 3 | switches and unit capacitor 1.5x, series inductor 4.75 nH | 9.39 dBm, 28.1% | 9.97 dBm, 31.7% | 13.09 dBm, 37.5% |
+| as committed | attempt 3 with the PRE changes of the float-entry fix | 9.19 dBm, 27.7% | 9.81 dBm, 31.4% | 13.07 dBm, 37.7% |
+
+The last row is from `signoff run` on commit d5b91ab. While the PRE changes went in, the inverter that
+feeds fl to N1's driver was first drawn at minimum size. The LO kicked the gate of the AOI21's series
+PMOS through it, N1's duty cycle fell from 41% to 33%, and ss_cold lost 1.1 dB until the inverter
+was made stronger.
 
 **Status:** still short at both slow corners, so pout_peak (and de_peak at ss_hot) stay in
 signoff/pending with these figures. The next step is a lower-loss output network rather than wider
