@@ -10,27 +10,32 @@ option numdgt=7
 
 tran 5p 8n
 wrdata backoff_0.txt v(out) v(vdd2) i(vvdd2) v(vdd) i(vvdd)
+rusage time
 
 alterparam fset=30
 alterparam code=63
 reset
 tran 5p 8n
 wrdata backoff_1.txt v(out) v(vdd2) i(vvdd2) v(vdd) i(vvdd)
+rusage time
 
 alterparam code=26
 reset
 tran 5p 8n
 wrdata backoff_2.txt v(out) v(vdd2) i(vvdd2) v(vdd) i(vvdd)
+rusage time
 
 alterparam code=22
 reset
 tran 5p 8n
 wrdata backoff_3.txt v(out) v(vdd2) i(vvdd2) v(vdd) i(vvdd)
+rusage time
 
 alterparam code=15
 reset
 tran 5p 8n
 wrdata backoff_4.txt v(out) v(vdd2) i(vvdd2) v(vdd) i(vvdd)
+rusage time
 
 alterparam code=12
 reset

@@ -9,11 +9,13 @@ option numdgt=7
 
 tran 5p 8n
 wrdata band_2200.txt v(out) v(vdd2) i(vvdd2) v(vdd) i(vvdd)
+rusage time
 
 alterparam f0=2.44e9
 reset
 tran 5p 8n
 wrdata band_2440.txt v(out) v(vdd2) i(vvdd2) v(vdd) i(vvdd)
+rusage time
 
 alterparam f0=2.7e9
 reset

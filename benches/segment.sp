@@ -9,6 +9,7 @@ option numdgt=7
 
 tran 5p 8n
 wrdata segment_3.txt v(out) v(vdd2) i(vvdd2) v(vdd) i(vvdd)
+rusage time
 
 alterparam code=4
 reset

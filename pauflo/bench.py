@@ -58,12 +58,12 @@ def clock_edge(time, clock, near, level):
 
 
 def cpu_seconds():
-    """ngspice's own analysis time for the whole deck, from rusage time at its end."""
+    """ngspice's analysis time for the deck: the sum of rusage time after each analysis."""
     text = (run_dir() / "run.log").read_text(errors="replace")
     found = re.findall(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", text)
     if not found:
-        raise MeasurementError("run.log has no 'Total analysis time' line; the deck must end with rusage time")
-    return float(found[-1])
+        raise MeasurementError("run.log has no 'Total analysis time' line; the deck must run rusage time after each analysis")
+    return sum(float(value) for value in found)
 
 
 def report(figures):

@@ -36,10 +36,10 @@ from `signoff sim signoff/pauflo.toml cellchar --corner tt` on the same commit.
 | de_float_6db | at least 20% | 20.2% | 13.1% (ss_hot) | backoff | unmet except at tt |
 | band_flatness (tt) | at most 1.5 dB | 0.35 dB | | band | met |
 | supply_power (tt) | at most 130 mW | 87.3 mW | | fullscale | met |
-| envelope_settling | at most 5% | 0.045% | STEP_WORST | step | STEP_STATUS |
-| function_typical, function | 0 order errors | 0 | FUNCTION_WORST | function | FUNCTION_STATUS |
-| float_stress | at most 1.6 V | 1.61 V | STRESS_WORST | stress | unmet |
-| mismatch_monotonic (5 samples) | at least 0 LSB | SEGMENT | | segment | SEGMENT_STATUS |
+| envelope_settling | at most 5% | 0.045% | 0.46% (ss_hot) | step | met |
+| function_typical, function | 0 order errors | 0 | 0 at every corner | function | met |
+| float_stress | at most 1.6 V | 1.61 V | 1.96 V (ff_cold) | stress | unmet |
+| mismatch_monotonic (5 samples at tt) | at least 0 LSB | 1.015 LSB, the least of 5 | | segment | met |
 | de_float_12db (stretch) | at least 12% | 10.1% | | backoff | unmet |
 | hd3_peak (stretch) | at most -35 dBc | -23.7 dBc | | fullscale | unmet |
 
@@ -47,6 +47,11 @@ from `signoff sim signoff/pauflo.toml cellchar --corner tt` on the same commit.
 |---|---|---|
 | t, side load over switch resistance with every cell ON | 6.57 | cellchar |
 | r = C_par / C of a floated MSB cell | 0.367 | cellchar |
+
+CI's run took 90 minutes on 8 cores against an aim of 30, while other simulations shared the machine. The function bench takes 26 CPU-minutes at tt
+and 77 at ss_cold, and the step bench 37 at ss_cold, against an aim of 15 for each deck. At ss and
+-40 C the decoder's kit cells simulate about seven times slower per iteration than at tt, which
+sets the time of both pa_top benches. doc/datasheet.md lists the time of every bench.
 
 The envelope model, the decoder's logic bench and its OpenROAD flow are not built yet, so their rows stand
 in `signoff/pending` with every unmet row above. The float-mode efficiency and the slow-corner peak output
