@@ -1,26 +1,79 @@
-"""backoff: float-mode drain efficiency at exactly 6 dB and 12 dB below the bench's own peak."""
+"""backoff: float-mode drain efficiency at 6 dB and 12 dB below the bench's own peak, at the trimmed operating point."""
 
-from pauflo.bench import cpu_seconds, main, state, table
+from pauflo.bench import cpu_seconds, main, run_dir, state, table
 from pauflo.measure import backoff_value
+from pauflo.waveform import MeasurementError
 
 F0 = 2.44e9
-FLOAT_STATES = 5
+F_MIN = 30
 REQUIRED = ["v(out)", "v(vdd2)", "i(vvdd2)", "v(vdd)", "i(vvdd)"]
 
 
+def read_states():
+    """(index, mode, floated count, code) of every state the deck ran, in run order."""
+    path = run_dir() / "backoff_states.txt"
+    if not path.is_file():
+        raise MeasurementError("backoff_states.txt is missing")
+    states = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        words = line.split()
+        try:
+            index, mode, count, code = (int(float(word)) for word in words)
+        except ValueError:
+            raise MeasurementError(f"backoff_states.txt line {number} is not four integers: {line!r}") from None
+        states.append((index, mode, count, code))
+    if [item[0] for item in states] != list(range(len(states))):
+        raise MeasurementError("backoff_states.txt does not number its states 0, 1, 2, ...")
+    return states
+
+
+def adjacent_pair(points, target):
+    """The two adjacent floated counts whose state C brackets target, as ((count, dbm, de), ...)."""
+    by_count = {count: (dbm, de) for count, dbm, de in points}
+    for count in sorted(by_count):
+        if count + 1 in by_count:
+            upper, lower = by_count[count], by_count[count + 1]
+            if upper[0] >= target >= lower[0]:
+                return (count, *upper), (count + 1, *lower)
+    raise MeasurementError(f"no two adjacent floated counts from F_MIN = {F_MIN} up bracket {target:.3f} dBm "
+                           f"(state C at {sorted((c, round(d, 3)) for c, d, _ in points)})")
+
+
 def figures():
-    peak = state(table("backoff_0.txt", REQUIRED), F0)
-    floats = [state(table(f"backoff_{k}.txt", REQUIRED), F0) for k in range(1, FLOAT_STATES + 1)]
-    points = [(found["pout_dbm"], found["de_pct"]) for found in floats]
-    found = {"peak_dbm": peak["pout_dbm"], "state_c_dbm": floats[0]["pout_dbm"]}
-    for backoff in (6, 12):
-        value, target, lower, upper = backoff_value(points, peak["pout_dbm"], backoff)
-        found[f"de{backoff}_pct"] = value
-        found[f"de{backoff}_lower_state"] = lower + 1
-        found[f"de{backoff}_upper_state"] = upper + 1
-    for k, item in enumerate(floats, start=1):
-        found[f"state{k}_dbm"] = item["pout_dbm"]
-        found[f"state{k}_de_pct"] = item["de_pct"]
+    states = read_states()
+    measured = {index: state(table(f"backoff_{index}.txt", REQUIRED), F0) for index, *_ in states}
+    peaks = [index for index, mode, _, _ in states if mode == 0]
+    if peaks != [0]:
+        raise MeasurementError("the first state, and only it, must be the ground-mode peak")
+    if any(mode == 1 and count < F_MIN for _, mode, count, _ in states):
+        raise MeasurementError(f"a float state floats fewer than F_MIN = {F_MIN} LSBs, which the decoder never does")
+    peak = measured[0]["pout_dbm"]
+    found = {"peak_dbm": peak}
+
+    # 6 dB: state C (every non-floated cell ON) at two adjacent counts
+    state_c = [(count, measured[index]["pout_dbm"], measured[index]["de_pct"])
+               for index, mode, count, code in states if mode == 1 and code >= 63 - count]
+    first, second = adjacent_pair(state_c, peak - 6)
+    value, *_ = backoff_value([first[1:], second[1:]], peak, 6)
+    found.update({"de6_pct": value, "de6_fcount_lower": first[0], "de6_fcount_upper": second[0],
+                  "de6_lower_dbm": first[1], "de6_upper_dbm": second[1]})
+
+    # 12 dB: float codes below state C at the count nearer 6 dB
+    counts = {count for _, mode, count, code in states if mode == 1 and code < 63 - count}
+    if len(counts) != 1:
+        raise MeasurementError(f"the 12 dB states must share one floated count, not {sorted(counts)}")
+    count = counts.pop()
+    nearer = min((first, second), key=lambda item: abs(item[1] - (peak - 6)))
+    if count != nearer[0]:
+        raise MeasurementError(f"the 12 dB states float {count} LSBs, not {nearer[0]}, the count nearer 6 dB")
+    codes = [(code, measured[index]["pout_dbm"], measured[index]["de_pct"])
+             for index, mode, floated, code in states if mode == 1 and floated == count and code < 63 - count]
+    codes.append((63 - count, nearer[1], nearer[2]))
+    value, _, lower, upper = backoff_value([item[1:] for item in codes], peak, 12)
+    found.update({"de12_pct": value, "de12_fcount": count, "de12_code_lower": codes[lower][0],
+                  "de12_code_upper": codes[upper][0]})
+
+    found["states"] = len(states)
     found["cpu_s"] = cpu_seconds()
     return found
 
