@@ -3,9 +3,9 @@ PYTHON ?= python3
 CONFIG := signoff/pauflo.toml
 TYPICAL := fullscale backoff band step function stress segment idle powerup cellchar
 
-.PHONY: all decoder typical corners test pytest signoff clean
+.PHONY: all decoder cosim typical corners test pytest signoff clean
 
-all: decoder typical
+all: decoder cosim typical
 
 decoder: build/pa_decoder.spice
 
@@ -13,22 +13,37 @@ build/pa_decoder.spice: rtl/pa_decoder.sv flow/synth_decoder.tcl flow/spice_netl
 	mkdir -p build
 	TMPDIR=/tmp yosys -q -c flow/synth_decoder.tcl
 
+# The pa_top benches run the RTL in Verilator through d_cosim, split over two libraries because a
+# d_cosim vector holds at most 32 bits. vlnggen names each library after its first source file.
+# Both libraries define the same Vlng classes, and ngspice loads them with RTLD_GLOBAL, so the
+# second one would silently run the first one's logic. We link them again with -Bsymbolic to keep
+# each library's calls inside itself.
+cosim: build/decoder_en.so build/decoder_fl.so
+
+build/decoder_%.so: benches/cosim/decoder_%.v rtl/pa_decoder.sv
+	mkdir -p build
+	rm -f $@
+	cd build && ngspice vlnggen ../benches/cosim/decoder_$*.v ../rtl/pa_decoder.sv > decoder_$*.log 2>&1 || (tail -20 decoder_$*.log; exit 1)
+	@test -f $@ || (tail -20 build/decoder_$*.log; echo "vlnggen made no $@"; exit 1)
+	cd build/decoder_$*_obj_dir && g++ --shared -Wl,-Bsymbolic verilator_shim.o verilated.o verilated_threads.o \
+		Vlng__ALL.a -pthread -lpthread -o ../decoder_$*.so
+
 # a missed row or a failed run makes the target fail, after every bench has run
-typical: decoder
+typical: decoder cosim
 	status=0; for bench in $(TYPICAL); do signoff sim $(CONFIG) $$bench --corner tt || status=1; done; exit $$status
 
 # every bench at every corner, one run folder each; signoff run only simulates a bench where a row needs it
-corners: decoder
+corners: decoder cosim
 	status=0; for bench in $(TYPICAL); do for corner in tt ss_hot ss_cold ff_cold; do \
 		signoff sim $(CONFIG) $$bench --corner $$corner --out build/corners/$$bench-$$corner || status=1; done; done; \
 	exit $$status
 
-test: decoder pytest signoff
+test: decoder cosim pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: decoder
+signoff: decoder cosim
 	signoff run $(CONFIG)
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending

@@ -1,12 +1,12 @@
 """function: the output of each dwell through the decoder, and adjacent dwells that do not rise."""
 
-from pauflo.bench import clock_edge, cpu_seconds, main, table
+from pauflo.bench import cells_on_under_reset, clock_edge, cpu_seconds, main, table
 from pauflo.measure import dbm, order_faults, output_power
 from pauflo.waveform import MeasurementError, Window
 
 
 F0 = 2.44e9
-FIRST_EDGE = 2.5e-9
+FIRST_EDGE = 7.5e-9
 CLOCK = 5e-9
 CYCLES = 6
 # (mode, code) in bench order; state C is float code 63
@@ -30,6 +30,12 @@ def figures():
         found[f"dwell{k}_{'float' if mode else 'ground'}{code}_dbm"] = power
         dwells.append((mode, power))
     errors = len(order_faults(dwells))
+
+    # Reset is held over a clk edge with a float code applied, so flops that ignore it show here.
+    reset_on = cells_on_under_reset("function_enables.txt", level)
+    found["reset_cells_on"] = len(reset_on)
+    errors += len(reset_on)
+
     # State C must beat the same ON cells with the floated ones grounded, or nothing floats.
     state_c = dwells[STATE_C][1]
     ground = dwells[GROUND_MATCH][1]

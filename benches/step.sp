@@ -2,8 +2,9 @@ PAUFLO step: code 0 to 63 in ground mode through the decoder, loaded by the clk 
 .param f0=2.44e9
 .include $ROOT/benches/top_fixture.inc
 
-* code 63 is set up 2.5 ns before the edge at 7.5 ns; mode and fcount stay 0
-Vc5 c5 0 pwl(0 0 5n 0 5.05n {vdd})
+* Code 63 is applied from the start while reset is held over the clk edge at 2.5 ns, so every
+* cell is OFF (the enables of code 0) until the edge at 7.5 ns loads it. Mode and fcount stay 0.
+Vc5 c5 0 {vdd}
 Rc5 c5 code_5 {rin}
 Rc4 c5 code_4 {rin}
 Rc3 c5 code_3 {rin}
@@ -26,6 +27,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata step.txt v(out) v(clk)
+wrdata step_enables.txt v(en_m_14) v(en_m_13) v(en_m_12) v(en_m_11) v(en_m_10) v(en_m_9) v(en_m_8) v(en_m_7) v(en_m_6) v(en_m_5) v(en_m_4) v(en_m_3) v(en_m_2) v(en_m_1) v(en_m_0) v(en_b_1) v(en_b_0) v(fl_m_14) v(fl_m_13) v(fl_m_12) v(fl_m_11) v(fl_m_10) v(fl_m_9) v(fl_m_8) v(fl_m_7) v(fl_m_6) v(fl_m_5) v(fl_m_4) v(fl_m_3) v(fl_m_2) v(fl_m_1) v(fl_m_0) v(fl_b_1) v(fl_b_0)
 rusage time
 .endc
 .end

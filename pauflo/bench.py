@@ -57,6 +57,30 @@ def clock_edge(time, clock, near, level):
     return best
 
 
+# Cells of one array half as the decoder names them, and the time to which the top fixture holds
+# reset low (trst) with clk running
+CELLS = [("m", index) for index in range(14, -1, -1)] + [("b", 1), ("b", 0)]
+RESET_RELEASE = 5e-9
+
+
+def enable_columns():
+    return [f"v({kind}_{group}_{index})" for kind in ("en", "fl") for group, index in CELLS]
+
+
+def cells_on_under_reset(name, level, release=RESET_RELEASE):
+    """Names of the cells whose en or fl enable rises above level while rst_n is held low."""
+    data = table(name, enable_columns())
+    held = data["time"] <= release
+    if held.sum() < 2:
+        raise MeasurementError(f"{name} has no samples before reset is released at {release:.3g} s")
+    found = []
+    for group, index in CELLS:
+        enables = [data[f"v({kind}_{group}_{index})"][held] for kind in ("en", "fl")]
+        if max(max(enable) for enable in enables) > level:
+            found.append(f"{group}{index}")
+    return found
+
+
 def cpu_seconds():
     """ngspice's analysis time for the deck: the sum of rusage time after each analysis."""
     text = (run_dir() / "run.log").read_text(errors="replace")

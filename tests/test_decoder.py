@@ -13,11 +13,14 @@ REPO = Path(__file__).resolve().parents[1]
 RTL = REPO / "rtl" / "pa_decoder.sv"
 BENCH = REPO / "tests" / "cases" / "decoder_tb.sv"
 NETLIST = REPO / "build" / "pa_decoder.spice"
+GATES = REPO / "build" / "pa_decoder.v"
 BUILD = ["yosys", "-q", "-c", "flow/synth_decoder.tcl"]
 BUILD_INPUTS = [RTL, REPO / "flow" / "synth_decoder.tcl", REPO / "flow" / "spice_netlist.py"]
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT = PDK_ROOT / "ihp-sg13g2"
+CELL_MODELS = [KIT / "libs.ref" / "sg13g2_stdcell" / "verilog" / name
+               for name in ("sg13g2_stdcell.v", "sg13g2_udp.v")]
 
 MSB_CELLS = [f"m{index}" for index in range(15)]
 CELLS = MSB_CELLS + ["b1", "b0"]
@@ -101,8 +104,18 @@ def parse_outputs(words):
     return {cell: STATE[pair] for cell, pair in enables.items()}
 
 
+def build_netlists():
+    """Runs the synthesis flow if its outputs are missing or older than its inputs."""
+    outputs = [NETLIST, GATES]
+    if any(not path.exists() or any(path.stat().st_mtime < source.stat().st_mtime
+                                     for source in BUILD_INPUTS) for path in outputs):
+        subprocess.run(BUILD, check=True, cwd=REPO, env={**os.environ, "TMPDIR": "/tmp"})
+
+
 class Rtl:
-    def __init__(self, work, f_min=None):
+    """The decoder in Icarus, from the RTL or, with gates, from the Yosys cell netlist."""
+
+    def __init__(self, work, f_min=None, gates=None):
         if shutil.which("iverilog") is None or shutil.which("vvp") is None:
             pytest.fail("iverilog and vvp must be on PATH for the decoder tests")
         self.work = work
@@ -110,7 +123,18 @@ class Rtl:
         command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(self.image), "-s", "decoder_tb"]
         if f_min is not None:
             command.append(f"-DDECODER_F_MIN={f_min}")
-        subprocess.run(command + [str(RTL), str(BENCH)], check=True, cwd=work)
+        if gates is None:
+            sources = [RTL]
+        else:
+            # The kit's cell models use ifnone on edge paths, which Icarus refuses in specify blocks.
+            missing = [str(path) for path in CELL_MODELS if not path.exists()]
+            if missing:
+                pytest.fail(f"kit cell models missing: {missing}")
+            command += ["-gno-specify", "-DDECODER_NETLIST", "-Wno-implicit", "-Wno-portbind"]
+            sources = [gates] + CELL_MODELS
+        result = subprocess.run(command + [str(path) for path in sources] + [str(BENCH)],
+                                cwd=work, capture_output=True, text=True)
+        assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
         self.f_min, _ = self.run([])
 
     def run(self, vectors):
@@ -255,6 +279,54 @@ def test_other_f_min(tmp_path, f_min):
             assert on_capacitance(states[code]) == 1
 
 
+# RTL against the cell netlist
+
+def every_input_vector():
+    """Reset, every code, mode and fcount with a clk edge each, then reset while cells float."""
+    vectors = reset_vectors()
+    for mode in (0, 1):
+        for fcount in range(64):
+            vectors += sweep(mode, fcount)
+    return vectors + [(0, 0, 63, 1, 63), (1, 0, 63, 1, 63), (1, 1, 63, 1, 63)]
+
+
+def mismatches(first, second, vectors):
+    """Vectors after which the two decoders print different output words, either way round."""
+    _, first_words = first.run(vectors)
+    _, second_words = second.run(vectors)
+    return [(number, vector) for number, (vector, one, other)
+            in enumerate(zip(vectors, first_words, second_words)) if one != other]
+
+
+@pytest.fixture(scope="module")
+def gates(tmp_path_factory):
+    build_netlists()
+    return Rtl(tmp_path_factory.mktemp("gates"), gates=GATES)
+
+
+def test_netlist_equals_rtl(rtl, gates):
+    vectors = every_input_vector()
+    found = mismatches(rtl, gates, vectors)
+    assert not found, f"{len(found)} vectors differ, first {found[:5]}"
+
+    # The netlist must also be free of unknowns after reset
+    _, words = gates.run(vectors)
+    assert all(parse_outputs(after) is not None for _, after in words[1:])
+
+
+def test_equivalence_catches_a_changed_netlist(rtl, tmp_path):
+    build_netlists()
+    text = GATES.read_text()
+    assert text.count("sg13g2_or2_1 ") == 1
+    changed = tmp_path / "pa_decoder.v"
+    changed.write_text(text.replace("sg13g2_or2_1 ", "sg13g2_and2_1 "))
+    assert mismatches(rtl, Rtl(tmp_path, gates=changed), every_input_vector())
+
+
+def test_equivalence_catches_a_changed_rtl(gates, tmp_path):
+    assert mismatches(Rtl(tmp_path, f_min=21), gates, every_input_vector())
+
+
 # Cell netlist in ngspice
 
 def source(name, node, points, vdd):
@@ -275,9 +347,7 @@ def levels(times, values, edge=0.05):
 def test_netlist_in_ngspice(rtl, tmp_path):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice must be on PATH for the netlist test")
-    if not NETLIST.exists() or any(NETLIST.stat().st_mtime < source.stat().st_mtime
-                                   for source in BUILD_INPUTS):
-        subprocess.run(BUILD, check=True, cwd=REPO, env={**os.environ, "TMPDIR": "/tmp"})
+    build_netlists()
 
     subckt = re.search(r"^\.subckt\s+pa_decoder\s+(.*?)^(?!\+)", NETLIST.read_text(),
                        re.MULTILINE | re.DOTALL).group(1)
@@ -343,6 +413,90 @@ wrdata {tmp_path / "outputs.txt"} {probes}
     reference = Reference(rtl.f_min)
     expected = [reference.apply(*vector) for vector in vectors]
     assert rtl.check(vectors) == expected
+
+    for sample, state in zip(samples, expected):
+        voltages = [np.interp(sample * 1e-9, time, wave) for wave in waves.T]
+        bits = {}
+        for port, voltage in zip(outputs, voltages):
+            assert voltage < 0.1 * vdd or voltage > 0.9 * vdd, f"{port} at {voltage:.3f} V"
+            bits[port] = int(voltage > vdd / 2)
+        seen = {f"m{index}": (bits[f"en_m_{index}"], bits[f"fl_m_{index}"]) for index in range(15)}
+        seen["b1"] = (bits["en_b_1"], bits["fl_b_1"])
+        seen["b0"] = (bits["en_b_0"], bits["fl_b_0"])
+        assert {cell: STATE[pair] for cell, pair in seen.items()} == state, f"at {sample} ns"
+
+
+# Co-simulated decoder of the pa_top benches
+
+FIXTURE = REPO / "benches" / "top_fixture.inc"
+COSIM = [REPO / "build" / f"decoder_{side}.so" for side in ("en", "fl")]
+COSIM_INPUTS = [RTL] + [REPO / "benches" / "cosim" / f"decoder_{side}.v" for side in ("en", "fl")]
+
+
+def test_cosim_in_ngspice(rtl, tmp_path):
+    """The top fixture's decoder section, bridges and buffers included, against the reference."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice must be on PATH for the co-simulation test")
+    if any(not path.exists() or any(path.stat().st_mtime < source.stat().st_mtime
+                                    for source in COSIM_INPUTS) for path in COSIM):
+        subprocess.run(["make", "cosim"], check=True, cwd=REPO, capture_output=True)
+
+    fixture = FIXTURE.read_text()
+    section = fixture[fixture.index("* amplitude clock"):fixture.index("* Core")]
+    section = section.replace("$ROOT", str(REPO))
+
+    # Float code 40 under reset with clk running, then PRE, FLOAT, ground mode and float mode again
+    vdd, period, first_edge, release = 1.2, 2.0, 1.0, 2.0
+    inputs = [(40, 1, 36), (13, 1, 38), (13, 1, 38), (63, 1, 38), (38, 0, 25), (6, 1, 2), (6, 1, 2)]
+    edges = [first_edge + period * number for number in range(len(inputs))]
+    starts = [0.0] + [edge - period / 2 for edge in edges[1:]]
+    samples = [edge + 0.8 for edge in edges]
+
+    stimulus = source("mode", "mode", levels(starts, [mode for _, mode, _ in inputs]), vdd)
+    for bit in range(6):
+        stimulus += source(f"code{bit}", f"code_{bit}",
+                           levels(starts, [code >> bit & 1 for code, _, _ in inputs]), vdd)
+        stimulus += source(f"fcount{bit}", f"fcount_{bit}",
+                           levels(starts, [fcount >> bit & 1 for _, _, fcount in inputs]), vdd)
+
+    outputs = [f"{kind}_{group}_{index}" for kind in ("en", "fl")
+               for group, indices in (("m", range(14, -1, -1)), ("b", (1, 0))) for index in indices]
+    loads = "".join(f"C{port} {port} 0 5f\n" for port in outputs)
+    deck = f"""* pa_top decoder co-simulation at tt
+.lib {KIT}/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.include {KIT}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.option method=gear reltol=1e-4
+.param vdd={vdd} tedge=30p tclk={period}n tclk0={first_edge}n trst={release}n rin=200
+
+Vvdd vdd 0 {{vdd}}
+{section}
+{loads}
+{stimulus}
+.control
+set num_threads=1
+tran 50p {samples[-1] + 0.5}n
+set wr_singlescale
+set wr_vecnames
+wrdata {tmp_path / "outputs.txt"} {" ".join(f"v({port})" for port in outputs)}
+.endc
+.end
+"""
+    (tmp_path / "cosim.cir").write_text(deck)
+    osdi = KIT / "libs.tech" / "ngspice" / "osdi"
+    (tmp_path / ".spiceinit").write_text(
+        f"osdi '{osdi}/psp103.osdi'\nosdi '{osdi}/psp103_nqs.osdi'\nset num_threads=1\n")
+    result = subprocess.run(["ngspice", "-b", "cosim.cir"], cwd=tmp_path, capture_output=True,
+                            text=True, timeout=120)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+
+    table = np.loadtxt(tmp_path / "outputs.txt", skiprows=1)
+    time, waves = table[:, 0], table[:, 1:]
+
+    vectors = [(1, 0) + inputs[0]] + [(1, 1) + value for value in inputs[1:]]
+    reference = Reference(rtl.f_min)
+    expected = [reference.apply(*vector) for vector in vectors]
+    assert expected[0] == {cell: "OFF" for cell in CELLS}
+    assert any(state == "PRE" for state in expected[1].values())
 
     for sample, state in zip(samples, expected):
         voltages = [np.interp(sample * 1e-9, time, wave) for wave in waves.T]

@@ -24,7 +24,12 @@ module decoder_tb;
   // Each vector line is "edge rst_n code mode fcount". Inputs are applied with clk low, and the
   // outputs are printed once before the optional rising edge and once after it.
   initial begin
+    // The cell netlist has F_MIN built in, with no parameter to print
+`ifdef DECODER_NETLIST
+    $display("F_MIN -1");
+`else
     $display("F_MIN %0d", dut.F_MIN);
+`endif
     if (!$value$plusargs("vectors=%s", vectors))
       $fatal(1, "no +vectors= file given");
     file = $fopen(vectors, "r");
