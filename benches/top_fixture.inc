@@ -29,6 +29,9 @@ Rrst rst_s rst_n {rin}
 * input and output cells, so the bench sources see a gate load and the enables a real edge.
 * Every bridge sets its own delays and edges, since XSPICE defaults them to 1 ns. Two d_cosim
 * instances with the same irreversible value crash ngspice, and with 0 the outputs never move.
+* XSPICE devices make ngspice cut trtol from 7 to 1, which doubled the time points of step. We
+* set it back to the value of every other deck, so figures stay comparable with fullscale.
+.option xtrtol=7
 .model decoder_en d_cosim simulation="$ROOT/build/decoder_en.so" delay=0 irreversible=1
 .model decoder_fl d_cosim simulation="$ROOT/build/decoder_fl.so" delay=0 irreversible=2
 .model decoder_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p
