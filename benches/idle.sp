@@ -11,7 +11,7 @@ Vlop lop_s 0 pulse(0 {vdd} 0 {tedge} {tedge} {0.5/f0-tedge} {1/f0})
 Rlop lop_s lo_p 50
 Vlon lon_s 0 pulse({vdd} 0 0 {tedge} {tedge} {0.5/f0-tedge} {1/f0})
 Rlon lon_s lo_n 50
-Xlodrv lo_p lo_n lo_a lo_b vdd_bench 0 pa_lodrv
+Xlodrv lo_p lo_n lo_an lo_ap lo_bn lo_bp vdd_bench 0 pa_lodrv
 Xbias vcasn_b vcasp_b vpb_b vdd2_ladder 0 pa_bias
 
 * ammeters on the bias taps
@@ -29,7 +29,7 @@ Xdfl fl fl_i vdd_bench 0 sg13g2_buf_2
 * the summing node as the other cells hold it: DC to ground through the balun, 0.9 pF of array
 Rrf rf 0 50
 Crf rf 0 0.9p
-Xcell rf plate lo_a en fl vcasn vcasp vpb vdd vdd2 0 pa_cell units=4
+Xcell rf plate lo_an lo_ap en fl vcasn vcasp vpb vdd vdd2 0 pa_cell units=4
 
 .tran 5p 40n
 .control

@@ -11,7 +11,7 @@ from pauflo.netlist import instance_devices, subckt_devices
 def figures():
     ports, devices = subckt_devices("circuits/pa_cell.spice", "pa_cell")
     connections = {port: port for port in ports}
-    connections.update(vss="0", lo="lo_a")
+    connections.update(vss="0", lon="lo_an", lop="lo_ap")
     devices = instance_devices(ports, devices, "xcell", connections)
     data = table("powerup.txt", ["v(vdd)", "v(vdd2)", "v(xcell.h)", "v(xcell.q)"])
     volts, device, pair, when = device_stress(data, devices)

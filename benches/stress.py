@@ -1,7 +1,8 @@
-"""stress: largest terminal voltage of any device in a floated cell, from the moment it stops switching.
+"""stress: largest terminal voltage of any device in a floated cell, and in an ON cell at full scale and at state C.
 
 A cell floats from the last fall of its N1 gate (gn) on, because its last ON transition can come after the
-enable. Before that moment the cell is ON, and the ON-state peak is printed as on_vmax_v for the datasheet.
+enable. Cell 0 of each side stays ON through the whole run, and the floated cells are ON until FULL_NS, so
+both count as ON cells at full scale; cell 0 also counts at state C and through the entries between.
 """
 
 import numpy as np
@@ -11,7 +12,11 @@ from pauflo.measure import device_stress
 from pauflo.waveform import MeasurementError
 from pauflo.netlist import instance_devices, subckt_devices
 
-from benches.gen_decks import CELL, ENTRY_NS, GROUPS, PERIOD_NS, RECORDED, cell_connections
+from benches.gen_decks import (CELL, ENTRY_NS, FULL_NS, GROUPS, ON_RECORDED, PERIOD_NS, PRE_NS, RECORDED,
+                               cell_connections)
+
+# ON stress is taken after the enables' first edge has settled
+ON_FROM = 1e-9
 
 
 def entry_time(time, gate, earliest):
@@ -31,32 +36,47 @@ def scheduled(index):
     return (ENTRY_NS + (PERIOD_NS / 2 if group == "B" else 0)) * 1e-9
 
 
+def worse(first, second):
+    return second if first is None or second[0] > first[0] else first
+
+
+def during(data, keep):
+    return {name: values[keep] for name, values in data.items()}
+
+
 def figures():
     ports, devices = subckt_devices(CELL, "pa_cell")
     data = table("stress.txt", ["v(out)"])
-    worst, on_worst, plates = None, None, []
+    time = data["time"]
+    if time[-1] < (ENTRY_NS + PRE_NS + 2) * 1e-9:
+        raise MeasurementError("the run ends before state C has settled")
+    full = (time >= ON_FROM) & (time < FULL_NS * 1e-9)
+    state_c = time >= (ENTRY_NS + PRE_NS + 0.5) * 1e-9
+    worst, on_full, on_state_c, on_any, plates = None, None, None, None, []
     for side in "pn":
         for index in RECORDED:
             path = f"xdut.xarray.xm{side}{index}"
             cell = instance_devices(ports, devices, path, cell_connections(side, index))
-            start = entry_time(data["time"], data[f"v({path}.gn)"], scheduled(index))
-            keep = data["time"] >= start
-            nodes = {name: values[keep] for name, values in data.items()}
-            found = device_stress(nodes, cell)
-            if worst is None or found[0] > worst[0]:
-                worst = found
-            if index in GROUPS["A"] + GROUPS["B"]:
-                before = (data["time"] >= 1e-9) & ~keep
-                found = device_stress({name: values[before] for name, values in data.items()}, cell)
-                if on_worst is None or found[0] > on_worst[0]:
-                    on_worst = found
-            plates.append(nodes[f"v(xdut.xarray.pl_m{side}{index})"])
-    volts, device, pair, when = worst
+            start = entry_time(time, data[f"v({path}.gn)"], scheduled(index))
+            keep = time >= start
+            worst = worse(worst, device_stress(during(data, keep), cell))
+            on_full = worse(on_full, device_stress(during(data, full), cell))
+            plates.append(data[f"v(xdut.xarray.pl_m{side}{index})"][keep])
+        for index in ON_RECORDED:
+            path = f"xdut.xarray.xm{side}{index}"
+            cell = instance_devices(ports, devices, path, cell_connections(side, index))
+            on_full = worse(on_full, device_stress(during(data, full), cell))
+            on_state_c = worse(on_state_c, device_stress(during(data, state_c), cell))
+            on_any = worse(on_any, device_stress(during(data, time >= ON_FROM), cell))
+    on_any = worse(worse(on_any, on_full), on_state_c)
     plates = np.concatenate(plates)
-    print(f"# worst: {device} {pair} at {when * 1e9:.3f} ns")
-    print(f"# worst while ON: {on_worst[1]} {on_worst[2]} at {on_worst[3] * 1e9:.3f} ns")
-    return {"vmax_v": volts, "on_vmax_v": on_worst[0], "plate_min_v": float(plates.min()), "plate_max_v": float(plates.max()),
-            "cpu_s": cpu_seconds()}
+    print(f"# worst while floating: {worst.device} {worst.pair} at {worst.time * 1e9:.3f} ns")
+    print(f"# worst ON at full scale: {on_full.device} {on_full.pair} at {on_full.time * 1e9:.3f} ns")
+    print(f"# worst ON at state C: {on_state_c.device} {on_state_c.pair} at {on_state_c.time * 1e9:.3f} ns")
+    print(f"# worst ON: {on_any.device} {on_any.pair} at {on_any.time * 1e9:.3f} ns")
+    return {"vmax_v": worst.volts, "on_vmax_v": on_any.volts, "on_full_vmax_v": on_full.volts,
+            "on_state_c_vmax_v": on_state_c.volts, "plate_min_v": float(plates.min()),
+            "plate_max_v": float(plates.max()), "cpu_s": cpu_seconds()}
 
 
 if __name__ == "__main__":

@@ -1,10 +1,12 @@
 * PAUFLO bias: rppd ladder across vdd2 for the cascode gates and the P1 level
-* Taps at 0.77, 0.52 and 0.48 of vdd2; 14 kOhm in all, 0.4 mW at 2.4 V; no cell draws DC current from it
-* vpb sits where the coupled P1 gate averages when its top is at vdd2, so a cell turning on starts settled
+* Taps at 0.79, 0.52 and 0.48 of vdd2; 14 kOhm in all, 0.4 mW at 2.4 V; no cell draws DC current from it
+* vpb sits where the coupled P1 gate averages when its top is at vdd2, so a cell turning on starts settled.
+* P1 conducts for less than half the cycle because of the dead time, so that average is above the middle
+* of the swing (0.79 rather than 0.77 of vdd2 for P1 on about 43% of the cycle at tt).
 * The low ladder resistance recovers vpb in about 5 ns from the charge that cells turning on put into it
 .subckt pa_bias vcasn vcasp vpb vdd2 vss
-XR1 vdd2 vpb vss rppd w=1u l=6.35u
-XR2 vpb vcasp vss rppd w=1u l=6.74u
+XR1 vdd2 vpb vss rppd w=1u l=5.88u
+XR2 vpb vcasp vss rppd w=1u l=7.21u
 XR3 vcasp vcasn vss rppd w=1u l=1.1u
 XR4 vcasn vss vss rppd w=1u l=13.3u
 

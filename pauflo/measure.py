@@ -56,6 +56,61 @@ def hd3_dbc(time, voltage, window):
     return 20 * math.log10(third / fundamental)
 
 
+# Loss split and switching
+
+def resistor_loss(time, node_a, node_b, ohms, window):
+    """Mean power in watts dissipated in a resistor of `ohms` between two node voltages."""
+    if not ohms > 0:
+        raise MeasurementError(f"a loss resistor needs a positive value, not {ohms}")
+    drop = np.asarray(node_a, dtype=float) - np.asarray(node_b, dtype=float)
+    return product_mean(time, drop, drop, window) / ohms
+
+
+# Time fractions are taken on a uniform grid of this many points a cycle, fine enough
+# that the fraction is good to about 0.05% of the cycle for a few crossings a cycle.
+_FRACTION_POINTS = 4096
+
+
+def _cycle_grid(time, window, signals):
+    time = np.asarray(time, dtype=float)
+    if time.size < 2 or np.any(np.diff(time) <= 0):
+        raise MeasurementError("time must be strictly increasing")
+    if window.start < time[0] or window.stop > time[-1] * (1 + 1e-9):
+        raise MeasurementError(f"window [{window.start:.6g}, {window.stop:.6g}) lies outside the record")
+    count = _FRACTION_POINTS * window.cycles
+    grid = window.start + (np.arange(count) + 0.5) * (window.stop - window.start) / count
+    values = []
+    for signal in signals:
+        signal = np.asarray(signal, dtype=float)
+        if signal.ndim == 0:
+            signal = np.full_like(time, signal)
+        if signal.shape != time.shape or not np.all(np.isfinite(signal)):
+            raise MeasurementError("a signal must be finite and as long as the time record")
+        values.append(np.interp(grid, time, signal))
+    return values
+
+
+def overlap_fraction(time, n_drive, p_drive, window, threshold):
+    """Share of the window in which both switches conduct.
+
+    A switch conducts while its drive (N1's gate-source voltage, P1's source-gate voltage) exceeds
+    `threshold`.
+    """
+    n_drive, p_drive = _cycle_grid(time, window, [n_drive, p_drive])
+    return float(np.mean((n_drive > threshold) & (p_drive > threshold)))
+
+
+def transition_fraction(time, plate, rail, window, low=0.1, high=0.9):
+    """Share of the window in which the plate lies between `low` and `high` of the rail."""
+    if not 0 < low < high < 1:
+        raise MeasurementError(f"transition limits {low} and {high} must lie inside (0, 1) in order")
+    plate, rail = _cycle_grid(time, window, [plate, rail])
+    if not np.all(rail > 0):
+        raise MeasurementError("the rail must be positive")
+    level = plate / rail
+    return float(np.mean((level > low) & (level < high)))
+
+
 # Back-off
 
 class Backoff(NamedTuple):

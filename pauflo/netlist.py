@@ -35,3 +35,36 @@ def instance_devices(ports, devices, path, connections):
 
     return [(f"{path}.{name}", net(drain), net(gate), net(source), net(bulk))
             for name, drain, gate, source, bulk in devices]
+
+
+RESISTOR = re.compile(r"^(R\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.I)
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+NUMBER = re.compile(r"(\d+(?:\.\d*)?(?:e[+-]?\d+)?)(meg|[fpnumkg])?", re.I)
+
+
+def spice_value(text):
+    """A SPICE number or a brace expression of numbers and + - * / ( ), with unit suffixes."""
+    body = text[1:-1] if text.startswith("{") and text.endswith("}") else text
+    if not re.fullmatch(r"[0-9eE.+\-*/() a-zA-Z]+", body):
+        raise MeasurementError(f"cannot read the value {text!r}")
+    python = NUMBER.sub(lambda m: repr(float(m[1]) * SUFFIX.get((m[2] or "").lower(), 1.0)), body)
+    if re.search(r"[a-zA-Z]", python.replace("e+", "").replace("e-", "")):
+        raise MeasurementError(f"cannot read the value {text!r}")
+    try:
+        return float(eval(python, {"__builtins__": {}}))
+    except (SyntaxError, ZeroDivisionError, TypeError) as error:
+        raise MeasurementError(f"cannot read the value {text!r}: {error}") from None
+
+
+def subckt_resistors(path, name):
+    """Plain resistors (name, node, node, ohms) of one .subckt in a file."""
+    text = Path(path).read_text()
+    found = re.search(rf"^\.subckt\s+{name}\s+(.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not found:
+        raise MeasurementError(f"no .subckt {name} in {path}")
+    resistors = []
+    for line in found[2].splitlines():
+        match = RESISTOR.match(line.strip())
+        if match:
+            resistors.append((match[1], match[2], match[3], spice_value(match[4])))
+    return resistors

@@ -10,7 +10,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from pauflo.measure import (backoff_value, dbm, device_stress, drain_efficiency, envelope_settling,
-                            hd3_dbc, order_errors, order_faults, output_power, supply_power)
+                            hd3_dbc, order_errors, order_faults, output_power, overlap_fraction,
+                            resistor_loss, supply_power, transition_fraction)
 from pauflo.waveform import MeasurementError, Window, cycle_envelope, read_table, settled_window
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -242,3 +243,66 @@ def test_device_stress_pairs(gate, pair, volts):
 def test_device_stress_unknown_node_raises():
     with pytest.raises(MeasurementError, match="d3"):
         device_stress(stress_nodes(), [("mn1", "d3", "g1", "s1", "0")])
+
+
+# Loss split and switching
+
+def test_resistor_loss_of_known_sine():
+    time = uneven_grid(4 * PERIOD + 20e-12)
+    window = Window(0.0, F0, 4)
+    node_a = 0.3 + 2.0 * np.sin(2 * np.pi * F0 * time)
+    node_b = np.full_like(time, 0.3)
+    assert resistor_loss(time, node_a, node_b, 10.0, window) == pytest.approx(0.2, rel=1e-3)
+    assert resistor_loss(time, node_b, node_a, 20.0, window) == pytest.approx(0.1, rel=1e-3)
+
+
+def test_resistor_loss_needs_positive_resistance():
+    time = np.linspace(0, PERIOD, 50)
+    with pytest.raises(MeasurementError):
+        resistor_loss(time, time, 0 * time, 0.0, Window(0.0, F0, 1))
+
+
+def trapezoid(time, rise, high_from, high_to):
+    """0 to 1 and back, with linear edges of `rise` centred on high_from and high_to of each period."""
+    phase = np.mod(time, PERIOD)
+    up = np.clip((phase - high_from) / rise + 0.5, 0, 1)
+    down = np.clip((high_to - phase) / rise + 0.5, 0, 1)
+    return np.minimum(up, down)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_overlap_fraction_known_answer(swap):
+    time = np.linspace(0, 3 * PERIOD, 30001)
+    window = Window(0.0, F0, 3)
+    first = 1.2 * trapezoid(time, 1e-15, 0.0 * PERIOD + 1e-13, 0.6 * PERIOD)
+    second = 1.2 * trapezoid(time, 1e-15, 0.5 * PERIOD, 0.9 * PERIOD)
+    if swap:
+        first, second = second, first
+    assert overlap_fraction(time, first, second, window, 0.3) == pytest.approx(0.1, abs=2e-3)
+
+
+def test_overlap_fraction_follows_threshold():
+    time = np.linspace(0, 2 * PERIOD, 4001)
+    window = Window(0.0, F0, 2)
+    ramp = np.mod(time, PERIOD) / PERIOD
+    assert overlap_fraction(time, ramp, np.ones_like(time), window, 0.25) == pytest.approx(0.75, abs=2e-3)
+    assert overlap_fraction(time, ramp, 0 * time, window, 0.25) == 0
+
+
+def test_transition_fraction_known_answer():
+    time = uneven_grid(2 * PERIOD + 20e-12)
+    window = Window(0.0, F0, 2)
+    rise = 0.25 * PERIOD
+    plate = 2.4 * trapezoid(time, rise, 0.3 * PERIOD, 0.7 * PERIOD)
+    assert transition_fraction(time, plate, 2.4, window) == pytest.approx(2 * 0.8 * 0.25, abs=2e-3)
+
+
+def test_transition_fraction_rejects_bad_input():
+    time = np.linspace(0, PERIOD, 100)
+    window = Window(0.0, F0, 1)
+    with pytest.raises(MeasurementError):
+        transition_fraction(time, time, -1.0, window)
+    with pytest.raises(MeasurementError):
+        transition_fraction(time, time[:-1], 1.0, window)
+    with pytest.raises(MeasurementError):
+        transition_fraction(time, time, 1.0, Window(0.0, F0, 2))
