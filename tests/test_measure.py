@@ -306,3 +306,18 @@ def test_transition_fraction_rejects_bad_input():
         transition_fraction(time, time[:-1], 1.0, window)
     with pytest.raises(MeasurementError):
         transition_fraction(time, time, 1.0, Window(0.0, F0, 2))
+
+
+def test_spice_values_and_resistors(tmp_path):
+    from pauflo.netlist import spice_value, subckt_resistors
+    assert spice_value("4.5f") == pytest.approx(4.5e-15)
+    assert spice_value("{6.2832*2.44e9*4.75n/10}") == pytest.approx(7.2822, rel=1e-4)
+    assert spice_value("2meg") == pytest.approx(2e6)
+    for garbled in ("{1+}", "{x*2}", "abc", "{__import__}"):
+        with pytest.raises(MeasurementError):
+            spice_value(garbled)
+    deck = tmp_path / "net.spice"
+    deck.write_text(".subckt net a b vss\nL1 a m 1n\nRs_1 m b {2*5}\nR2 b vss 50\n.ends net\n")
+    assert subckt_resistors(deck, "net") == [("Rs_1", "m", "b", 10.0), ("R2", "b", "vss", 50.0)]
+    with pytest.raises(MeasurementError):
+        subckt_resistors(deck, "other")

@@ -11,7 +11,7 @@ output rail.
 ```
              lo_p, lo_n (50 ohm source)
                    |
-               pa_lodrv --- lo_a, lo_b ---------------------------+
+               pa_lodrv --- N and P phases a side ----------------+
                                                                   v
  clk, rst_n,  pa_decoder --- en_b[1:0], en_m[14:0],         pa_array --- rf_p, rf_n --> balun --> 50 ohm
  code[5:0],                  fl_b[1:0], fl_m[14:0] ------>  (2 x 17 cells)

@@ -16,10 +16,16 @@ node. Two enables from the decoder (en, fl) set the cell's state.
 
 | State | en | fl | N1 | P1 | Plate |
 |---|---|---|---|---|---|
-| ON | 1 | 0 | switches with the LO | switches with the LO, coupled gate with its top at vdd2 | vss and vdd2 at the LO |
+| ON | 1 | 0 | switches with its own LO phase | switches with its own LO phase, coupled gate with its top at vdd2 | vss and vdd2 at the LO, with a dead time at each edge |
 | OFF | 0 | 0 | on | off, gate at vdd2 | vss, and P2's midpoint held at vdd |
 | FLOAT | 0 | 1 | off | off, gate at vdd2 | floating, held at vdd by a 150 kOhm keeper |
 | PRE | 1 | 1 | off | off | both cascode midpoints at vdd, which clamps the plate to about 0.7 V to 1.7 V |
+
+In ON, N1 turns on only after P1 is off and P1 only after N1 is off. pa_lodrv gives each side an N1
+phase and a P1 phase whose turn-on edges are slow and turn-off edges fast, and the cell's two gate
+paths are sized for equal delay, so each device turns on a fraction of an edge after the other turns
+off. P1 then conducts for less than half the cycle, and vpb's tap sits at 0.79 of vdd2 so that the top
+of the coupled gate's swing stays at vdd2.
 
 P1's bias resistor ends on vpb while the cell is ON and on vdd2 otherwise. The coupling capacitor's
 driver side rests at vdd when the cell is idle, so the capacitor holds the same charge in every state
