@@ -47,8 +47,8 @@ Xfld_p fld fld1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 * N1 and P1 take separate LO phases (lon, lop), made once a side by pa_lodrv, whose non-overlap sets
 * the dead time. We tried an interlock in each cell that sensed gn and gp first, but it put two more
 * gate delays into every dead time (P1 conducted under 10% of the cycle at ss_hot in a one-cell run).
-* The two paths are sized for equal delay: fed the same LO, P1 turns off within 16 ps of N1 turning
-* on and turns on 6 to 23 ps after N1 turns off, at every corner.
+* The two paths are sized for about equal delay, so the skew of pa_lodrv's phases sets the dead time
+* (one-cell runs: about 7 ps at ff_cold, 14 ps at tt and 55 ps to 60 ps at ss_hot at each edge).
 * N1 path: gn = not((on and lon) or fl)
 Xgn_na gn0 on gn_m vss sg13_lv_nmos w={1u*units} l=0.13u ng=1
 Xgn_nb gn_m lon vss vss sg13_lv_nmos w={1u*units} l=0.13u ng=1
@@ -63,14 +63,14 @@ Xgn_n2 gn gn1 vss vss sg13_lv_nmos w={1u*units} l=0.13u ng=1
 Xgn_p2 gn gn1 vdd vdd sg13_lv_pmos w={2.5u*units} l=0.13u ng=1
 
 * P1 path, the same AOI21 with its third input grounded: gp = not(on and lop)
-Xgp_na gp0 on gp_m vss sg13_lv_nmos w={0.75u*units} l=0.13u ng=1
-Xgp_nb gp_m lop vss vss sg13_lv_nmos w={0.75u*units} l=0.13u ng=1
+Xgp_na gp0 on gp_m vss sg13_lv_nmos w={1u*units} l=0.13u ng=1
+Xgp_nb gp_m lop vss vss sg13_lv_nmos w={1u*units} l=0.13u ng=1
 Xgp_nf gp0 vss vss vss sg13_lv_nmos w={0.25u*units} l=0.13u ng=1
 Xgp_pa gp_u on vdd vdd sg13_lv_pmos w={1u*units} l=0.13u ng=1
 Xgp_pb gp_u lop vdd vdd sg13_lv_pmos w={3u*units} l=0.13u ng=1
 Xgp_pf gp0 vss gp_u vdd sg13_lv_pmos w={1u*units} l=0.13u ng=1
 Xgp_n1 gp1 gp0 vss vss sg13_lv_nmos w={1u*units} l=0.13u ng=1
-Xgp_p1 gp1 gp0 vdd vdd sg13_lv_pmos w={1.5u*units} l=0.13u ng=1
+Xgp_p1 gp1 gp0 vdd vdd sg13_lv_pmos w={1.75u*units} l=0.13u ng=1
 * last stage sized to about 60 fF of P1 gate through the coupling capacitor
 Xgp_n2 gp gp1 vss vss sg13_lv_nmos w={2.25u*units} l=0.13u ng={units}
 Xgp_p2 gp gp1 vdd vdd sg13_lv_pmos w={5.6u*units} l=0.13u ng={units}

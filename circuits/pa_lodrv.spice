@@ -15,15 +15,15 @@ Xb lo_n lo_bn lo_bp vdd vss pa_lodrv_side
 X1 lo l1 vdd vss pa_lodrv_inv w=4u
 X2 l1 l2 vdd vss pa_lodrv_inv w=12u
 
-* P1 phase: slow rise, fast fall; PMOS at 0.6x and NMOS at 1.2x of an even 60 um inverter
+* P1 phase: slow rise, fast fall; PMOS at 0.5x and NMOS at 1.2x of an even 60 um inverter
 XP1 l2 p1 vdd vss pa_lodrv_inv w=16u
 XPn lo_p p1 vss vss sg13_lv_nmos w=70u l=0.13u ng=35
-XPp lo_p p1 vdd vdd sg13_lv_pmos w=90u l=0.13u ng=45
+XPp lo_p p1 vdd vdd sg13_lv_pmos w=75u l=0.13u ng=38
 
-* N1 phase: fast rise, slow fall; NMOS at 0.5x of an even 60 um inverter
+* N1 phase: fast rise, slow fall; NMOS at 0.37x of an even 60 um inverter
 * More skew on this edge makes the dead time at ff_cold thicker, but it grows three times as fast at ss_hot.
 XN1 l2 n1 vdd vss pa_lodrv_inv w=16u
-XNn lo_n n1 vss vss sg13_lv_nmos w=28u l=0.13u ng=14
+XNn lo_n n1 vss vss sg13_lv_nmos w=22u l=0.13u ng=11
 XNp lo_n n1 vdd vdd sg13_lv_pmos w=150u l=0.13u ng=75
 .ends pa_lodrv_side
 

@@ -21,12 +21,15 @@ on the LO driver, 100 ohm and 0.1 pF on the summing node, 4 ns), at the four cor
 | 4 | two phases a side from pa_lodrv (AND and OR of the LO and a delayed LO), cell paths rebalanced | dead times 12 ps and 38 ps | dead times 102 ps and 114 ps | 5 ps and 25 ps |
 | 5 | step 4 in the full array (fullscale at ss_hot, uncommitted) | | no output: the N1 and P1 pulses did not survive the cell's gates | |
 | 6 | two phases a side from skewed last inverters in pa_lodrv, no series stacks | dead times 11 ps and 28 ps | 83 ps and 66 ps | 4 ps and 17 ps |
+| 7 | step 6 in the full array (fullscale at ss_hot, uncommitted) | | P1's coupled gate swung only 0.55 V and the plate stayed below 0.15 V | |
+| 8 | step 6 with a faster P1 turn-on path in the cell and the skew of pa_lodrv retuned | dead times 14 ps and 13 ps | 57 ps and 62 ps | 7 ps and 6 ps |
 
 The interlock puts two gate delays into each dead time, about 60 ps to 70 ps a delay at ss_hot, so the
 on-time that remains cannot carry the plate. The series stacks of the NAND and NOR in step 4 are three to
 four times slower at ss_hot than at tt, and their extra dead time swallowed the pulses in the array.
 
-**Fix:** step 6. pa_lodrv gives each side an N1 phase and a P1 phase whose turn-on edges are slow and
+**Fix:** step 8. pa_lodrv gives each side an N1 phase and a P1 phase whose turn-on edges are slow and
 turn-off edges fast, and the cell's two paths are sized for equal delay. pa_cell has separate lon and
 lop inputs. The remaining risk is the thin dead time at ff_cold where P1 turns off and N1 turns on
-(4 ps in the one-cell run); the fullscale and stress figures below are the check.
+(about 7 ps in the one-cell run). The fullscale and stress runs are the check, and their figures are
+in the report of this change.
