@@ -56,11 +56,11 @@ Xgn_nf gn0 fld vss vss sg13_lv_nmos w={0.25u*units} l=0.13u ng=1
 Xgn_pa gn_u on vdd vdd sg13_lv_pmos w={1u*units} l=0.13u ng=1
 Xgn_pb gn_u lon vdd vdd sg13_lv_pmos w={2u*units} l=0.13u ng=1
 Xgn_pf gn0 fld gn_u vdd sg13_lv_pmos w={2u*units} l=0.13u ng=1
-Xgn_n1 gn1 gn0 vss vss sg13_lv_nmos w={0.5u*units} l=0.13u ng=1
-Xgn_p1 gn1 gn0 vdd vdd sg13_lv_pmos w={1.25u*units} l=0.13u ng=1
+Xgn_n1 gn1 gn0 vss vss sg13_lv_nmos w={0.6u*units} l=0.13u ng=1
+Xgn_p1 gn1 gn0 vdd vdd sg13_lv_pmos w={1.5u*units} l=0.13u ng=1
 * last stage sized to 25 fF of N1 gate
-Xgn_n2 gn gn1 vss vss sg13_lv_nmos w={1u*units} l=0.13u ng=1
-Xgn_p2 gn gn1 vdd vdd sg13_lv_pmos w={2.5u*units} l=0.13u ng=1
+Xgn_n2 gn gn1 vss vss sg13_lv_nmos w={1.2u*units} l=0.13u ng=1
+Xgn_p2 gn gn1 vdd vdd sg13_lv_pmos w={3.2u*units} l=0.13u ng=1
 
 * P1 path, the same AOI21 with its third input grounded: gp = not(on and lop)
 Xgp_na gp0 on gp_m vss sg13_lv_nmos w={1u*units} l=0.13u ng=1

@@ -23,7 +23,7 @@ XPp lo_p p1 vdd vdd sg13_lv_pmos w=75u l=0.13u ng=38
 * N1 phase: fast rise, slow fall; NMOS at 0.37x of an even 60 um inverter
 * More skew on this edge makes the dead time at ff_cold thicker, but it grows three times as fast at ss_hot.
 XN1 l2 n1 vdd vss pa_lodrv_inv w=16u
-XNn lo_n n1 vss vss sg13_lv_nmos w=22u l=0.13u ng=11
+XNn lo_n n1 vss vss sg13_lv_nmos w=26u l=0.13u ng=13
 XNp lo_n n1 vdd vdd sg13_lv_pmos w=150u l=0.13u ng=75
 .ends pa_lodrv_side
 
