@@ -1,18 +1,22 @@
-* PAUFLO output network outside the core: series tuning of each array half and a lumped lattice balun
+* PAUFLO output network outside the core: a lumped lattice balun that takes each half's series tuning
 * Every inductor has Q 10 at 2.44 GHz (series R = 2 pi f L / 10); the kit has no inductor model
+* We keep this network rather than a series inductor on each half ahead of a full lattice: that one had
+* a series inductor and a series capacitor of about +73 and -71 ohm in the n side's path, which nearly
+* cancel and only add loss. Here the n half's own capacitance is the lattice's series capacitor and the
+* n side's shunt inductor is left out, so three inductors carry the current instead of four. At tt it
+* lost 4.5 mW in its inductors against 6.0 mW for the four-inductor network with the same array, at
+* 0.4 dB less output and 2.6 dB worse HD3; both networks leave each half's current lagging by about
+* 15 degrees at full scale, which carries the plate across during the dead time.
 .subckt balun rf_p rf_n out vss
 
-* series tuning of the 0.9 pF array half
-Ls_p rf_p ls_p 4.75n
-Rs_p ls_p m_p {6.2832*2.44e9*4.75n/10}
-Ls_n rf_n ls_n 4.75n
-Rs_n ls_n m_n {6.2832*2.44e9*4.75n/10}
+* side p: series inductor, shunt capacitor, series inductor to the load
+Ls_p rf_p ls_p 8.14n
+Rs_p ls_p m_p {6.2832*2.44e9*8.14n/10}
+XCb_p m_p vss cap_cmim w=29.1u l=29.1u
+Lb_p m_p lb_p 6.47n
+Rb_p lb_p out {6.2832*2.44e9*6.47n/10}
 
-* lattice, Z0 = sqrt(100 * 50) = 70.7 ohm at 2.44 GHz
-Lb_p m_p lb_p 4.61n
-Rb_p lb_p out {6.2832*2.44e9*4.61n/10}
-Lb_n m_n lb_n 4.61n
-Rb_n lb_n vss {6.2832*2.44e9*4.61n/10}
-XCb_p m_p vss cap_cmim w=24.7u l=24.7u
-XCb_n out m_n cap_cmim w=24.7u l=24.7u
+* side n: one inductor tunes part of the half's capacitance and brings it to the load
+Ls_n rf_n ls_n 3.08n
+Rs_n ls_n out {6.2832*2.44e9*3.08n/10}
 .ends balun
