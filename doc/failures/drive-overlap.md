@@ -31,5 +31,5 @@ four times slower at ss_hot than at tt, and their extra dead time swallowed the 
 **Fix:** step 8. pa_lodrv gives each side an N1 phase and a P1 phase whose turn-on edges are slow and
 turn-off edges fast, and the cell's two paths are sized for equal delay. pa_cell has separate lon and
 lop inputs. The remaining risk is the thin dead time at ff_cold where P1 turns off and N1 turns on
-(about 7 ps in the one-cell run). The fullscale and stress runs are the check, and their figures are
-in the report of this change.
+(about 7 ps in the one-cell run). The fullscale figures of the final drive are in the note on peak
+output below 10 dBm at the slow corners.

@@ -23,6 +23,19 @@ feeds fl to N1's driver was first drawn at minimum size. The LO kicked the gate 
 PMOS through it, N1's duty cycle fell from 41% to 33%, and ss_cold lost 1.1 dB until the inverter
 was made stronger.
 
+**Attempts with the break-before-make drive (fullscale, schematic):** the drive and the output network
+changed together. A run is named by the commit whose circuits it simulated.
+
+| Attempt | Change | ss_hot | tt |
+|---|---|---|---|
+| 4 | two LO phases a side with skewed edges, network A (commit b64b7be) | 4.81 dBm, 20.7%, plate in transition 51% of the cycle | 12.78 dBm, 41.9% |
+| 5 | stronger N1 path and less skew on N1's phase (commit f17185d), network A | 8.81 dBm, 36.5% | not run |
+| 6 | attempt 5 with the three-inductor lattice (commit e0b266a) | 9.24 dBm, 44.1% | 12.99 dBm, 48.1% |
+
+In attempt 4 the N1 pulse at ss_hot was too short for the plate to reach ground (it turned back at
+0.85 V). The dead time at ss_hot is still 50 ps to 60 ps an edge, against 7 ps at ff_cold, because
+the phases' skew comes from edge rates, which slow down about three times from ff_cold to ss_hot.
+
 **Status:** still short at both slow corners, so pout_peak (and de_peak at ss_hot) stay in
 signoff/pending with these figures. The next step is a lower-loss output network rather than wider
 switches, because C_b, and with it r and the float-mode efficiency, grows with the switch width.
