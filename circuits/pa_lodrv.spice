@@ -1,13 +1,31 @@
-* PAUFLO LO driver: one tapered inverter chain a phase, taper 4, from the 50 ohm bench LO
-* Each output drives 17 cells' two AOI inputs and the LO tree, about 0.4 pF, with full swing at ss and 1.08 V
-.subckt pa_lodrv lo_p lo_n lo_a lo_b vdd vss
-Xa1 lo_p a1 vdd vss pa_lodrv_inv w=2.5u
-Xa2 a1 a2 vdd vss pa_lodrv_inv w=10u
-Xa3 a2 lo_a vdd vss pa_lodrv_inv w=40u
-Xb1 lo_n b1 vdd vss pa_lodrv_inv w=2.5u
-Xb2 b1 b2 vdd vss pa_lodrv_inv w=10u
-Xb3 b2 lo_b vdd vss pa_lodrv_inv w=40u
+* PAUFLO LO driver: two phases a side from the 50 ohm bench LO, N1's (lo_an, lo_bn) and P1's (lo_ap, lo_bp)
+* Each phase is the LO through two inverters. The last inverters are skewed so that every turn-on edge
+* is slow and every turn-off edge fast: P1's phase rises slowly and falls fast, N1's falls slowly and
+* rises fast. The cell's gate paths switch near vdd/2, so each turn-on comes a fraction of an edge
+* after the other device's turn-off. Gates with series stacks would give the same order, but at ss_hot
+* their slow edges cost three times the dead time that they give at tt. Each output drives one AOI
+* input in 17 cells and its LO tree, 0.3 pF to 0.4 pF.
+.subckt pa_lodrv lo_p lo_n lo_an lo_ap lo_bn lo_bp vdd vss
+Xa lo_p lo_an lo_ap vdd vss pa_lodrv_side
+Xb lo_n lo_bn lo_bp vdd vss pa_lodrv_side
 .ends pa_lodrv
+
+.subckt pa_lodrv_side lo lo_n lo_p vdd vss
+* input buffer, taper 3
+X1 lo l1 vdd vss pa_lodrv_inv w=4u
+X2 l1 l2 vdd vss pa_lodrv_inv w=12u
+
+* P1 phase: slow rise, fast fall; PMOS at 0.5x and NMOS at 1.2x of an even 60 um inverter
+XP1 l2 p1 vdd vss pa_lodrv_inv w=16u
+XPn lo_p p1 vss vss sg13_lv_nmos w=70u l=0.13u ng=35
+XPp lo_p p1 vdd vdd sg13_lv_pmos w=75u l=0.13u ng=38
+
+* N1 phase: fast rise, slow fall; NMOS at 0.37x of an even 60 um inverter
+* More skew on this edge makes the dead time at ff_cold thicker, but it grows three times as fast at ss_hot.
+XN1 l2 n1 vdd vss pa_lodrv_inv w=16u
+XNn lo_n n1 vss vss sg13_lv_nmos w=26u l=0.13u ng=13
+XNp lo_n n1 vdd vdd sg13_lv_pmos w=150u l=0.13u ng=75
+.ends pa_lodrv_side
 
 * PMOS 2.5x the NMOS for equal edges
 .subckt pa_lodrv_inv in out vdd vss w=1u
