@@ -10,7 +10,7 @@ Vlop lop_s 0 pulse(0 {vdd} 0 {tedge} {tedge} {0.5/f0-tedge} {1/f0})
 Rlop lop_s lo_p 50
 Vlon lon_s 0 pulse({vdd} 0 0 {tedge} {tedge} {0.5/f0-tedge} {1/f0})
 Rlon lon_s lo_n 50
-Xlodrv lo_p lo_n lo_a lo_b vdd_bench 0 pa_lodrv
+Xlodrv lo_p lo_n lo_an lo_ap lo_bn lo_bp vdd_bench 0 pa_lodrv
 Xbias vcasn vcasp vpb vdd2 0 pa_bias
 
 * en and fl for the sequence
@@ -25,7 +25,7 @@ Xdfl fl fl_i vdd_bench 0 sg13g2_buf_2
 Rrf rf 0 50
 Crf rf 0 0.9p
 Cplate plate 0 4.5f
-Xcell rf plate lo_a en fl vcasn vcasp vpb vdd vdd2 0 pa_cell units=4
+Xcell rf plate lo_an lo_ap en fl vcasn vcasp vpb vdd vdd2 0 pa_cell units=4
 
 .tran 5p 45n
 .control
