@@ -1,0 +1,356 @@
+# pa_cell and pa_array from the kit's PCells, written to build/layout/
+#
+# Run from the project's root: $PYTHON_EXE layout/pa_array.py, or klayout -zz -r layout/pa_array.py,
+# with KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout so that the SG13_dev PCells load.
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+ROOT = Path(__file__).resolve().parent.parent
+OUT = ROOT / "build" / "layout"
+
+# GDS layers of SG13G2
+ACTIV, GATPOLY, CONT, PSD, NWELL, NBULAY = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0), (32, 0)
+METAL1, VIA1, METAL2, VIA2, METAL3, VIA3, METAL4, VIA4, METAL5 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0), (66, 0), (67, 0)
+TOPVIA1, TOPMETAL1 = (125, 0), (126, 0)
+TEXT = {METAL2: (10, 25), METAL3: (30, 25), METAL5: (67, 25), TOPMETAL1: (126, 25)}
+
+# Every pin leaves its part on a Metal3 column at a slot of the row's own phase, so the columns of the two
+# rows never meet in the channel between them. All lengths are in nm.
+SLOT = 1200
+TRACK = 600
+WIRE = 300
+
+
+# Schematic
+
+def number(text, units):
+    """A SPICE value or a {expression} of units."""
+    scaled = re.sub(r"(\d+(?:\.\d*)?)(meg|[fpnumk])", lambda m: f"({m[1]}*1e{ {'f': -15, 'p': -12, 'n': -9, 'u': -6, 'm': -3, 'k': 3, 'meg': 6}[m[2]]})", text.strip("{}"))
+    return eval(scaled, {"sqrt": math.sqrt, "units": units})
+
+
+def devices(path, name, units):
+    """(name, nets, model, {parameter: value, lengths in um}) of each instance of one .subckt."""
+    text = Path(path).read_text()
+    body = re.search(rf"^\.subckt\s+{name}\b.*?$(.*?)^\.ends", text, re.M | re.S | re.I)[1]
+    found = []
+    for line in body.splitlines():
+        if not line.startswith("X"):
+            continue
+        words = [word for word in line.split() if "=" not in word]
+        values = {key: number(value, units) * (1 if key in ("ng", "m") else 1e6) for key, value in re.findall(r"(\w+)=(\S+)", line)}
+        found.append((words[0][1:], words[1:-1], words[-1], values))
+    return found
+
+
+# Parts: shapes, PCells and pins in their own frame, pins on the channel side (+y)
+
+class Part:
+    def __init__(self, name):
+        self.name, self.shapes, self.cells, self.pins, self.labels = name, [], [], [], []
+        self.width, self.well, self.bulk, self.active = 0, None, None, []
+
+    def box(self, layer, left, bottom, right, top):
+        self.shapes.append((layer, db.Box(*(5 * round(value / 5) for value in (left, bottom, right, top)))))
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size // 2, y - size // 2, x + size // 2, y + size // 2)
+
+    def pcell(self, kind, params, trans):
+        self.cells.append((kind, params, trans))
+
+    def via(self, lower, x, y):
+        """Cuts and pads from metal lower (1 to 4) up to Metal3 or Metal5 at (x, y)."""
+        cuts, metals = [VIA1, VIA2, VIA3, VIA4], [METAL1, METAL2, METAL3, METAL4, METAL5]
+        top = 3 if lower < 3 else 5
+        for level in range(lower, top):
+            self.square(cuts[level - 1], x, y, 190)
+            self.square(metals[level], x, y, 400)
+
+    def pin(self, net, x, y):
+        self.pins.append((net, x, y))
+
+    @property
+    def top(self):
+        return max(box.top for _, box in self.shapes)
+
+    @property
+    def bottom(self):
+        return min(box.bottom for _, box in self.shapes)
+
+
+def microns(value):
+    return f"{round(value, 4):g}u"
+
+
+def mos(name, nets, model, size):
+    """A transistor with its source fingers strapped in Metal1 below, drains in Metal2, gates in poly above."""
+    drain, gate, source, bulk = nets
+    fingers = int(size.get("ng", 1))
+    width, finger = round(size["w"] * 1000), round(size["w"] * 1000 / fingers)
+    active = 510 * fingers + 300
+    part = Part(name)
+    part.width = max(3 * SLOT, SLOT * math.ceil((active + 1400) / SLOT))
+    origin = 5 * round((part.width - active) / 10)
+    kind = "pmos" if "pmos" in model else "nmos"
+    part.pcell(kind, {"w": microns(width / 1000), "l": microns(size["l"]), "ng": str(fingers)}, db.Trans(origin, 0))
+    part.well, part.bulk = kind, bulk
+    part.active.append(db.Box(origin, 0, origin + active, finger))
+    stripes = [origin + 150 + 510 * k for k in range(fingers + 1)]
+    gates = [origin + 405 + 510 * k for k in range(fingers)]
+    at_source, at_gate, at_drain = SLOT // 2, SLOT // 2 + SLOT, SLOT // 2 + 2 * SLOT
+
+    # source: even stripes down to a Metal1 bar
+    sources = stripes[0::2]
+    for x in sources:
+        part.box(METAL1, x - 80, -600, x + 80, finger)
+    part.box(METAL1, min(sources + [at_source]) - 200, -600, max(sources + [at_source]) + 200, -300)
+    part.via(1, at_source, -450)
+    part.pin(source, at_source, -450)
+
+    # drain: odd stripes up to a Metal2 bar under the gate contact
+    drains = stripes[1::2]
+    for x in drains:
+        part.box(METAL1, x - 105, finger - 295, x + 105, finger)
+        part.square(VIA1, x, finger - 150, 190)
+    left, right = min(drains + [at_drain]) - 200, max(drains + [at_drain]) + 200
+    part.box(METAL2, min(left, right - 800), finger - 250, right, finger - 50)
+    part.via(2, at_drain, finger - 150)
+    part.pin(drain, at_drain, finger - 150)
+
+    # gate: a poly bar over every finger, contacted at the gate's slot
+    part.box(GATPOLY, min(gates[0] - 65, at_gate - 150), finger + 180, max(gates[-1] + 65, at_gate + 150), finger + 580)
+    part.square(CONT, at_gate, finger + 430, 160)
+    part.box(METAL1, at_gate - 160, finger + 270, at_gate + 160, finger + 590)
+    part.via(1, at_gate, finger + 430)
+    part.pin(gate, at_gate, finger + 430)
+    return part
+
+
+def tap(name, net, kind):
+    """A substrate (ptap) or well (ntap) tie."""
+    part = Part(name)
+    part.width, part.well, part.bulk = 2 * SLOT, "tap", net
+    x = SLOT // 2 + SLOT // 2
+    part.box(ACTIV, x - 700, -700, x + 700, -200)
+    part.active.append(db.Box(x - 700, -700, x + 700, -200))
+    if kind == "ptap":
+        part.box(PSD, x - 800, -800, x + 800, -100)
+    for dx in (-450, 0, 450):
+        part.square(CONT, x + dx, -450, 160)
+    part.box(METAL1, x - 600, -600, x + 600, -300)
+    part.via(1, x, -450)
+    part.pin(net, x, -450)
+    return part
+
+
+def resistor(name, nets, model, size):
+    """An rppd or rhigh laid along x, each end brought to a slot in Metal2."""
+    part = Part(name)
+    length = round(size["l"] * 1000)
+    kind = "rppd" if "rppd" in model else "rhigh"
+    origin = 1000
+    part.pcell(kind, {"w": microns(size["w"]), "l": microns(length / 1000)}, db.Trans(db.Trans.R270, origin, 0))
+    ends = [origin - 280, origin + length + 280]
+    part.width = SLOT * math.ceil((ends[1] + 1500) / SLOT)
+    for net, x in zip(nets[:2], ends):
+        slot = SLOT * round((x - SLOT // 2) / SLOT) + SLOT // 2
+        part.square(VIA1, x, -250, 190)
+        part.box(METAL2, min(x, slot) - 200, -450, max(x, slot) + 200, -50)
+        part.via(2, slot, -250)
+        part.pin(net, slot, -250)
+    part.well, part.bulk = "resistor", nets[2]
+    part.active.append(db.Box(origin - 700, -700, origin + length + 700, 200))
+    return part
+
+
+def capacitor(name, nets, size, keep_top=False):
+    """A cap_cmim with its bottom plate (Metal5) and top plate (TopMetal1) brought down to Metal3 pins."""
+    top_net, bottom_net = nets
+    side = 5 * round(size["w"] * 200)
+    part = Part(name)
+    corner = SLOT + 20
+    part.pcell("cmim", {"w": microns(side / 1000), "l": microns(side / 1000)}, db.Trans(corner, 0))
+    part.box(METAL5, corner - 600, -600, corner + side + 600, side + 600)
+    at_bottom = SLOT + SLOT // 2
+    part.box(METAL5, at_bottom - 300, side + 400, at_bottom + 300, side + 1500)
+    part.via(3, at_bottom, side + 1100)
+    part.pin(bottom_net, at_bottom, side + 1100)
+    right = corner + side + 20
+    if keep_top:
+        part.labels.append((TOPMETAL1, top_net, corner + side // 2, side // 2))
+    else:
+        # The tab shares the plate's right edge, since a step narrower than 1.64 um fails TM1.a.
+        via = right - 820
+        at_top = max(at_bottom + SLOT, SLOT * round((via - SLOT // 2) / SLOT) + SLOT // 2)
+        part.box(TOPMETAL1, right - 1640, side - 500, right, side + 2600)
+        part.square(TOPVIA1, via, side + 1900, 420)
+        part.box(METAL5, min(via, at_top) - 310, side + 1590, max(via, at_top) + 310, side + 2210)
+        part.via(3, at_top, side + 1900)
+        part.pin(top_net, at_top, side + 1900)
+    part.width = SLOT * math.ceil((right + 1700) / SLOT)
+    part.well = "cap"
+    return part
+
+
+# Placement: NMOS and part of the capacitors below the channel, PMOS, the isolated NMOS and the rest above
+
+def parts_of(units):
+    found = devices(ROOT / "circuits" / "pa_cell.spice", "pa_cell", units)
+    below, wells = [], {"vdd": [], "vdd2": [], "iso": []}
+    capacitors, resistors = [], []
+    for name, nets, model, size in found:
+        if model.endswith("nmos"):
+            (below if nets[3] == "vss" else wells["iso"]).append(mos(name, nets, model, size))
+        elif model.endswith("pmos"):
+            wells[nets[3]].append(mos(name, nets, model, size))
+        elif model == "cap_cmim":
+            capacitors.append(capacitor(name, nets, size, keep_top=nets[0] == "rf"))
+        else:
+            resistors.append(resistor(name, nets, model, size))
+    return below, wells, capacitors, resistors
+
+
+def with_taps(parts, net, kind, every=6):
+    placed = []
+    for index, part in enumerate(parts):
+        if index % every == 0:
+            placed.append(tap(f"tap{len(placed)}", net, kind))
+        placed.append(part)
+    return placed + [tap("tap_end", net, kind)]
+
+
+class Row:
+    """Parts side by side from x = 0, each at a multiple of SLOT plus the row's phase."""
+
+    def __init__(self, phase):
+        self.phase, self.x, self.placed, self.wells = phase, 0, [], []
+
+    def add(self, part, gap=0):
+        self.x += gap
+        self.placed.append((part, self.x + self.phase))
+        self.x += part.width
+
+    def group(self, parts, gap=0):
+        start = self.x + gap
+        for part in parts:
+            self.add(part, gap if part is parts[0] else 0)
+        return start + self.phase, self.x + self.phase
+
+
+def draw_cell(layout, name, units):
+    below, wells, capacitors, resistors = parts_of(units)
+    top = layout.create_cell(name)
+    lower, upper = Row(0), Row(SLOT // 2)
+
+    # lower row: substrate NMOS with ptaps, rppd, half of the capacitors
+    lower.group(with_taps(below, "vss", "ptap"))
+    for part in resistors:
+        if part.name.startswith("Rb"):
+            lower.add(part, SLOT)
+    capacitors.sort(key=lambda part: -part.width)
+    upper_caps = []
+    for part in capacitors:
+        (lower.add(part, SLOT) if lower.x <= upper.x + sum(one.width for one in upper_caps) + 60 * SLOT else upper_caps.append(part))
+
+    # upper row: rhigh, the vdd and vdd2 wells, the isolated p-well, the other capacitors
+    for part in resistors:
+        if not part.name.startswith("Rb"):
+            upper.add(part, SLOT)
+    spans = {}
+    spans["vdd"] = upper.group(with_taps(wells["vdd"], "vdd", "ntap"), 2 * SLOT)
+    spans["vdd2"] = upper.group(with_taps(wells["vdd2"], "vdd2", "ntap"), 3 * SLOT)
+    spans["iso"] = upper.group(with_taps(wells["iso"], "vdd", "ptap", every=8), 3 * SLOT)
+    for part in upper_caps:
+        upper.add(part, SLOT)
+
+    # heights
+    lower_top = max(part.top for part, _ in lower.placed)
+    upper_top = max(part.top for part, _ in upper.placed)
+    pins = []
+
+    def place(part, trans):
+        for layer, box in part.shapes:
+            top.shapes(layout.layer(*layer)).insert(box.transformed(trans))
+        for kind, params, local in part.cells:
+            cell = layout.create_cell(kind, "SG13_dev", params)
+            top.insert(db.CellInstArray(cell.cell_index(), trans * local))
+        for net, x, y in part.pins:
+            point = trans * db.Point(x, y)
+            pins.append((net, point.x, point.y, trans.is_mirror()))
+        for layer, text, x, y in part.labels:
+            top.shapes(layout.layer(*TEXT[layer])).insert(db.Text(text, trans * db.Trans(x, y)))
+
+    # channel: one Metal2 track per net, packed from the left; a pin's x does not depend on its row's height
+    spans_of = {}
+    for part, origin in lower.placed + upper.placed:
+        for net, x, _ in part.pins:
+            low, high = spans_of.get(net, (origin + x, origin + x))
+            spans_of[net] = (min(low, origin + x), max(high, origin + x))
+    tracks, ends = {}, []
+    for net, (low, high) in sorted(spans_of.items(), key=lambda item: item[1]):
+        lane = next((index for index, end in enumerate(ends) if end + 2 * TRACK < low), None)
+        if lane is None:
+            lane = len(ends)
+            ends.append(0)
+        ends[lane] = high
+        tracks[net] = lane
+    channel = lower_top + 1000
+    track_y = {net: channel + TRACK * lane + TRACK // 2 for net, lane in tracks.items()}
+    upper_base = channel + TRACK * len(ends) + 1000 + upper_top
+
+    for part, x in lower.placed:
+        place(part, db.Trans(x, 0))
+    for part, x in upper.placed:
+        place(part, db.Trans(db.Trans.M0, x, upper_base))
+
+    # wells of the upper row
+    low_y, high_y = upper_base - upper_top - 400, upper_base + 1200
+    for net in ("vdd", "vdd2"):
+        left, right = spans[net]
+        top.shapes(layout.layer(*NWELL)).insert(db.Box(left, low_y, right, high_y))
+    left, right = spans["iso"]
+    isolated = [box.transformed(db.Trans(db.Trans.M0, x, upper_base)) for part, x in upper.placed
+                if part in wells["iso"] or part.name.startswith("tap") and part.bulk == "vdd" and left <= x < right for box in part.active]
+    active = db.Region(isolated).bbox()
+    buried = active.enlarged(1500, 1500)
+    top.shapes(layout.layer(*NBULAY)).insert(buried)
+    ring = db.Region(buried.enlarged(400, 400)) - db.Region(buried.enlarged(-1000, -1000))
+    ring += db.Region(db.Box(spans["vdd2"][1] - SLOT, low_y, buried.left, high_y))
+    top.shapes(layout.layer(*NWELL)).insert(ring.merged())
+
+    # columns and vias
+    for net, x, y, flipped in pins:
+        track = track_y[net]
+        low, high = (track - 200, y + 200) if flipped else (y - 200, track + 200)
+        top.shapes(layout.layer(*METAL3)).insert(db.Box(x - WIRE // 2, low, x + WIRE // 2, high))
+        top.shapes(layout.layer(*VIA2)).insert(db.Box(x - 95, track - 95, x + 95, track + 95))
+    for net, (low, high) in spans_of.items():
+        y = track_y[net]
+        top.shapes(layout.layer(*METAL2)).insert(db.Box(low - 250, y - WIRE // 2, max(high + 250, low + 600), y + WIRE // 2))
+    ports = re.search(r"^\.subckt\s+pa_cell\s+(.*)$", (ROOT / "circuits" / "pa_cell.spice").read_text(), re.M)[1].split()
+    for port in ports:
+        if "=" not in port and port in track_y:
+            top.shapes(layout.layer(*TEXT[METAL2])).insert(db.Text(port, db.Trans(spans_of[port][0], track_y[port])))
+    return top
+
+
+def main():
+    layout = db.Layout()
+    layout.technology_name = "sg13g2"
+    if not db.Library.library_by_name("SG13_dev", "sg13g2"):
+        sys.exit("the kit's PCell library SG13_dev is not loaded: run under klayout -zz -r with KLAYOUT_PATH set")
+    layout.dbu = 0.001
+    OUT.mkdir(parents=True, exist_ok=True)
+    cell = draw_cell(layout, "pa_cell", 4)
+    layout.write(str(OUT / "pa_cell.gds"))
+    print(f"pa_cell {cell.dbbox().width():.1f} x {cell.dbbox().height():.1f} um")
+
+
+main()
