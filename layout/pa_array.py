@@ -178,7 +178,7 @@ def capacitor(name, nets, size, keep_top=False):
     corner = SLOT + 20
     part.pcell("cmim", {"w": microns(side / 1000), "l": microns(side / 1000)}, db.Trans(corner, 0))
     part.box(METAL5, corner - 600, -600, corner + side + 600, side + 600)
-    at_bottom = SLOT + SLOT // 2
+    at_bottom = SLOT // 2
     part.box(METAL5, at_bottom - 300, side + 400, at_bottom + 300, side + 1500)
     part.via(3, at_bottom, side + 1100)
     part.pin(bottom_net, at_bottom, side + 1100)
@@ -186,10 +186,11 @@ def capacitor(name, nets, size, keep_top=False):
     if keep_top:
         part.labels.append((TOPMETAL1, top_net, corner + side // 2, side // 2))
     else:
-        # The tab shares the plate's right edge, since a step narrower than 1.64 um fails TM1.a.
-        via = right - 820
+        # The tab stays 0.4 um inside the plate, whose TopMetal1 the PCell draws smaller on a large cap,
+        # because a step narrower than 1.64 um fails TM1.a.
+        via = corner + side - 400 - 820
         at_top = max(at_bottom + SLOT, SLOT * round((via - SLOT // 2) / SLOT) + SLOT // 2)
-        part.box(TOPMETAL1, right - 1640, side - 500, right, side + 2600)
+        part.box(TOPMETAL1, via - 820, side - 1000, via + 820, side + 2600)
         part.square(TOPVIA1, via, side + 1900, 420)
         part.box(METAL5, min(via, at_top) - 310, side + 1590, max(via, at_top) + 310, side + 2210)
         part.via(3, at_top, side + 1900)
@@ -321,8 +322,9 @@ def draw_cell(layout, name, units):
     active = db.Region(isolated).bbox()
     buried = active.enlarged(1500, 1500)
     top.shapes(layout.layer(*NBULAY)).insert(buried)
-    ring = db.Region(buried.enlarged(400, 400)) - db.Region(buried.enlarged(-1000, -1000))
-    ring += db.Region(db.Box(spans["vdd2"][1] - SLOT, low_y, buried.left, high_y))
+    outer = buried.enlarged(400, 400)
+    ring = db.Region(db.Box(spans["vdd2"][1] - SLOT, min(low_y, outer.bottom), outer.right, max(high_y, outer.top)))
+    ring -= db.Region(buried.enlarged(-1000, -1000))
     top.shapes(layout.layer(*NWELL)).insert(ring.merged())
 
     # columns and vias
