@@ -136,8 +136,8 @@ def mos(name, nets, model, size):
 def tap(name, net, kind):
     """A substrate (ptap) or well (ntap) tie."""
     part = Part(name)
-    part.width, part.well, part.bulk = 2 * SLOT, "tap", net
-    x = SLOT // 2 + SLOT // 2
+    part.width, part.well, part.bulk = 3 * SLOT, "tap", net
+    x = SLOT + SLOT // 2
     part.box(ACTIV, x - 700, -700, x + 700, -200)
     part.active.append(db.Box(x - 700, -700, x + 700, -200))
     if kind == "ptap":
@@ -245,31 +245,40 @@ class Row:
         return start + self.phase, self.x + self.phase
 
 
-def draw_cell(layout, name, units):
+def last(parts, names):
+    """The parts in their order, with those named moved to the end in the order given."""
+    return [part for part in parts if part.name not in names] + [part for name in names for part in parts if part.name == name]
+
+
+def rows(units, lead=(0, 0)):
+    """The two rows, with the plate's devices (N2 with its capacitor, P2 with the keeper) at the same x."""
     below, wells, capacitors, resistors = parts_of(units)
-    top = layout.create_cell(name)
+    named = {part.name: part for part in capacitors + resistors}
     lower, upper = Row(0), Row(SLOT // 2)
 
-    # lower row: substrate NMOS with ptaps, rppd, half of the capacitors
-    lower.group(with_taps(below, "vss", "ptap"))
-    for part in resistors:
-        if part.name.startswith("Rb"):
-            lower.add(part, SLOT)
-    capacitors.sort(key=lambda part: -part.width)
-    upper_caps = []
-    for part in capacitors:
-        (lower.add(part, SLOT) if lower.x <= upper.x + sum(one.width for one in upper_caps) + 60 * SLOT else upper_caps.append(part))
+    # lower row: substrate NMOS with ptaps, then the plate's capacitor, the coupling capacitor and rppd
+    lower.group(with_taps(last(below, ["gp_n2", "gn_n2", "N1", "N2"]), "vss", "ptap"), lead[0])
+    for name in ("C", "Ccc", "Rb"):
+        lower.add(named.pop(name), SLOT)
 
-    # upper row: rhigh, the vdd and vdd2 wells, the isolated p-well, the other capacitors
-    for part in resistors:
-        if not part.name.startswith("Rb"):
-            upper.add(part, SLOT)
+    # upper row: kick and bias capacitors, the vdd well, the isolated p-well, the vdd2 well, the keeper
+    for name in sorted(named):
+        if name != "Rk":
+            upper.add(named[name], lead[1] + SLOT if not upper.placed else SLOT)
     spans = {}
     spans["vdd"] = upper.group(with_taps(wells["vdd"], "vdd", "ntap"), 2 * SLOT)
-    spans["vdd2"] = upper.group(with_taps(wells["vdd2"], "vdd2", "ntap"), 3 * SLOT)
     spans["iso"] = upper.group(with_taps(wells["iso"], "vdd", "ptap", every=8), 3 * SLOT)
-    for part in upper_caps:
-        upper.add(part, SLOT)
+    spans["vdd2"] = upper.group(with_taps(last(wells["vdd2"], ["P1", "P2"]), "vdd2", "ntap")[:-1])
+    upper.add(named["Rk"], SLOT)
+    return lower, upper, wells, spans
+
+
+def draw_cell(layout, name, units):
+    lower, upper, wells, spans = rows(units)
+    ends = [next(origin + part.width for part, origin in row.placed if part.name == device) for row, device in ((lower, "N2"), (upper, "P2"))]
+    shift = SLOT * round((ends[1] - ends[0]) / SLOT)
+    lower, upper, wells, spans = rows(units, (max(shift, 0), max(-shift, 0)))
+    top = layout.create_cell(name)
 
     # heights
     lower_top = max(part.top for part, _ in lower.placed)
@@ -323,11 +332,13 @@ def draw_cell(layout, name, units):
     buried = active.enlarged(1500, 1500)
     top.shapes(layout.layer(*NBULAY)).insert(buried)
     outer = buried.enlarged(400, 400)
-    ring = db.Region(db.Box(spans["vdd2"][1] - SLOT, min(low_y, outer.bottom), outer.right, max(high_y, outer.top)))
+    ring = db.Region(db.Box(outer.left, min(low_y, outer.bottom), spans["vdd2"][0] + SLOT, max(high_y, outer.top)))
     ring -= db.Region(buried.enlarged(-1000, -1000))
     top.shapes(layout.layer(*NWELL)).insert(ring.merged())
 
     # columns and vias
+    if os.environ.get("LAYOUT_PINS"):
+        Path(os.environ["LAYOUT_PINS"]).write_text("".join(f"{net} {x} {y}\n" for net, x, y, _ in pins))
     for net, x, y, flipped in pins:
         track = track_y[net]
         low, high = (track - 200, y + 200) if flipped else (y - 200, track + 200)
