@@ -117,7 +117,7 @@ def mos(name, nets, model, size):
     # drain: odd stripes up to a Metal2 bar under the gate contact
     drains = stripes[1::2]
     for x in drains:
-        part.box(METAL1, x - 105, finger - 295, x + 105, finger)
+        part.box(METAL1, x - 160, finger - 295, x + 160, finger)
         part.square(VIA1, x, finger - 150, 190)
     left, right = min(drains + [at_drain]) - 200, max(drains + [at_drain]) + 200
     part.box(METAL2, min(left, right - 800), finger - 250, right, finger - 50)
@@ -186,9 +186,9 @@ def capacitor(name, nets, size, keep_top=False):
     if keep_top:
         part.labels.append((TOPMETAL1, top_net, corner + side // 2, side // 2))
     else:
-        # The tab stays 0.4 um inside the plate, whose TopMetal1 the PCell draws smaller on a large cap,
-        # because a step narrower than 1.64 um fails TM1.a.
-        via = corner + side - 400 - 820
+        # The tab stays 1 um inside the plate, whose TopMetal1 the PCell draws up to 0.5 um smaller on a large
+        # cap, because a step narrower than 1.64 um fails TM1.a.
+        via = corner + side - 1000 - 820 if side >= 5000 else corner + side // 2
         at_top = max(at_bottom + SLOT, SLOT * round((via - SLOT // 2) / SLOT) + SLOT // 2)
         part.box(TOPMETAL1, via - 820, side - 1000, via + 820, side + 2600)
         part.square(TOPVIA1, via, side + 1900, 420)
@@ -256,17 +256,18 @@ def rows(units, lead=(0, 0)):
     named = {part.name: part for part in capacitors + resistors}
     lower, upper = Row(0), Row(SLOT // 2)
 
-    # lower row: substrate NMOS with ptaps, then the plate's capacitor, the coupling capacitor and rppd
-    lower.group(with_taps(last(below, ["gp_n2", "gn_n2", "N1", "N2"]), "vss", "ptap"), lead[0])
+    # lower row: kick and bias capacitors, substrate NMOS with ptaps, the plate's capacitor, the coupling
+    # capacitor and rppd
+    for name in sorted(named):
+        if name.startswith(("K", "B")):
+            lower.add(named.pop(name), lead[0] + SLOT if not lower.placed else SLOT)
+    lower.group(with_taps(last(below, ["gp_n2", "gn_n2", "N1", "N2"]), "vss", "ptap"), SLOT)
     for name in ("C", "Ccc", "Rb"):
         lower.add(named.pop(name), SLOT)
 
-    # upper row: kick and bias capacitors, the vdd well, the isolated p-well, the vdd2 well, the keeper
-    for name in sorted(named):
-        if name != "Rk":
-            upper.add(named[name], lead[1] + SLOT if not upper.placed else SLOT)
+    # upper row: the vdd well, the isolated p-well, the vdd2 well, the keeper
     spans = {}
-    spans["vdd"] = upper.group(with_taps(wells["vdd"], "vdd", "ntap"), 2 * SLOT)
+    spans["vdd"] = upper.group(with_taps(wells["vdd"], "vdd", "ntap"), lead[1] + 2 * SLOT)
     spans["iso"] = upper.group(with_taps(wells["iso"], "vdd", "ptap", every=8), 3 * SLOT)
     spans["vdd2"] = upper.group(with_taps(last(wells["vdd2"], ["P1", "P2"]), "vdd2", "ntap")[:-1])
     upper.add(named["Rk"], SLOT)
@@ -283,7 +284,7 @@ def draw_cell(layout, name, units):
     # heights
     lower_top = max(part.top for part, _ in lower.placed)
     upper_top = max(part.top for part, _ in upper.placed)
-    pins = []
+    pins, marks = [], {}
 
     def place(part, trans):
         for layer, box in part.shapes:
@@ -296,6 +297,7 @@ def draw_cell(layout, name, units):
             pins.append((net, point.x, point.y, trans.is_mirror()))
         for layer, text, x, y in part.labels:
             top.shapes(layout.layer(*TEXT[layer])).insert(db.Text(text, trans * db.Trans(x, y)))
+            marks[text] = trans * db.Point(x, y)
 
     # channel: one Metal2 track per net, packed from the left; a pin's x does not depend on its row's height
     spans_of = {}
@@ -351,7 +353,57 @@ def draw_cell(layout, name, units):
     for port in ports:
         if "=" not in port and port in track_y:
             top.shapes(layout.layer(*TEXT[METAL2])).insert(db.Text(port, db.Trans(spans_of[port][0], track_y[port])))
+    return top, marks["rf"]
+
+
+# Array: per side a column of cells, the binary cells in the middle, a dummy at each end; side n mirrors side p
+# about the centre line, and each side's summing node is a TopMetal1 strip over the unit capacitors.
+
+def column():
+    """(cell, instance suffix) from the bottom of a side's column up."""
+    above, below = [], []
+    for index in range(15):
+        (above if index % 2 == 0 else below).append(("pa_cell", f"m{index}"))
+    return [("dummy", "d0")] + below[::-1] + [("pa_cell_b1", "b1"), ("pa_cell_b0", "b0")] + above + [("dummy", "d1")]
+
+
+def draw_array(layout, cells):
+    top = layout.create_cell("pa_array")
+    pitch = max(cell.bbox().height() for cell, _ in cells.values()) + 2000
+    widest = max(cell.bbox().right - rf.x for cell, rf in cells.values())
+    bus = -(widest + 10000)
+    span = {}
+    for position, (kind, suffix) in enumerate(column()):
+        # A dummy is an OFF MSB cell until the schematic names its ties.
+        cell, rf = cells["pa_cell" if kind == "dummy" else kind]
+        y = position * pitch
+        for side, trans in (("p", db.Trans(bus - rf.x, y)), ("n", db.Trans(db.Trans.M90, rf.x - bus, y))):
+            top.insert(db.CellInstArray(cell.cell_index(), trans))
+            if kind != "dummy":
+                low, high = span.get(side, (y + rf.y, y + rf.y))
+                span[side] = (min(low, y + rf.y), max(high, y + rf.y))
+
+    # summing nodes
+    width = 3000
+    for side, x in (("p", bus), ("n", -bus)):
+        low, high = span[side]
+        top.shapes(layout.layer(*TOPMETAL1)).insert(db.Box(x - width // 2, low - 2000, x + width // 2, high + 2000))
+        top.shapes(layout.layer(*TEXT[TOPMETAL1])).insert(db.Text(f"rf_{side}", db.Trans(x, (low + high) // 2)))
     return top
+
+
+def picture(gds, png, width, height):
+    """A PNG of a GDS with the kit's layer colours; needs klayout -zz."""
+    import klayout.lay as lay
+
+    view = lay.LayoutView()
+    view.load_layout(str(gds), True)
+    properties = Path(os.environ.get("KLAYOUT_PATH", "")) / "tech" / "sg13g2.lyp"
+    if properties.exists():
+        view.load_layer_props(str(properties))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(str(png), width, height)
 
 
 def main():
@@ -361,9 +413,12 @@ def main():
         sys.exit("the kit's PCell library SG13_dev is not loaded: run under klayout -zz -r with KLAYOUT_PATH set")
     layout.dbu = 0.001
     OUT.mkdir(parents=True, exist_ok=True)
-    cell = draw_cell(layout, "pa_cell", 4)
-    layout.write(str(OUT / "pa_cell.gds"))
-    print(f"pa_cell {cell.dbbox().width():.1f} x {cell.dbbox().height():.1f} um")
+    cells = {name: draw_cell(layout, name, units) for name, units in (("pa_cell", 4), ("pa_cell_b1", 2), ("pa_cell_b0", 1))}
+    array = draw_array(layout, cells)
+    for cell in [*(cell for cell, _ in cells.values()), array]:
+        cell.write(str(OUT / f"{cell.name}.gds"))
+        print(f"{cell.name}: {cell.dbbox().width():.1f} x {cell.dbbox().height():.1f} um")
+    picture(OUT / "pa_cell.gds", ROOT / "doc" / "pa_cell.png", 1600, 300)
 
 
 main()
