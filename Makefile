@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/pauflo.toml
 TYPICAL := fullscale backoff band step function stress segment idle powerup cellchar
 
-.PHONY: all decoder typical corners test pytest signoff clean
+.PHONY: all decoder layout typical corners test pytest signoff clean
 
 all: decoder typical
 
@@ -12,6 +12,10 @@ decoder: build/pa_decoder.spice
 build/pa_decoder.spice: rtl/pa_decoder.sv flow/synth_decoder.tcl flow/spice_netlist.py
 	mkdir -p build
 	TMPDIR=/tmp yosys -q -c flow/synth_decoder.tcl
+
+# pa_array and its cells from the kit's PCells, under build/layout/, and doc/pa_cell.png
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/pa_array.py
 
 # a missed row or a failed run makes the target fail, after every bench has run
 typical: decoder

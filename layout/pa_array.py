@@ -1,7 +1,4 @@
-# pa_cell and pa_array from the kit's PCells, written to build/layout/
-#
-# Run from the project's root: $PYTHON_EXE layout/pa_array.py, or klayout -zz -r layout/pa_array.py,
-# with KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout so that the SG13_dev PCells load.
+# pa_cell, its binary cells and pa_array from the kit's PCells, into build/layout/ (make layout)
 
 import math
 import os
@@ -54,7 +51,7 @@ def devices(path, name, units):
 class Part:
     def __init__(self, name):
         self.name, self.shapes, self.cells, self.pins, self.labels = name, [], [], [], []
-        self.width, self.well, self.bulk, self.active = 0, None, None, []
+        self.width, self.bulk, self.active = 0, None, []
 
     def box(self, layer, left, bottom, right, top):
         self.shapes.append((layer, db.Box(*(5 * round(value / 5) for value in (left, bottom, right, top)))))
@@ -80,10 +77,6 @@ class Part:
     def top(self):
         return max(box.top for _, box in self.shapes)
 
-    @property
-    def bottom(self):
-        return min(box.bottom for _, box in self.shapes)
-
 
 def microns(value):
     return f"{round(value, 4):g}u"
@@ -100,7 +93,7 @@ def mos(name, nets, model, size):
     origin = 5 * round((part.width - active) / 10)
     kind = "pmos" if "pmos" in model else "nmos"
     part.pcell(kind, {"w": microns(width / 1000), "l": microns(size["l"]), "ng": str(fingers)}, db.Trans(origin, 0))
-    part.well, part.bulk = kind, bulk
+    part.bulk = bulk
     part.active.append(db.Box(origin, 0, origin + active, finger))
     stripes = [origin + 150 + 510 * k for k in range(fingers + 1)]
     gates = [origin + 405 + 510 * k for k in range(fingers)]
@@ -136,7 +129,7 @@ def mos(name, nets, model, size):
 def tap(name, net, kind):
     """A substrate (ptap) or well (ntap) tie."""
     part = Part(name)
-    part.width, part.well, part.bulk = 3 * SLOT, "tap", net
+    part.width, part.bulk = 3 * SLOT, net
     x = SLOT + SLOT // 2
     part.box(ACTIV, x - 700, -700, x + 700, -200)
     part.active.append(db.Box(x - 700, -700, x + 700, -200))
@@ -165,7 +158,7 @@ def resistor(name, nets, model, size):
         part.box(METAL2, min(x, slot) - 200, -450, max(x, slot) + 200, -50)
         part.via(2, slot, -250)
         part.pin(net, slot, -250)
-    part.well, part.bulk = "resistor", nets[2]
+    part.bulk = nets[2]
     part.active.append(db.Box(origin - 700, -700, origin + length + 700, 200))
     return part
 
@@ -184,7 +177,7 @@ def capacitor(name, nets, size, keep_top=False):
     part.pin(bottom_net, at_bottom, side + 1100)
     right = corner + side + 20
     if keep_top:
-        part.labels.append((TOPMETAL1, top_net, corner + side // 2, side // 2))
+        part.labels.append((TOPMETAL1, top_net, corner + 5 * (side // 10), 5 * (side // 10)))
     else:
         # The tab stays 1 um inside the plate, whose TopMetal1 the PCell draws up to 0.5 um smaller on a large
         # cap, because a step narrower than 1.64 um fails TM1.a.
@@ -196,7 +189,6 @@ def capacitor(name, nets, size, keep_top=False):
         part.via(3, at_top, side + 1900)
         part.pin(top_net, at_top, side + 1900)
     part.width = SLOT * math.ceil((right + 1700) / SLOT)
-    part.well = "cap"
     return part
 
 
@@ -231,7 +223,7 @@ class Row:
     """Parts side by side from x = 0, each at a multiple of SLOT plus the row's phase."""
 
     def __init__(self, phase):
-        self.phase, self.x, self.placed, self.wells = phase, 0, [], []
+        self.phase, self.x, self.placed = phase, 0, []
 
     def add(self, part, gap=0):
         self.x += gap
@@ -339,8 +331,6 @@ def draw_cell(layout, name, units):
     top.shapes(layout.layer(*NWELL)).insert(ring.merged())
 
     # columns and vias
-    if os.environ.get("LAYOUT_PINS"):
-        Path(os.environ["LAYOUT_PINS"]).write_text("".join(f"{net} {x} {y}\n" for net, x, y, _ in pins))
     for net, x, y, flipped in pins:
         track = track_y[net]
         low, high = (track - 200, y + 200) if flipped else (y - 200, track + 200)
@@ -360,21 +350,21 @@ def draw_cell(layout, name, units):
 # about the centre line, and each side's summing node is a TopMetal1 strip over the unit capacitors.
 
 def column():
-    """(cell, instance suffix) from the bottom of a side's column up."""
+    """(cell, enable index) from the bottom of a side's column up; MSB cells alternate about the binary cells."""
     above, below = [], []
     for index in range(15):
-        (above if index % 2 == 0 else below).append(("pa_cell", f"m{index}"))
-    return [("dummy", "d0")] + below[::-1] + [("pa_cell_b1", "b1"), ("pa_cell_b0", "b0")] + above + [("dummy", "d1")]
+        (above if index % 2 == 0 else below).append(("pa_cell", index))
+    return [("dummy", None)] + below[::-1] + [("pa_cell_b1", 1), ("pa_cell_b0", 0)] + above + [("dummy", None)]
 
 
 def draw_array(layout, cells):
     top = layout.create_cell("pa_array")
-    pitch = max(cell.bbox().height() for cell, _ in cells.values()) + 2000
+    pitch = 10 * math.ceil((max(cell.bbox().height() for cell, _ in cells.values()) + 2000) / 10)
     widest = max(cell.bbox().right - rf.x for cell, rf in cells.values())
-    bus = -(widest + 10000)
+    bus = -10 * math.ceil((widest + 10000) / 10)
     span = {}
-    for position, (kind, suffix) in enumerate(column()):
-        # A dummy is an OFF MSB cell until the schematic names its ties.
+    for position, (kind, _) in enumerate(column()):
+        # A dummy is an MSB cell, as yet with no ties, because the schematic has no dummy cells.
         cell, rf = cells["pa_cell" if kind == "dummy" else kind]
         y = position * pitch
         for side, trans in (("p", db.Trans(bus - rf.x, y)), ("n", db.Trans(db.Trans.M90, rf.x - bus, y))):
@@ -418,7 +408,7 @@ def main():
     for cell in [*(cell for cell, _ in cells.values()), array]:
         cell.write(str(OUT / f"{cell.name}.gds"))
         print(f"{cell.name}: {cell.dbbox().width():.1f} x {cell.dbbox().height():.1f} um")
-    picture(OUT / "pa_cell.gds", ROOT / "doc" / "pa_cell.png", 1600, 300)
+    picture(OUT / "pa_cell.gds", ROOT / "doc" / "pa_cell.png", 1600, 340)
 
 
 main()
