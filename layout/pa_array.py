@@ -77,6 +77,10 @@ class Part:
     def top(self):
         return max(box.top for _, box in self.shapes)
 
+    @property
+    def bottom(self):
+        return min(box.bottom for _, box in self.shapes)
+
 
 def microns(value):
     return f"{round(value, 4):g}u"
@@ -273,9 +277,6 @@ def draw_cell(layout, name, units):
     lower, upper, wells, spans = rows(units, (max(shift, 0), max(-shift, 0)))
     top = layout.create_cell(name)
 
-    # heights
-    lower_top = max(part.top for part, _ in lower.placed)
-    upper_top = max(part.top for part, _ in upper.placed)
     pins, marks = [], {}
 
     def place(part, trans):
@@ -305,22 +306,25 @@ def draw_cell(layout, name, units):
             ends.append(0)
         ends[lane] = high
         tracks[net] = lane
-    channel = lower_top + 1000
-    track_y = {net: channel + TRACK * lane + TRACK // 2 for net, lane in tracks.items()}
-    upper_base = channel + TRACK * len(ends) + 1000 + upper_top
+    track_y = {net: 1000 + TRACK * lane + TRACK // 2 for net, lane in tracks.items()}
+    ceiling = 2000 + TRACK * len(ends)
 
+    # every part's channel-side edge on the channel, so that its columns stay short
+    frames = {}
     for part, x in lower.placed:
-        place(part, db.Trans(x, 0))
+        frames[id(part)] = db.Trans(x, -part.top)
     for part, x in upper.placed:
-        place(part, db.Trans(db.Trans.M0, x, upper_base))
+        frames[id(part)] = db.Trans(db.Trans.M0, x, ceiling + part.top)
+    for part, _ in lower.placed + upper.placed:
+        place(part, frames[id(part)])
 
     # wells of the upper row
-    low_y, high_y = upper_base - upper_top - 400, upper_base + 1200
+    low_y, high_y = ceiling - 400, ceiling + max(part.top - part.bottom for part, _ in upper.placed) + 1200
     for net in ("vdd", "vdd2"):
         left, right = spans[net]
         top.shapes(layout.layer(*NWELL)).insert(db.Box(left, low_y, right, high_y))
     left, right = spans["iso"]
-    isolated = [box.transformed(db.Trans(db.Trans.M0, x, upper_base)) for part, x in upper.placed
+    isolated = [box.transformed(frames[id(part)]) for part, x in upper.placed
                 if part in wells["iso"] or part.name.startswith("tap") and part.bulk == "vdd" and left <= x < right for box in part.active]
     active = db.Region(isolated).bbox()
     buried = active.enlarged(1500, 1500)
