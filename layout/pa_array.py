@@ -4,6 +4,7 @@ import math
 import os
 import re
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 import klayout.db as db
@@ -22,6 +23,10 @@ TEXT = {METAL2: (10, 25), METAL3: (30, 25), METAL5: (67, 25), TOPMETAL1: (126, 2
 SLOT = 1200
 TRACK = 600
 WIRE = 300
+
+# nets that leave a cell: to the routing beside the column, or across to the other side's cell
+OUTER = ["lon", "lop", "vdd", "vdd2", "vss", "vcasn", "vcasp", "vpb"]
+CROSSING = ["en", "fl"]
 
 
 # Schematic
@@ -270,6 +275,22 @@ def rows(units, lead=(0, 0)):
     return lower, upper, wells, spans
 
 
+Drawn = namedtuple("Drawn", "cell rf ends plate")
+
+
+def place(layout, top, part, trans):
+    """Draws a part into top; returns its pins as (net, x, y, mirrored)."""
+    for layer, box in part.shapes:
+        top.shapes(layout.layer(*layer)).insert(box.transformed(trans))
+    for kind, params, local in part.cells:
+        cell = layout.create_cell(kind, "SG13_dev", params)
+        top.insert(db.CellInstArray(cell.cell_index(), trans * local))
+    for layer, text, x, y in part.labels:
+        top.shapes(layout.layer(*TEXT[layer])).insert(db.Text(text, trans * db.Trans(x, y)))
+    points = [(net, trans * db.Point(x, y)) for net, x, y in part.pins]
+    return [(net, point.x, point.y, trans.is_mirror()) for net, point in points]
+
+
 def draw_cell(layout, name, units):
     lower, upper, wells, spans = rows(units)
     ends = [next(origin + part.width for part, origin in row.placed if part.name == device) for row, device in ((lower, "N2"), (upper, "P2"))]
@@ -277,29 +298,17 @@ def draw_cell(layout, name, units):
     lower, upper, wells, spans = rows(units, (max(shift, 0), max(-shift, 0)))
     top = layout.create_cell(name)
 
-    pins, marks = [], {}
-
-    def place(part, trans):
-        for layer, box in part.shapes:
-            top.shapes(layout.layer(*layer)).insert(box.transformed(trans))
-        for kind, params, local in part.cells:
-            cell = layout.create_cell(kind, "SG13_dev", params)
-            top.insert(db.CellInstArray(cell.cell_index(), trans * local))
-        for net, x, y in part.pins:
-            point = trans * db.Point(x, y)
-            pins.append((net, point.x, point.y, trans.is_mirror()))
-        for layer, text, x, y in part.labels:
-            top.shapes(layout.layer(*TEXT[layer])).insert(db.Text(text, trans * db.Trans(x, y)))
-            marks[text] = trans * db.Point(x, y)
-
-    # channel: one Metal2 track per net, packed from the left; a pin's x does not depend on its row's height
+    # channel: the array's nets on their own tracks below, then one Metal2 track per net packed from the left;
+    # a pin's x does not depend on its row's height
     spans_of = {}
     for part, origin in lower.placed + upper.placed:
         for net, x, _ in part.pins:
             low, high = spans_of.get(net, (origin + x, origin + x))
             spans_of[net] = (min(low, origin + x), max(high, origin + x))
-    tracks, ends = {}, []
+    tracks, ends = {net: lane for lane, net in enumerate(OUTER + CROSSING)}, [math.inf] * len(OUTER + CROSSING)
     for net, (low, high) in sorted(spans_of.items(), key=lambda item: item[1]):
+        if net in tracks:
+            continue
         lane = next((index for index, end in enumerate(ends) if end + 2 * TRACK < low), None)
         if lane is None:
             lane = len(ends)
@@ -315,8 +324,10 @@ def draw_cell(layout, name, units):
         frames[id(part)] = db.Trans(x, -part.top)
     for part, x in upper.placed:
         frames[id(part)] = db.Trans(db.Trans.M0, x, ceiling + part.top)
+    pins, marks = [], {}
     for part, _ in lower.placed + upper.placed:
-        place(part, frames[id(part)])
+        pins += place(layout, top, part, frames[id(part)])
+        marks.update({text: frames[id(part)] * db.Point(x, y) for _, text, x, y in part.labels})
 
     # wells of the upper row
     low_y, high_y = ceiling - 400, ceiling + max(part.top - part.bottom for part, _ in upper.placed) + 1200
@@ -334,55 +345,172 @@ def draw_cell(layout, name, units):
     ring -= db.Region(buried.enlarged(-1000, -1000))
     top.shapes(layout.layer(*NWELL)).insert(ring.merged())
 
-    # columns and vias
+    # columns and vias; the array's nets run to the cell's edge, en and fl towards the other side
+    edge = top.bbox()
     for net, x, y, flipped in pins:
         track = track_y[net]
         low, high = (track - 200, y + 200) if flipped else (y - 200, track + 200)
         top.shapes(layout.layer(*METAL3)).insert(db.Box(x - WIRE // 2, low, x + WIRE // 2, high))
         top.shapes(layout.layer(*VIA2)).insert(db.Box(x - 95, track - 95, x + 95, track + 95))
     for net, (low, high) in spans_of.items():
-        y = track_y[net]
-        top.shapes(layout.layer(*METAL2)).insert(db.Box(low - 250, y - WIRE // 2, max(high + 250, low + 600), y + WIRE // 2))
+        low, high = (edge.left if net in OUTER else low - 250), (edge.right if net in CROSSING else max(high + 250, low + 600))
+        top.shapes(layout.layer(*METAL2)).insert(db.Box(low, track_y[net] - WIRE // 2, high, track_y[net] + WIRE // 2))
     ports = re.search(r"^\.subckt\s+pa_cell\s+(.*)$", (ROOT / "circuits" / "pa_cell.spice").read_text(), re.M)[1].split()
     for port in ports:
         if "=" not in port and port in track_y:
             top.shapes(layout.layer(*TEXT[METAL2])).insert(db.Text(port, db.Trans(spans_of[port][0], track_y[port])))
-    return top, marks["rf"]
+    ends = {net: (edge.right if net in CROSSING else edge.left, track_y[net]) for net in OUTER + CROSSING}
+    plate = next(part for part, _ in lower.placed if part.name == "C")
+    return Drawn(top, marks["rf"], ends, frames[id(plate)])
 
 
 # Array: per side a column of cells, the binary cells in the middle, a dummy at each end; side n mirrors side p
 # about the centre line, and each side's summing node is a TopMetal1 strip over the unit capacitors.
 
 def column():
-    """(cell, enable index) from the bottom of a side's column up; MSB cells alternate about the binary cells."""
+    """(cell, enable suffix) from the bottom of a side's column up; MSB cells alternate about the binary cells."""
     above, below = [], []
     for index in range(15):
-        (above if index % 2 == 0 else below).append(("pa_cell", index))
-    return [("dummy", None)] + below[::-1] + [("pa_cell_b1", 1), ("pa_cell_b0", 0)] + above + [("dummy", None)]
+        (above if index % 2 == 0 else below).append(("pa_cell", f"m_{index}"))
+    return [("dummy", None)] + below[::-1] + [("pa_cell_b1", "b_1"), ("pa_cell_b0", "b_0")] + above + [("dummy", None)]
+
+
+def draw_dummy(layout, units):
+    """The MSB cell's unit capacitor alone, its plates shorted, so that the end cells see a neighbour."""
+    size = next(size for name, _, _, size in devices(ROOT / "circuits" / "pa_cell.spice", "pa_cell", units) if name == "C")
+    part = capacitor("C", ("rf", "plate"), size)
+    (_, bottom, _), (_, top, _) = sorted(part.pins, key=lambda pin: pin[2])
+    part.box(METAL3, bottom - 200, part.top - 1700, top + 200, part.top - 300)
+    return part
+
+
+def tree(centre, offsets=(4, 2, 1, 0.5)):
+    """Segments (level, node, end) of a binary tree from the centre; every leaf is sum(offsets) away."""
+    nodes, segments = [centre], []
+    for level, offset in enumerate(offsets, 1):
+        ends = []
+        for node in nodes:
+            for end in (node - offset, node + offset):
+                segments.append((level, node, end))
+                ends.append(end)
+        nodes = ends
+    return segments, nodes
+
+
+class Router:
+    """Metal3 across, Metal4 along the column, in the frame of side p; draw() puts it on both sides."""
+
+    def __init__(self):
+        self.boxes, self.texts = [], []
+
+    def across(self, x1, x2, y, width=WIRE, layer=METAL3):
+        self.boxes.append((layer, db.Box(min(x1, x2) - width // 2, y - width // 2, max(x1, x2) + width // 2, y + width // 2)))
+
+    def along(self, x, y1, y2, width=WIRE):
+        self.boxes.append((METAL4, db.Box(x - width // 2, min(y1, y2) - width // 2, x + width // 2, max(y1, y2) + width // 2)))
+
+    def via(self, cut, x, y, count=1):
+        for dx in range(count):
+            for dy in range(count):
+                at = (x + 420 * dx - 210 * (count - 1), y + 420 * dy - 210 * (count - 1))
+                self.boxes.append((cut, db.Box(at[0] - 95, at[1] - 95, at[0] + 95, at[1] + 95)))
+
+    def label(self, layer, text, x, y):
+        self.texts.append((layer, text, x, y))
+
+    def draw(self, layout, top, names):
+        for side, mirror in (("p", False), ("n", True)):
+            for layer, box in self.boxes:
+                top.shapes(layout.layer(*layer)).insert(box.transformed(db.Trans(db.Trans.M90, 0, 0)) if mirror else box)
+            for layer, text, x, y in self.texts:
+                top.shapes(layout.layer(*TEXT[layer])).insert(db.Text(names[side].get(text, text), db.Trans(-x if mirror else x, y)))
 
 
 def draw_array(layout, cells):
     top = layout.create_cell("pa_array")
-    pitch = 10 * math.ceil((max(cell.bbox().height() for cell, _ in cells.values()) + 2000) / 10)
-    widest = max(cell.bbox().right - rf.x for cell, rf in cells.values())
+    msb = cells["pa_cell"]
+    pitch = 20 * math.ceil((max(drawn.cell.bbox().top for drawn in cells.values()) - min(drawn.cell.bbox().bottom for drawn in cells.values()) + 2000) / 20)
+    widest = max(drawn.cell.bbox().right - drawn.rf.x for drawn in cells.values())
     bus = -10 * math.ceil((widest + 10000) / 10)
-    span = {}
-    for position, (kind, _) in enumerate(column()):
-        # A dummy is an MSB cell, as yet with no ties, because the schematic has no dummy cells.
-        cell, rf = cells["pa_cell" if kind == "dummy" else kind]
+    offset = {net: y for net, (_, y) in msb.ends.items()}
+    assert all(drawn.ends[net][1] == offset[net] for drawn in cells.values() for net in offset), "the array's nets must share their tracks"
+    dummy = layout.create_cell("pa_dummy")
+    place(layout, dummy, draw_dummy(layout, 4), msb.plate)
+
+    # cells, and en and fl of each row straight across to the other side
+    router, rows, span = Router(), {}, []
+    for position, (kind, suffix) in enumerate(column()):
+        drawn = msb if kind == "dummy" else cells[kind]
         y = position * pitch
-        for side, trans in (("p", db.Trans(bus - rf.x, y)), ("n", db.Trans(db.Trans.M90, rf.x - bus, y))):
-            top.insert(db.CellInstArray(cell.cell_index(), trans))
-            if kind != "dummy":
-                low, high = span.get(side, (y + rf.y, y + rf.y))
-                span[side] = (min(low, y + rf.y), max(high, y + rf.y))
+        for trans in (db.Trans(bus - drawn.rf.x, y), db.Trans(db.Trans.M90, drawn.rf.x - bus, y)):
+            top.insert(db.CellInstArray((dummy if kind == "dummy" else drawn.cell).cell_index(), trans))
+        if kind == "dummy":
+            continue
+        rows[position] = {net: x + bus - drawn.rf.x for net, (x, _) in drawn.ends.items()}
+        span.append(y + drawn.rf.y)
+        for net in CROSSING:
+            right = rows[position][net]
+            top.shapes(layout.layer(*METAL2)).insert(db.Box(right - WIRE, y + offset[net] - WIRE // 2, -right + WIRE, y + offset[net] + WIRE // 2))
+            top.shapes(layout.layer(*TEXT[METAL2])).insert(db.Text(f"{net}_{suffix}", db.Trans(0, y + offset[net])))
+
+    # every row's outer nets brought out in Metal2 to a line of Via2 beside the column
+    port = min(min(row[net] for net in OUTER) for row in rows.values()) - 1000
+    for position, row in rows.items():
+        for net in OUTER:
+            y = position * pitch + offset[net]
+            router.across(port, row[net], y, layer=METAL2)
+            router.via(VIA2, port, y)
+
+    # supplies and biases: a spine each beside the column, joined below the array to side n's
+    x, bottom = port - 1000, min(drawn.cell.bbox().bottom for drawn in cells.values()) - 3000
+    widths = {"vdd": 2000, "vdd2": 2000, "vss": 2000, "vcasn": WIRE, "vcasp": WIRE, "vpb": WIRE}
+    for index, (net, width) in enumerate(widths.items()):
+        x -= width // 2
+        y = bottom - 3000 * index
+        router.along(x, y, max(rows) * pitch + offset[net], width)
+        top.shapes(layout.layer(*METAL3)).insert(db.Box(x - width // 2, y - width // 2, -x + width // 2, y + width // 2))
+        top.shapes(layout.layer(*TEXT[METAL3])).insert(db.Text(net, db.Trans(0, y)))
+        router.via(VIA3, x, y, 1 + 2 * (width > WIRE))
+        for position in rows:
+            router.across(x, port, position * pitch + offset[net])
+            router.via(VIA3, x, position * pitch + offset[net])
+        x -= width // 2 + 1000
+
+    # LO: a binary tree of four levels a phase, each level on its own track, from the middle of the column;
+    # each leaf lies half a pitch from its cells, so every cell is the same length of wire from the root
+    first, last = min(rows), max(rows)
+    segments, leaves = tree((first + last) / 2)
+    roots = {}
+    for net in ("lop", "lon"):
+        track = {level: x - TRACK * (5 - level) for level in range(1, 6)}
+        height = {position: round(position * pitch) + offset[net] for position in [segment[2] for segment in segments] + list(rows) + [(first + last) / 2]}
+        for level, node, end in segments:
+            router.along(track[level], height[node], height[end])
+            router.via(VIA3, track[level], height[end])
+            router.via(VIA3, track[level], height[node])
+            if level > 1:
+                router.across(track[level - 1], track[level], height[node])
+        for leaf in leaves:
+            router.across(track[4], track[5], height[leaf])
+            router.via(VIA3, track[4], height[leaf])
+            router.via(VIA3, track[5], height[leaf])
+        for position in rows:
+            leaf = position - 0.5 if position - 0.5 in leaves else position + 0.5
+            router.along(track[5], height[leaf], height[position])
+            router.via(VIA3, track[5], height[position])
+            router.across(track[5], port, height[position])
+        x = track[1] - 2 * TRACK
+        roots[net] = (track[1], height[(first + last) / 2])
+    for net, (start, y) in roots.items():
+        router.across(start, x, y)
+        router.label(METAL3, net, x, y)
+    router.draw(layout, top, {"p": {"lon": "lo_an", "lop": "lo_ap"}, "n": {"lon": "lo_bn", "lop": "lo_bp"}})
 
     # summing nodes
     width = 3000
     for side, x in (("p", bus), ("n", -bus)):
-        low, high = span[side]
-        top.shapes(layout.layer(*TOPMETAL1)).insert(db.Box(x - width // 2, low - 2000, x + width // 2, high + 2000))
-        top.shapes(layout.layer(*TEXT[TOPMETAL1])).insert(db.Text(f"rf_{side}", db.Trans(x, (low + high) // 2)))
+        top.shapes(layout.layer(*TOPMETAL1)).insert(db.Box(x - width // 2, min(span) - 2000, x + width // 2, max(span) + 2000))
+        top.shapes(layout.layer(*TEXT[TOPMETAL1])).insert(db.Text(f"rf_{side}", db.Trans(x, (min(span) + max(span)) // 2)))
     return top
 
 
@@ -409,7 +537,7 @@ def main():
     OUT.mkdir(parents=True, exist_ok=True)
     cells = {name: draw_cell(layout, name, units) for name, units in (("pa_cell", 4), ("pa_cell_b1", 2), ("pa_cell_b0", 1))}
     array = draw_array(layout, cells)
-    for cell in [*(cell for cell, _ in cells.values()), array]:
+    for cell in [*(drawn.cell for drawn in cells.values()), array]:
         cell.write(str(OUT / f"{cell.name}.gds"))
         print(f"{cell.name}: {cell.dbbox().width():.1f} x {cell.dbbox().height():.1f} um")
     picture(OUT / "pa_cell.gds", ROOT / "doc" / "pa_cell.png", 1600, 340)
