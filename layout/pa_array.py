@@ -24,9 +24,12 @@ SLOT = 1200
 TRACK = 600
 WIRE = 300
 
-# nets that leave a cell: to the routing beside the column, or across to the other side's cell
-OUTER = ["lon", "lop", "vdd", "vdd2", "vss", "vcasn", "vcasp", "vpb"]
+# Nets that leave a cell have their own channel tracks, in this order from the lower row up. en and fl cross
+# to the other side's cell, the rest leave towards the routing beside the column. A quiet net lies between the
+# two LO phases and between en and fl, which otherwise couple by about 440 fF and 75 fF along an MSB row.
+LANES = ["lon", "vss", "lop", "vdd", "vcasn", "vcasp", "vpb", "en", "vdd2", "fl"]
 CROSSING = ["en", "fl"]
+OUTER = [net for net in LANES if net not in CROSSING]
 
 
 # Schematic
@@ -305,7 +308,7 @@ def draw_cell(layout, name, units):
         for net, x, _ in part.pins:
             low, high = spans_of.get(net, (origin + x, origin + x))
             spans_of[net] = (min(low, origin + x), max(high, origin + x))
-    tracks, ends = {net: lane for lane, net in enumerate(OUTER + CROSSING)}, [math.inf] * len(OUTER + CROSSING)
+    tracks, ends = {net: lane for lane, net in enumerate(LANES)}, [math.inf] * len(LANES)
     for net, (low, high) in sorted(spans_of.items(), key=lambda item: item[1]):
         if net in tracks:
             continue
@@ -359,9 +362,9 @@ def draw_cell(layout, name, units):
     for port in ports:
         if "=" not in port and port in track_y:
             top.shapes(layout.layer(*TEXT[METAL2])).insert(db.Text(port, db.Trans(spans_of[port][0], track_y[port])))
-    ends = {net: (edge.right if net in CROSSING else edge.left, track_y[net]) for net in OUTER + CROSSING}
+    exits = {net: (edge.right if net in CROSSING else edge.left, track_y[net]) for net in LANES}
     plate = next(part for part, _ in lower.placed if part.name == "C")
-    return Drawn(top, marks["rf"], ends, frames[id(plate)])
+    return Drawn(top, marks["rf"], exits, frames[id(plate)])
 
 
 # Array: per side a column of cells, the binary cells in the middle, a dummy at each end; side n mirrors side p
@@ -541,6 +544,7 @@ def main():
         cell.write(str(OUT / f"{cell.name}.gds"))
         print(f"{cell.name}: {cell.dbbox().width():.1f} x {cell.dbbox().height():.1f} um")
     picture(OUT / "pa_cell.gds", ROOT / "doc" / "pa_cell.png", 1600, 340)
+    picture(OUT / "pa_array.gds", ROOT / "doc" / "pa_array.png", 720, 1400)
 
 
 main()
