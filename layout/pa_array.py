@@ -437,17 +437,19 @@ def draw_array(layout, cells):
     bus = -10 * math.ceil((widest + 10000) / 10)
     offset = {net: y for net, (_, y) in msb.ends.items()}
     assert all(drawn.ends[net][1] == offset[net] for drawn in cells.values() for net in offset), "the array's nets must share their tracks"
-    dummy = layout.create_cell("pa_dummy")
-    place(layout, dummy, draw_dummy(layout, 4), msb.plate)
+    dummy, plate = layout.create_cell("pa_dummy"), draw_dummy(layout, 4)
+    place(layout, dummy, plate, msb.plate)
+    tie = msb.plate * db.Point(*min(pin[1:] for pin in plate.pins))
 
     # cells, and en and fl of each row straight across to the other side
-    router, rows, span = Router(), {}, []
+    rows, ties, span = {}, [], []
     for position, (kind, suffix) in enumerate(column()):
         drawn = msb if kind == "dummy" else cells[kind]
         y = position * pitch
         for trans in (db.Trans(bus - drawn.rf.x, y), db.Trans(db.Trans.M90, drawn.rf.x - bus, y)):
             top.insert(db.CellInstArray((dummy if kind == "dummy" else drawn.cell).cell_index(), trans))
         if kind == "dummy":
+            ties.append(db.Trans(bus - drawn.rf.x, y) * tie)
             continue
         rows[position] = {net: x + bus - drawn.rf.x for net, (x, _) in drawn.ends.items()}
         span.append(y + drawn.rf.y)
@@ -456,7 +458,23 @@ def draw_array(layout, cells):
             top.shapes(layout.layer(*METAL2)).insert(db.Box(right - WIRE, y + offset[net] - WIRE // 2, -right + WIRE, y + offset[net] + WIRE // 2))
             top.shapes(layout.layer(*TEXT[METAL2])).insert(db.Text(f"{net}_{suffix}", db.Trans(0, y + offset[net])))
 
-    # every row's outer nets brought out in Metal2 to a line of Via2 beside the column
+    # summing nodes
+    width = 3000
+    for side, x in (("p", bus), ("n", -bus)):
+        top.shapes(layout.layer(*TOPMETAL1)).insert(db.Box(x - width // 2, min(span) - 2000, x + width // 2, max(span) + 2000))
+        top.shapes(layout.layer(*TEXT[TOPMETAL1])).insert(db.Text(f"rf_{side}", db.Trans(x, (min(span) + max(span)) // 2)))
+
+    router = Router()
+    route_beside(router, top, layout, rows, ties, pitch, offset, min(drawn.cell.bbox().bottom for drawn in cells.values()) - 3000)
+    router.draw(layout, top, {"p": {"lon": "lo_an", "lop": "lo_ap"}, "n": {"lon": "lo_bn", "lop": "lo_bp"}})
+    return top
+
+
+def route_beside(router, top, layout, rows, ties, pitch, offset, bottom):
+    """Supplies, biases and LO of side p, on the routing beside its column; rows maps positions to the x of each
+    net's track end, ties are the dummies' points for vss."""
+
+    # every row's outer nets brought out in Metal2 to a line of Via2
     port = min(min(row[net] for net in OUTER) for row in rows.values()) - 1000
     for position, row in rows.items():
         for net in OUTER:
@@ -464,29 +482,35 @@ def draw_array(layout, cells):
             router.across(port, row[net], y, layer=METAL2)
             router.via(VIA2, port, y)
 
-    # supplies and biases: a spine each beside the column, joined below the array to side n's
-    x, bottom = port - 1000, min(drawn.cell.bbox().bottom for drawn in cells.values()) - 3000
+    # supplies and biases: a spine each, joined below the array to side n's; the dummies hang from vss
+    x = port - 1000
     widths = {"vdd": 2000, "vdd2": 2000, "vss": 2000, "vcasn": WIRE, "vcasp": WIRE, "vpb": WIRE}
     for index, (net, width) in enumerate(widths.items()):
         x -= width // 2
         y = bottom - 3000 * index
-        router.along(x, y, max(rows) * pitch + offset[net], width)
+        taps = [position * pitch + offset[net] for position in rows]
+        if net == "vss":
+            for point in ties:
+                router.across(x, point.x, point.y)
+                taps.append(point.y)
+        router.along(x, y, max(taps), width)
         top.shapes(layout.layer(*METAL3)).insert(db.Box(x - width // 2, y - width // 2, -x + width // 2, y + width // 2))
         top.shapes(layout.layer(*TEXT[METAL3])).insert(db.Text(net, db.Trans(0, y)))
         router.via(VIA3, x, y, 1 + 2 * (width > WIRE))
-        for position in rows:
-            router.across(x, port, position * pitch + offset[net])
-            router.via(VIA3, x, position * pitch + offset[net])
+        for tap in taps:
+            router.across(x, port, tap)
+            router.via(VIA3, x, tap)
         x -= width // 2 + 1000
 
     # LO: a binary tree of four levels a phase, each level on its own track, from the middle of the column;
     # each leaf lies half a pitch from its cells, so every cell is the same length of wire from the root
     first, last = min(rows), max(rows)
     segments, leaves = tree((first + last) / 2)
+    assert all(position - 0.5 in leaves or position + 0.5 in leaves for position in rows), "a cell without a leaf"
     roots = {}
     for net in ("lop", "lon"):
         track = {level: x - TRACK * (5 - level) for level in range(1, 6)}
-        height = {position: round(position * pitch) + offset[net] for position in [segment[2] for segment in segments] + list(rows) + [(first + last) / 2]}
+        height = {position: round(position * pitch) + offset[net] for position in [end for _, _, end in segments] + list(rows) + [(first + last) / 2]}
         for level, node, end in segments:
             router.along(track[level], height[node], height[end])
             router.via(VIA3, track[level], height[end])
@@ -507,14 +531,6 @@ def draw_array(layout, cells):
     for net, (start, y) in roots.items():
         router.across(start, x, y)
         router.label(METAL3, net, x, y)
-    router.draw(layout, top, {"p": {"lon": "lo_an", "lop": "lo_ap"}, "n": {"lon": "lo_bn", "lop": "lo_bp"}})
-
-    # summing nodes
-    width = 3000
-    for side, x in (("p", bus), ("n", -bus)):
-        top.shapes(layout.layer(*TOPMETAL1)).insert(db.Box(x - width // 2, min(span) - 2000, x + width // 2, max(span) + 2000))
-        top.shapes(layout.layer(*TEXT[TOPMETAL1])).insert(db.Text(f"rf_{side}", db.Trans(x, (min(span) + max(span)) // 2)))
-    return top
 
 
 def picture(gds, png, width, height):
