@@ -378,8 +378,8 @@ def column():
     return [("dummy", None)] + below[::-1] + [("pa_cell_b1", "b_1"), ("pa_cell_b0", "b_0")] + above + [("dummy", None)]
 
 
-def draw_dummy(layout, units):
-    """The MSB cell's unit capacitor alone, its plates shorted, so that the end cells see a neighbour."""
+def draw_dummy(units):
+    """The MSB cell's unit capacitor alone with its plates shorted, so that the end cells see a neighbour."""
     size = next(size for name, _, _, size in devices(ROOT / "circuits" / "pa_cell.spice", "pa_cell", units) if name == "C")
     part = capacitor("C", ("rf", "plate"), size)
     (_, bottom, _), (_, top, _) = sorted(part.pins, key=lambda pin: pin[2])
@@ -437,7 +437,7 @@ def draw_array(layout, cells):
     bus = -10 * math.ceil((widest + 10000) / 10)
     offset = {net: y for net, (_, y) in msb.ends.items()}
     assert all(drawn.ends[net][1] == offset[net] for drawn in cells.values() for net in offset), "the array's nets must share their tracks"
-    dummy, plate = layout.create_cell("pa_dummy"), draw_dummy(layout, 4)
+    dummy, plate = layout.create_cell("pa_dummy"), draw_dummy(4)
     place(layout, dummy, plate, msb.plate)
     tie = msb.plate * db.Point(*min(pin[1:] for pin in plate.pins))
 
