@@ -1,11 +1,14 @@
 # PAUFLO: make builds every view and runs the typical benches; make test is what CI runs.
 PYTHON ?= python3
 CONFIG := signoff/pauflo.toml
-TYPICAL := fullscale backoff band step function stress segment idle powerup cellchar
+ARRAY := signoff/pa_array.toml
+TYPICAL := fullscale backoff band step function stress segment idle powerup cellchar cellstates
+CROSSED := cellstates idle fullscale stress
+CROSSINGS := ff_hot_low ss_hot_bcs ff_cold_wcs
 
-.PHONY: all decoder cosim typical corners test pytest signoff clean
+.PHONY: all decoder cosim layout typical corners crossed test pytest signoff clean
 
-all: decoder cosim typical
+all: decoder cosim layout typical
 
 decoder: build/pa_decoder.spice
 
@@ -28,6 +31,10 @@ build/decoder_%.so: benches/cosim/decoder_%.v rtl/pa_decoder.sv
 	cd build/decoder_$*_obj_dir && g++ --shared -Wl,-Bsymbolic verilator_shim.o verilated.o verilated_threads.o \
 		Vlng__ALL.a -pthread -lpthread -o ../decoder_$*.so
 
+# pa_array and its cells from the kit's PCells, under build/layout/, and the pictures in doc/
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/pa_array.py
+
 # a missed row or a failed run makes the target fail, after every bench has run
 typical: decoder cosim
 	status=0; for bench in $(TYPICAL); do signoff sim $(CONFIG) $$bench --corner tt || status=1; done; exit $$status
@@ -38,15 +45,21 @@ corners: decoder cosim
 		signoff sim $(CONFIG) $$bench --corner $$corner --out build/corners/$$bench-$$corner || status=1; done; done; \
 	exit $$status
 
-test: decoder cosim pytest signoff
+# the short benches of every block at the crossed corners of benches/crossed.toml, outside CI
+crossed: decoder cosim
+	status=0; for bench in $(CROSSED); do for corner in $(CROSSINGS); do \
+		signoff sim benches/crossed.toml $$bench --corner $$corner --out build/crossed/$$bench-$$corner || status=1; done; done; \
+	exit $$status
+
+test: decoder cosim layout pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: decoder cosim
-	signoff run $(CONFIG)
-	@echo "Open items (signoff/pending):"
-	@cat signoff/pending
+# both configurations run, whatever the first one says
+signoff: decoder cosim layout
+	status=0; signoff run $(CONFIG) || status=1; signoff run $(ARRAY) || status=1; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build
