@@ -25,7 +25,8 @@ Rf0 mode_s fcount_0 {rin}
 run
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+* decoder events can leave time points a femtosecond apart, so times are printed in full
+option numdgt=17
 wrdata step.txt v(out) v(clk)
 wrdata step_enables.txt v(en_m_14) v(en_m_13) v(en_m_12) v(en_m_11) v(en_m_10) v(en_m_9) v(en_m_8) v(en_m_7) v(en_m_6) v(en_m_5) v(en_m_4) v(en_m_3) v(en_m_2) v(en_m_1) v(en_m_0) v(en_b_1) v(en_b_0) v(fl_m_14) v(fl_m_13) v(fl_m_12) v(fl_m_11) v(fl_m_10) v(fl_m_9) v(fl_m_8) v(fl_m_7) v(fl_m_6) v(fl_m_5) v(fl_m_4) v(fl_m_3) v(fl_m_2) v(fl_m_1) v(fl_m_0) v(fl_b_1) v(fl_b_0)
 rusage time

@@ -61,7 +61,7 @@ are the design's main open problems. Their causes and the attempts so far are in
 
 | Command | What it does |
 |---|---|
-| `make` | Builds the decoder's cell netlist from the RTL and runs every bench at the typical corner |
+| `make` | Builds the decoder's cell netlist and its two co-simulation libraries from the RTL and runs every bench at the typical corner |
 | `make test` | Runs the pytest suite and `signoff run signoff/pauflo.toml` over every corner, then prints signoff/pending |
 
 CI runs `.ci/run`, which installs the Python packages and calls `make test`.
@@ -75,4 +75,5 @@ line of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/p
 reason, and the design is not signed off.
 
 The tools used are ngspice with the kit's PSP models, Yosys with read_slang for the decoder, Icarus
-Verilog for the decoder tests, and Python 3 with numpy, scipy and pytest.
+Verilog for the decoder tests, Verilator (through ngspice's vlnggen and d_cosim) for the decoder in
+the pa_top benches, and Python 3 with numpy, scipy and pytest.
