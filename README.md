@@ -48,10 +48,11 @@ from `signoff sim signoff/pauflo.toml cellchar --corner tt` on the same commit.
 | t, side load over switch resistance with every cell ON | 6.57 | cellchar |
 | r = C_par / C of a floated MSB cell | 0.367 | cellchar |
 
-CI's run took 90 minutes on 8 cores against an aim of 30, while other simulations shared the machine. The function bench takes 26 CPU-minutes at tt
-and 77 at ss_cold, and the step bench 37 at ss_cold, against an aim of 15 for each deck. At ss and
--40 C the decoder's kit cells simulate about seven times slower per iteration than at tt, which
-sets the time of both pa_top benches. doc/datasheet.md lists the time of every bench.
+CI's run took 90 minutes on 8 cores against an aim of 30, while other simulations shared the machine.
+The decoder's transistors then set the time of the two pa_top benches (function took 33 runs of
+fullscale at tt at ss_cold). Both now co-simulate the decoder RTL in Verilator, and at ss_cold
+function takes about 3.7 runs of fullscale at tt and step about 1.6, against an aim of 6 for each
+deck. doc/datasheet.md lists the time of every bench and how these were measured.
 
 The envelope model, the decoder's logic bench and its OpenROAD flow are not built yet, so their rows stand
 in `signoff/pending` with every unmet row above. The float-mode efficiency and the slow-corner peak output

@@ -155,6 +155,32 @@ run took 90 minutes of wall time on 8 cores, and the function run at ss_cold alo
 | stress | 3.1 | 2.4 | 2.6 | 11.8 |
 | segment (last of 2 states, slowest sample) | 6.4 | not run | not run | not run |
 
+### The pa_top benches
+
+The table above was taken with the decoder's transistors in step and function, which set their
+time at ss_cold. Both decks now run the decoder RTL in Verilator through ngspice's d_cosim. Its
+inputs arrive through kit buffers (sg13g2_buf_2) and bridges, and each of its 34 enables drives the
+core through a bridge and a sg13g2_buf_2, as the decoder's output cells would. The decoder tests show
+the RTL and the Yosys cell netlist equal, in Icarus, over every code, mode and fcount with a clk edge
+each. The cell netlist's own timing belongs to the decoder's flow.
+
+Each deck opens with clk running, a nonzero code and rst_n held low over one clk edge, and every
+cell must stay OFF until reset is released at 5 ns. Flops that ignore reset load the code on that
+edge and fail: function counts each such cell in order_errors, and step prints it as reset_cells_on.
+A decoder with its reset branch removed left 11 cells on under reset in a short run of the
+fixture's decoder section.
+
+CPU seconds of ngspice, each deck measured alone, on a machine that other runs shared. A unit is
+fullscale at tt timed on the same machine in the same hour (528 s and 614 s, so the units carry about
+15% of noise). These come from the uncommitted working tree just before commit 1b42b89.
+
+| Deck | Corner | CPU s | Units | Decoder as transistors (CI run on d5b91ab) |
+|---|---|---|---|---|
+| step | tt | 848 | 1.6 | 4.2 |
+| step | ss_cold | 829 | 1.6 | 16.1 |
+| function | tt | FUNCTION_TT | FUNCTION_TT_UNITS | 11.5 |
+| function | ss_cold | 1955 | 3.7 | 33.4 |
+
 ## Limitations and open items
 
 - The drain and source junctions of N2 and P2 see up to vdd2 in every state of every cell, because
