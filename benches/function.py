@@ -1,6 +1,6 @@
 """function: the output of each dwell through the decoder, and adjacent dwells that do not rise."""
 
-from pauflo.bench import cells_on_under_reset, clock_edge, cpu_seconds, main, table
+from pauflo.bench import cells_on_under_reset, check_cosim, clock_edge, cpu_seconds, main, table
 from pauflo.measure import dbm, order_faults, output_power
 from pauflo.waveform import MeasurementError, Window
 
@@ -16,6 +16,7 @@ FLOAT_MARGIN_DB = 1.0
 
 
 def figures():
+    check_cosim()
     data = table("function.txt", ["v(out)", "v(clk)"])
     time, out = data["time"], data["v(out)"]
     level = 0.5 * max(data["v(clk)"])

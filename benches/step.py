@@ -1,6 +1,6 @@
 """step: envelope settling after a full-scale code step through the decoder."""
 
-from pauflo.bench import cells_on_under_reset, clock_edge, cpu_seconds, main, table
+from pauflo.bench import cells_on_under_reset, check_cosim, clock_edge, cpu_seconds, main, table
 from pauflo.measure import envelope_settling
 from pauflo.waveform import cycle_envelope
 
@@ -9,6 +9,7 @@ EDGE = 7.5e-9
 
 
 def figures():
+    check_cosim()
     data = table("step.txt", ["v(out)", "v(clk)"])
     time = data["time"]
     level = 0.5 * max(data["v(clk)"])

@@ -81,6 +81,18 @@ def cells_on_under_reset(name, level, release=RESET_RELEASE):
     return found
 
 
+def check_cosim():
+    """Fails the run if ngspice could not load or match a co-simulated block.
+
+    ngspice only prints a message for these and then runs on with the outputs held at zero.
+    """
+    text = (run_dir() / "run.log").read_text(errors="replace")
+    for message in ("failed to load simulation binary", "Cannot open shared library",
+                    "mismatched XSPICE/co-simulator", "no entry function"):
+        if message in text:
+            raise MeasurementError(f"run.log: d_cosim reports '{message}'")
+
+
 def cpu_seconds():
     """ngspice's analysis time for the deck: the sum of rusage time after each analysis."""
     text = (run_dir() / "run.log").read_text(errors="replace")

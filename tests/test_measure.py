@@ -9,6 +9,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from pauflo.bench import check_cosim
 from pauflo.measure import (backoff_value, dbm, device_stress, drain_efficiency, envelope_settling,
                             hd3_dbc, order_errors, order_faults, output_power, supply_power)
 from pauflo.waveform import MeasurementError, Window, cycle_envelope, read_table, settled_window
@@ -242,3 +243,13 @@ def test_device_stress_pairs(gate, pair, volts):
 def test_device_stress_unknown_node_raises():
     with pytest.raises(MeasurementError, match="d3"):
         device_stress(stress_nodes(), [("mn1", "d3", "g1", "s1", "0")])
+
+
+def test_check_cosim_refuses_a_library_that_did_not_load(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    log = tmp_path / "run.log"
+    log.write_text("Total analysis time (seconds) = 1.0\n")
+    check_cosim()
+    log.write_text("Instance: aen   Message: d_cosim failed to load simulation binary x.so.\n")
+    with pytest.raises(MeasurementError):
+        check_cosim()
