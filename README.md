@@ -50,9 +50,10 @@ from `signoff sim signoff/pauflo.toml cellchar --corner tt` on the same commit.
 
 CI's run took 90 minutes on 8 cores against an aim of 30, while other simulations shared the machine.
 The decoder's transistors then set the time of the two pa_top benches (function took 33 runs of
-fullscale at tt at ss_cold). Both now co-simulate the decoder RTL in Verilator, and at ss_cold
-function takes about 3.7 runs of fullscale at tt and step about 1.6, against an aim of 6 for each
-deck. doc/datasheet.md lists the time of every bench and how these were measured.
+fullscale at tt at ss_cold). Both now co-simulate the decoder RTL in Verilator. Function then took
+3.7 to 5.3 runs of fullscale at tt at tt and 2.8 to 4.0 at ss_cold, and step 1.3 to 2.0, against an
+aim of 6 for each deck. ff_cold is likely their slowest corner now and has not been timed.
+doc/datasheet.md lists the time of every bench and how these were measured.
 
 The envelope model, the decoder's logic bench and its OpenROAD flow are not built yet, so their rows stand
 in `signoff/pending` with every unmet row above. The float-mode efficiency and the slow-corner peak output

@@ -170,16 +170,22 @@ edge and fail: function counts each such cell in order_errors, and step prints i
 A decoder with its reset branch removed left 11 cells on under reset in a short run of the
 fixture's decoder section.
 
-CPU seconds of ngspice, each deck measured alone, on a machine that other runs shared. A unit is
-fullscale at tt timed on the same machine in the same hour (528 s and 614 s, so the units carry about
-15% of noise). These come from the uncommitted working tree just before commit 1b42b89.
+CPU seconds of ngspice, from `signoff sim` on commit 1b42b89 (step on be2a227, whose decks differ
+only in how many digits the tables print). Each deck ran in its own folder, two at a time, on a
+machine that other runs shared. A unit is fullscale at tt timed on the same machine in the same
+hour, which took 614 s, 528 s and 430 s in three runs, so each figure is given as a range.
 
 | Deck | Corner | CPU s | Units | Decoder as transistors (CI run on d5b91ab) |
 |---|---|---|---|---|
-| step | tt | 848 | 1.6 | 4.2 |
-| step | ss_cold | 829 | 1.6 | 16.1 |
-| function | tt | FUNCTION_TT | FUNCTION_TT_UNITS | 11.5 |
-| function | ss_cold | 1955 | 3.7 | 33.4 |
+| step | tt | 848 | 1.4 to 2.0 | 4.2 |
+| step | ss_cold | 829 | 1.3 to 1.9 | 16.1 |
+| function | tt | 2291 | 3.7 to 5.3 | 11.5 |
+| function | ss_cold | 1738 | 2.8 to 4.0 | 33.4 |
+
+Without the decoder's transistors the array sets the time, so tt now costs more than ss_cold, and
+ff_cold, where fullscale took 1.4 times its tt time, is likely the slowest corner of both decks. It
+was not timed. If function at ff_cold passes 6 units, its dwells can be shortened to 4 ns, where the
+step bench shows the envelope within 0.24% of its final value 1.5 ns after the clk edge at tt.
 
 ## Limitations and open items
 
