@@ -9,6 +9,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from pauflo.bench import check_cosim
 from pauflo.measure import (backoff_value, dbm, device_stress, drain_efficiency, envelope_settling,
                             hd3_dbc, order_errors, order_faults, output_power, overlap_fraction,
                             resistor_loss, supply_power, transition_fraction)
@@ -321,3 +322,13 @@ def test_spice_values_and_resistors(tmp_path):
     assert subckt_resistors(deck, "net") == [("Rs_1", "m", "b", 10.0), ("R2", "b", "vss", 50.0)]
     with pytest.raises(MeasurementError):
         subckt_resistors(deck, "other")
+
+
+def test_check_cosim_refuses_a_library_that_did_not_load(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    log = tmp_path / "run.log"
+    log.write_text("Total analysis time (seconds) = 1.0\n")
+    check_cosim()
+    log.write_text("Instance: aen   Message: d_cosim failed to load simulation binary x.so.\n")
+    with pytest.raises(MeasurementError):
+        check_cosim()

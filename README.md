@@ -48,10 +48,12 @@ from `signoff sim signoff/pauflo.toml cellchar --corner tt` on the same commit.
 | t, side load over switch resistance with every cell ON | 6.57 | cellchar |
 | r = C_par / C of a floated MSB cell | 0.367 | cellchar |
 
-CI's run took 90 minutes on 8 cores against an aim of 30, while other simulations shared the machine. The function bench takes 26 CPU-minutes at tt
-and 77 at ss_cold, and the step bench 37 at ss_cold, against an aim of 15 for each deck. At ss and
--40 C the decoder's kit cells simulate about seven times slower per iteration than at tt, which
-sets the time of both pa_top benches. doc/datasheet.md lists the time of every bench.
+CI's run took 90 minutes on 8 cores against an aim of 30, while other simulations shared the machine.
+The decoder's transistors then set the time of the two pa_top benches (function took 33 runs of
+fullscale at tt at ss_cold). Both now co-simulate the decoder RTL in Verilator. Function then took
+3.7 to 5.3 runs of fullscale at tt at tt and 2.8 to 4.0 at ss_cold, and step 1.3 to 2.0, against an
+aim of 6 for each deck. ff_cold is likely their slowest corner now and has not been timed.
+doc/datasheet.md lists the time of every bench and how these were measured.
 
 The envelope model, the decoder's logic bench and its OpenROAD flow are not built yet, so their rows stand
 in `signoff/pending` with every unmet row above. The float-mode efficiency and the slow-corner peak output
@@ -61,7 +63,7 @@ are the design's main open problems. Their causes and the attempts so far are in
 
 | Command | What it does |
 |---|---|
-| `make` | Builds the decoder's cell netlist from the RTL and runs every bench at the typical corner |
+| `make` | Builds the decoder's cell netlist and its two co-simulation libraries from the RTL and runs every bench at the typical corner |
 | `make test` | Runs the pytest suite and `signoff run signoff/pauflo.toml` over every corner, then prints signoff/pending |
 
 CI runs `.ci/run`, which installs the Python packages and calls `make test`.
@@ -75,4 +77,5 @@ line of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/p
 reason, and the design is not signed off.
 
 The tools used are ngspice with the kit's PSP models, Yosys with read_slang for the decoder, Icarus
-Verilog for the decoder tests, and Python 3 with numpy, scipy and pytest.
+Verilog for the decoder tests, Verilator (through ngspice's vlnggen and d_cosim) for the decoder in
+the pa_top benches, and Python 3 with numpy, scipy and pytest.

@@ -161,6 +161,38 @@ run took 90 minutes of wall time on 8 cores, and the function run at ss_cold alo
 | stress | 3.1 | 2.4 | 2.6 | 11.8 |
 | segment (last of 2 states, slowest sample) | 6.4 | not run | not run | not run |
 
+### The pa_top benches
+
+The table above was taken with the decoder's transistors in step and function, which set their
+time at ss_cold. Both decks now run the decoder RTL in Verilator through ngspice's d_cosim. Its
+inputs arrive through kit buffers (sg13g2_buf_2) and bridges, and each of its 34 enables drives the
+core through a bridge and a sg13g2_buf_2, as the decoder's output cells would. The decoder tests show
+the RTL and the Yosys cell netlist equal, in Icarus, over every code, mode and fcount with a clk edge
+each. The cell netlist's own timing belongs to the decoder's flow.
+
+Each deck opens with clk running, a nonzero code and rst_n held low over one clk edge, and every
+cell must stay OFF until reset is released at 5 ns. Flops that ignore reset load the code on that
+edge and fail: function counts each such cell in order_errors, and step prints it as reset_cells_on.
+A decoder with its reset branch removed left 11 cells on under reset in a short run of the
+fixture's decoder section.
+
+CPU seconds of ngspice, from `signoff sim` on commit 1b42b89 (step on be2a227, whose decks differ
+only in how many digits the tables print). Each deck ran in its own folder, two at a time, on a
+machine that other runs shared. A unit is fullscale at tt timed on the same machine in the same
+hour, which took 614 s, 528 s and 430 s in three runs, so each figure is given as a range.
+
+| Deck | Corner | CPU s | Units | Decoder as transistors (CI run on d5b91ab) |
+|---|---|---|---|---|
+| step | tt | 848 | 1.4 to 2.0 | 4.2 |
+| step | ss_cold | 829 | 1.3 to 1.9 | 16.1 |
+| function | tt | 2291 | 3.7 to 5.3 | 11.5 |
+| function | ss_cold | 1738 | 2.8 to 4.0 | 33.4 |
+
+Without the decoder's transistors the array sets the time, so tt now costs more than ss_cold, and
+ff_cold, where fullscale took 1.4 times its tt time, is likely the slowest corner of both decks. It
+was not timed. If function at ff_cold passes 6 units, its dwells can be shortened to 4 ns, where the
+step bench shows the envelope within 0.24% of its final value 1.5 ns after the clk edge at tt.
+
 ## Limitations and open items
 
 - The drain and source junctions of N2 and P2 see up to vdd2 in every state of every cell, because
