@@ -1,14 +1,17 @@
 * PAUFLO bias: rppd ladder across vdd2 for the cascode gates and the P1 level
-* Taps at 0.79, 0.52 and 0.48 of vdd2; 14 kOhm in all, 0.4 mW at 2.4 V; no cell draws DC current from it
+* Taps at 0.79 (vpb), 0.55 (vcasn) and 0.45 (vcasp) of vdd2; 14 kOhm in all, 0.4 mW at 2.4 V; no cell draws
+* DC current from it
+* vcasn sits above vcasp so that the off stack's midpoint comes within 1.6 V of the plate at vdd2 + 10%
+* (N2's source rises to vcasn less a threshold), while each cascode's own gate-source stays below 1.6 V.
 * vpb sits where the coupled P1 gate averages when its top is at vdd2, so a cell turning on starts settled.
 * P1 conducts for less than half the cycle because of the dead time, so that average is above the middle
 * of the swing (0.79 rather than 0.77 of vdd2 for P1 on about 43% of the cycle at tt).
 * The low ladder resistance recovers vpb in about 5 ns from the charge that cells turning on put into it
 .subckt pa_bias vcasn vcasp vpb vdd2 vss
-XR1 vdd2 vpb vss rppd w=1u l=5.88u
-XR2 vpb vcasp vss rppd w=1u l=7.21u
-XR3 vcasp vcasn vss rppd w=1u l=1.1u
-XR4 vcasn vss vss rppd w=1u l=13.3u
+XR1 vdd2 vpb vss rppd w=1u l=5.77u
+XR2 vpb vcasn vss rppd w=1u l=6.6u
+XR3 vcasn vcasp vss rppd w=1u l=2.75u
+XR4 vcasp vss vss rppd w=1u l=12.37u
 
 * bypass: 10 pF on each cascode gate, eight times the 1.2 pF of gate it feeds, because the gate
 * charge of the cells turning on kicks it and the ladder takes tens of ns to pull it back
