@@ -1,11 +1,13 @@
 * PAUFLO bias: rppd ladder across vdd2 for the cascode gates and the P1 level
 * Taps at 0.79 (vpb), 0.55 (vcasn) and 0.45 (vcasp) of vdd2; 14 kOhm in all, 0.4 mW at 2.4 V; no cell draws
 * DC current from it
-* vcasn sits above vcasp so that the off stack's midpoint comes within 1.6 V of the plate at vdd2 + 10%
-* (N2's source rises to vcasn less a threshold), while each cascode's own gate-source stays below 1.6 V.
+* vcasn sits above vcasp so that the off stack's midpoint comes within 1.6 V of the plate at 2.64 V
+* (ff_cold), because N2's source only rises to vcasn less a threshold; each cascode's own gate-source
+* voltage stays below 1.6 V.
 * vpb sits where the coupled P1 gate averages when its top is at vdd2, so a cell turning on starts settled.
 * P1 conducts for less than half the cycle because of the dead time, so that average is above the middle
-* of the swing (0.79 rather than 0.77 of vdd2 for P1 on about 43% of the cycle at tt).
+* of the swing (0.79 rather than 0.77 of vdd2). In fullscale P1 conducts 48% of the cycle at tt and the
+* top of its gate's swing sits within 0.02 V of vdd2 at tt and ss_hot.
 * The low ladder resistance recovers vpb in about 5 ns from the charge that cells turning on put into it
 .subckt pa_bias vcasn vcasp vpb vdd2 vss
 XR1 vdd2 vpb vss rppd w=1u l=5.77u
