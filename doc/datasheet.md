@@ -166,9 +166,9 @@ run took 90 minutes of wall time on 8 cores, and the function run at ss_cold alo
 - The drain and source junctions of N2 and P2 see up to vdd2 in every state of every cell, because
   the specified stacked rail puts vdd2 on them. The float_stress row covers gate-source, gate-drain,
   gate-bulk and drain-source voltages only.
-- While a cell is ON, N2's drain-source voltage peaks at about 2.0 V on the plate's rising edge
-  (on_vmax_v of the stress bench). This is above the 1.6 V rating and needs a design change before
-  layout, for example a higher vcasn or a third device in the stack.
+- While a cell is ON, N2's drain-source voltage still peaks above the 1.6 V rating at ff_cold, 1.90 V at
+  full scale and 2.05 V at state C with F_MIN (on_vmax_v of the stress bench, row on_stress), because
+  the tank current leads the plate in float mode and drives it past the rail during the dead time.
 - An OFF cell draws about 10.7 uA from vdd, 8 uA of it through the keeper, against a budget of 10 uA.
 - Peak output and drain efficiency fall short at the slow corners, and float-mode efficiency at 6 dB
   back-off falls short at every corner. signoff/pending lists each with its best figure.

@@ -17,3 +17,13 @@ F_MIN, both on N2's drain-source, against the kit's 1.6 V rating of sg13_lv.
 | Attempt | Change | Full scale | State C, F_MIN | Run |
 |---|---|---|---|---|
 | 1 | break-before-make drive, network A | 2.17 V | 2.39 V | commit b64b7be |
+| 2 | vcasn at 0.55 and vcasp at 0.45 of vdd2, three-inductor lattice | 1.90 V | 2.05 V (2.09 V while the floated cells enter) | commit 03ba3eb's circuits, uncommitted copy |
+
+Attempt 2 moved the worst ON-cell figure from 2.39 V to 2.09 V, still N2's drain-source, with the plate
+reaching -0.39 V in a floated cell. It made the floated cells worse: float_stress rose from 1.78 V to
+2.04 V at ff_cold, on P2's drain-source in a cell just after PRE, because P2's midpoint now floats
+higher above the lower vcasp.
+
+**Status:** on_stress is unmet at ff_cold and stays pending with 2.09 V. The next steps are a network
+whose current lags at state C as well, or a clamp that holds the off stack's midpoint during the dead
+time.

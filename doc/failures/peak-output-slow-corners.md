@@ -31,11 +31,15 @@ changed together. A run is named by the commit whose circuits it simulated.
 | 4 | two LO phases a side with skewed edges, network A (commit b64b7be) | 4.81 dBm, 20.7%, plate in transition 51% of the cycle | 12.78 dBm, 41.9% |
 | 5 | stronger N1 path and less skew on N1's phase (commit f17185d), network A | 8.81 dBm, 36.5% | not run |
 | 6 | attempt 5 with the three-inductor lattice (commit e0b266a) | 9.24 dBm, 44.1% | 12.99 dBm, 48.1% |
+| 7 | attempt 6 with vcasn at 0.55 and vcasp at 0.45 of vdd2 (commit 03ba3eb) | 9.66 dBm, 44.6% | 13.15 dBm, 46.3% |
+
+With attempt 7 ss_cold gives 10.30 dBm and 48.8% (commit 03ba3eb).
 
 In attempt 4 the N1 pulse at ss_hot was too short for the plate to reach ground (it turned back at
 0.85 V). The dead time at ss_hot is still 50 ps to 60 ps an edge, against 7 ps at ff_cold, because
 the phases' skew comes from edge rates, which slow down about three times from ff_cold to ss_hot.
 
-**Status:** still short at both slow corners, so pout_peak (and de_peak at ss_hot) stay in
-signoff/pending with these figures. The next step is a lower-loss output network rather than wider
-switches, because C_b, and with it r and the float-mode efficiency, grows with the switch width.
+**Status:** pout_peak is met at ss_cold (10.30 dBm) but still short at ss_hot (9.66 dBm), so it stays in
+signoff/pending. Drain efficiency now clears 30% at tt, ss_hot and ss_cold. The next step is the dead
+time at ss_hot: it is set by edge rates and grows three times from ff_cold, and the plate spends most of
+the cycle in transition there.
