@@ -358,10 +358,10 @@ def draw_cell(layout, name, units):
     for net, (low, high) in spans_of.items():
         low, high = (edge.left if net in OUTER else low - 250), (edge.right if net in CROSSING else max(high + 250, low + 600))
         top.shapes(layout.layer(*METAL2)).insert(db.Box(low, track_y[net] - WIRE // 2, high, track_y[net] + WIRE // 2))
-    ports = re.search(r"^\.subckt\s+pa_cell\s+(.*)$", (ROOT / "circuits" / "pa_cell.spice").read_text(), re.M)[1].split()
-    for port in ports:
-        if "=" not in port and port in track_y:
-            top.shapes(layout.layer(*TEXT[METAL2])).insert(db.Text(port, db.Trans(spans_of[port][0], track_y[port])))
+
+    # every net named on its track, inner nets too, so that the extraction keeps the schematic's names for probes
+    for net in sorted(spans_of):
+        top.shapes(layout.layer(*TEXT[METAL2])).insert(db.Text(net, db.Trans(spans_of[net][0], track_y[net])))
     exits = {net: (edge.right if net in CROSSING else edge.left, track_y[net]) for net in LANES}
     plate = next(part for part, _ in lower.placed if part.name == "C")
     return Drawn(top, marks["rf"], exits, frames[id(plate)])
