@@ -359,7 +359,7 @@ def draw_cell(layout, name, units):
         low, high = (edge.left if net in OUTER else low - 250), (edge.right if net in CROSSING else max(high + 250, low + 600))
         top.shapes(layout.layer(*METAL2)).insert(db.Box(low, track_y[net] - WIRE // 2, high, track_y[net] + WIRE // 2))
 
-    # every net named on its track, inner nets too, so that the extraction keeps the schematic's names for probes
+    # every net named on its track, inner nets too
     for net in sorted(spans_of):
         top.shapes(layout.layer(*TEXT[METAL2])).insert(db.Text(net, db.Trans(spans_of[net][0], track_y[net])))
     exits = {net: (edge.right if net in CROSSING else edge.left, track_y[net]) for net in LANES}
