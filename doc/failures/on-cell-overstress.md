@@ -22,7 +22,10 @@ F_MIN, both on N2's drain-source, against the kit's 1.6 V rating of sg13_lv.
 Attempt 2 moved the worst ON-cell figure from 2.39 V to 2.09 V, still N2's drain-source, with the plate
 reaching -0.39 V in a floated cell. It made the floated cells worse: float_stress rose from 1.78 V to
 2.04 V at ff_cold, on P2's drain-source in a cell just after PRE, because P2's midpoint now floats
-higher above the lower vcasp.
+higher above the lower vcasp. At tt (stress, same circuits) the ON cells reach 1.62 V at full scale and
+1.75 V at state C, and the floated cells 1.90 V (N2's gate-drain in a cell entering PRE from OFF, with
+its plate at -0.53 V), against 1.61 V for the first cut. The higher vcasn adds directly to N2's
+gate-drain voltage when the plate dips below ground.
 
 **Status:** on_stress is unmet at ff_cold and stays pending with 2.09 V. The next steps are a network
 whose current lags at state C as well, or a clamp that holds the off stack's midpoint during the dead
