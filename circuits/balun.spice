@@ -3,10 +3,11 @@
 * We keep this network rather than a series inductor on each half ahead of a full lattice: that one had
 * a series inductor and a series capacitor of about +73 and -71 ohm in the n side's path, which nearly
 * cancel and only add loss. Here the n half's own capacitance is the lattice's series capacitor and the
-* n side's shunt inductor is left out, so three inductors carry the current instead of four. At tt it
-* lost 4.5 mW in its inductors against 6.0 mW for the four-inductor network with the same array, at
-* 0.4 dB less output and 2.6 dB worse HD3; both networks leave each half's current lagging by about
-* 15 degrees at full scale, which carries the plate across during the dead time.
+* n side's shunt inductor is left out, so three inductors carry the current instead of four. With the
+* same array at tt, a first tuning of it lost 4.5 mW in its inductors against 6.0 mW for the four-inductor
+* network, at 0.4 dB less output and 2.6 dB worse HD3. The values below are retuned for about 15% more
+* output, with each half's current still lagging by about 15 degrees at full scale, which carries the
+* plate across during the dead time.
 .subckt balun rf_p rf_n out vss
 
 * side p: series inductor, shunt capacitor, series inductor to the load
