@@ -27,6 +27,11 @@ higher above the lower vcasp. At tt (stress, same circuits) the ON cells reach 1
 its plate at -0.53 V), against 1.61 V for the first cut. The higher vcasn adds directly to N2's
 gate-drain voltage when the plate dips below ground.
 
+| 3 | attempt 2 with vcasp back at 0.524 of vdd2 | 1.91 V | 2.04 V (2.07 V while the floated cells enter) | commit 6982e98's circuits with that tap, uncommitted copy |
+
+Attempt 3 did not help the floated cells either (2.17 V at ff_cold, again P2's drain-source just after
+PRE), so the higher vcasn, not the lower vcasp, is what raises float_stress; it is not committed.
+
 **Status:** on_stress is unmet at ff_cold and stays pending with 2.09 V. The next steps are a network
 whose current lags at state C as well, or a clamp that holds the off stack's midpoint during the dead
 time.
