@@ -10,10 +10,11 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 
-* decoder constants F_MIN and F_NOM, and the last 8 LO cycles of each 8 ns state
+* decoder constants F_MIN and F_NOM, and the last 8 LO cycles of each 11 ns state; float-mode states
+* need about 10 ns at ss_hot before the rail current settles to 1% from cycle to cycle
 let fmin = 30
 let fnom = 36
-let stop = 8e-9
+let stop = 11e-9
 let from = stop - 8/2.44e9
 let most = 12
 
@@ -41,7 +42,7 @@ while k < most
   alterparam fset = $&fset_now
   alterparam code = $&c
   reset
-  tran 5p 8n
+  tran 5p 11n
   set name = backoff_{$&k}.txt
   wrdata $name v(out) v(vdd2) i(vvdd2) v(vdd) i(vvdd)
   rusage time
@@ -127,28 +128,49 @@ while k < most
     end
     let f = f12
     let codelevel[63 - f12] = level[f12]
+    let previous_c = 63 - f12
+    let previous_v = level[f12]
     let c = floor((63 - f12)*target12/level[f12])
     let phase = 2
     continue
   end
 
-  * float codes at f12: step to the adjacent pair around 12 dB
+  * float codes at f12: step or jump to the adjacent pair around 12 dB
   if phase = 2
     let codelevel[c] = vr
+    let slope = (previous_v - vr)/(previous_c - c)
+    let previous_c = c
+    let previous_v = vr
     if vr >= target12
       let down = c - 1
       if codelevel[down] > 0
         break
       end
-      let c = down
+      let next = down
+      if slope > 0
+        let guess = floor(c + (target12 - vr)/slope)
+        if guess < next
+          let next = guess
+        end
+      end
     else
       let up = c + 1
       if codelevel[up] > 0
         break
       end
-      let c = up
+      let next = up
+      if slope > 0
+        let guess = floor(c + (target12 - vr)/slope) + 1
+        if guess > next
+          let next = guess
+        end
+      end
     end
+    let c = next
     if c < 1
+      break
+    end
+    if c >= 63 - f12
       break
     end
   end

@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design work by working concrete cases through it. Each finding below
-names its failing case, the fix that is now in the design, and the run that covers it. Runs are the
+The plan was reviewed before design work by working concrete cases through it, and the first cut and
+the second plan were reviewed the same way (R3 and R4). Each finding below names its failing case,
+the fix that is now in the design, and the run that covers it. Runs are the
 benches of ``signoff/pauflo.toml``. A finding whose part is not built yet says so.
 
 .. list-table::
@@ -97,3 +98,67 @@ benches of ``signoff/pauflo.toml``. A finding whose part is not built yet says s
      - major
      - The keeper returns to vdd, which equals vdd2/2 and is stiff, and is 150 kOhm
      - idle bench (8 uA of keeper current in OFF goes to vdd), step bench
+   * - R3-1
+     - N1 and P1 conduct together in an ON cell, because P1's path carries the coupling capacitor
+       and lags (5.7% of the cycle at tt, the plate in transition 27% of the cycle, 27.1 of 53.8 mW
+       lost in the array)
+     - blocker
+     - pa_lodrv makes an N1 phase and a P1 phase a side, whose turn-on edges are slow and turn-off
+       edges fast, and the cell's two paths are sized for equal delay (doc/failures/drive-overlap.md)
+     - fullscale (overlap_pct, transition_pct, the loss split), de_peak, pout_peak
+   * - R3-2
+     - N2 and P2 of an ON cell exceed the 1.6 V rating (N2 1.93 V at tt, 2.15 V at ff_cold)
+     - blocker
+     - R3-1, cascode taps moved, and the project row on_stress on the stress bench's ON cells.
+       Still unmet at state C (doc/failures/on-cell-overstress.md)
+     - stress (on_stress, every corner; pending)
+   * - R3-3
+     - function takes 77 CPU-minutes and step 37 at ss_cold, because the decoder's kit cells
+       simulate slowly there
+     - blocker
+     - function and step co-simulate the decoder's RTL in Verilator through d_cosim, with kit
+       buffers on its inputs and outputs; a test shows the RTL equal to the Yosys cell netlist
+     - cpu_s of every deck and the CI time, in README.md
+   * - R3-4
+     - de_float_6db was taken at F_MIN, whose state C lies only 4.15 dB below peak
+     - major
+     - backoff searches the reachable float counts (F = max(fcount, F_MIN)) for the adjacent pair
+       whose state C brackets 6 dB, interpolates there, and goes down the codes from the nearer count
+       for 12 dB
+     - backoff (de_float_6db, de6_fcount_lower, de6_fcount_upper)
+   * - R3-5
+     - The output network loses 6.4 mW in its inductors against 20.3 mW out
+     - major
+     - Two networks compared; a lattice that takes the series tuning, with three inductors, is kept
+       (doc/failures/output-network-loss.md)
+     - fullscale (series and lattice inductor loss), hd3_peak
+   * - R4-1
+     - A leading tank current in state C drives the plate past the rails during the dead time
+     - major
+     - ON-cell stress is checked at full scale and at state C with F_MIN. A network tuned to lag in
+       state C cost 1.5 dB at full scale in the phasor model and was not taken, so the finding
+       stands open
+     - stress (on_stress at both states, every corner; pending)
+   * - R4-2
+     - P1's bias must follow its on fraction once there is a dead time
+     - major
+     - vpb's tap moved to 0.79 of vdd2 for P1's on fraction; idle cells still return the bias
+       resistor to vdd2
+     - fullscale (p1_gate_top_v, overlap_pct), idle_vpb_off, idle_vpb_float
+   * - R4-3
+     - The 6 dB bracket can use a floated set that the part cannot reach
+     - major
+     - backoff builds its enables from F = max(fcount, F_MIN) and fails when state C at F_MIN already
+       lies below 6 dB; stress runs F_MIN
+     - backoff, float_stress
+   * - R4-4
+     - A co-simulated decoder can hide a broken reset, because Verilator has no unknown state
+     - major
+     - Each pa_top run holds rst_n low over clk edges with a nonzero code and counts cells not OFF
+     - function (order_errors), step (step_reset); unknown outputs after reset wait for the Icarus
+       reset test (logic_reset, pending)
+   * - R4-5
+     - The CPU budget has no room on a slower machine or with 2 cores
+     - major
+     - Decks are budgeted in runs of fullscale at tt timed in the same run: 6 a deck, 65 the whole run
+     - cpu_s of every deck, in README.md

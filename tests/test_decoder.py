@@ -344,6 +344,34 @@ def levels(times, values, edge=0.05):
     return points
 
 
+def run_ngspice(folder, name, deck):
+    """Runs a deck that writes outputs.txt and returns its time and waveform columns."""
+    (folder / name).write_text(deck)
+    # The kit's MOS wrappers also declare NQS model cards, so we load that model as well to
+    # avoid thousands of "unknown model type" warnings in the log.
+    osdi = KIT / "libs.tech" / "ngspice" / "osdi"
+    (folder / ".spiceinit").write_text(
+        f"osdi '{osdi}/psp103.osdi'\nosdi '{osdi}/psp103_nqs.osdi'\nset num_threads=1\n")
+    result = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    table = np.loadtxt(folder / "outputs.txt", skiprows=1)
+    return table[:, 0], table[:, 1:]
+
+
+def check_states(time, waves, outputs, samples, expected, vdd):
+    """Every enable at a rail at each sample time, and the cells' states as expected."""
+    for sample, state in zip(samples, expected):
+        voltages = [np.interp(sample * 1e-9, time, wave) for wave in waves.T]
+        bits = {}
+        for port, voltage in zip(outputs, voltages):
+            assert voltage < 0.1 * vdd or voltage > 0.9 * vdd, f"{port} at {voltage:.3f} V"
+            bits[port] = int(voltage > vdd / 2)
+        seen = {f"m{index}": (bits[f"en_m_{index}"], bits[f"fl_m_{index}"]) for index in range(15)}
+        seen["b1"] = (bits["en_b_1"], bits["fl_b_1"])
+        seen["b0"] = (bits["en_b_0"], bits["fl_b_0"])
+        assert {cell: STATE[pair] for cell, pair in seen.items()} == state, f"at {sample} ns"
+
+
 def test_netlist_in_ngspice(rtl, tmp_path):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice must be on PATH for the netlist test")
@@ -395,18 +423,7 @@ wrdata {tmp_path / "outputs.txt"} {probes}
 .endc
 .end
 """
-    (tmp_path / "decoder.cir").write_text(deck)
-    # The kit's MOS wrappers also declare NQS model cards, so we load that model as well to
-    # avoid thousands of "unknown model type" warnings in the log.
-    osdi = KIT / "libs.tech" / "ngspice" / "osdi"
-    (tmp_path / ".spiceinit").write_text(
-        f"osdi '{osdi}/psp103.osdi'\nosdi '{osdi}/psp103_nqs.osdi'\nset num_threads=1\n")
-    result = subprocess.run(["ngspice", "-b", "decoder.cir"], cwd=tmp_path, capture_output=True,
-                            text=True, timeout=120)
-    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
-
-    table = np.loadtxt(tmp_path / "outputs.txt", skiprows=1)
-    time, waves = table[:, 0], table[:, 1:]
+    time, waves = run_ngspice(tmp_path, "decoder.cir", deck)
 
     # Expected states from the reference, and the same vectors through the RTL
     vectors = [(0, 0) + inputs[0]] + [(1, 1) + value for value in inputs[1:]]
@@ -414,16 +431,7 @@ wrdata {tmp_path / "outputs.txt"} {probes}
     expected = [reference.apply(*vector) for vector in vectors]
     assert rtl.check(vectors) == expected
 
-    for sample, state in zip(samples, expected):
-        voltages = [np.interp(sample * 1e-9, time, wave) for wave in waves.T]
-        bits = {}
-        for port, voltage in zip(outputs, voltages):
-            assert voltage < 0.1 * vdd or voltage > 0.9 * vdd, f"{port} at {voltage:.3f} V"
-            bits[port] = int(voltage > vdd / 2)
-        seen = {f"m{index}": (bits[f"en_m_{index}"], bits[f"fl_m_{index}"]) for index in range(15)}
-        seen["b1"] = (bits["en_b_1"], bits["fl_b_1"])
-        seen["b0"] = (bits["en_b_0"], bits["fl_b_0"])
-        assert {cell: STATE[pair] for cell, pair in seen.items()} == state, f"at {sample} ns"
+    check_states(time, waves, outputs, samples, expected, vdd)
 
 
 # Co-simulated decoder of the pa_top benches
@@ -481,16 +489,7 @@ wrdata {tmp_path / "outputs.txt"} {" ".join(f"v({port})" for port in outputs)}
 .endc
 .end
 """
-    (tmp_path / "cosim.cir").write_text(deck)
-    osdi = KIT / "libs.tech" / "ngspice" / "osdi"
-    (tmp_path / ".spiceinit").write_text(
-        f"osdi '{osdi}/psp103.osdi'\nosdi '{osdi}/psp103_nqs.osdi'\nset num_threads=1\n")
-    result = subprocess.run(["ngspice", "-b", "cosim.cir"], cwd=tmp_path, capture_output=True,
-                            text=True, timeout=120)
-    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
-
-    table = np.loadtxt(tmp_path / "outputs.txt", skiprows=1)
-    time, waves = table[:, 0], table[:, 1:]
+    time, waves = run_ngspice(tmp_path, "cosim.cir", deck)
 
     vectors = [(1, 0) + inputs[0]] + [(1, 1) + value for value in inputs[1:]]
     reference = Reference(rtl.f_min)
@@ -498,13 +497,4 @@ wrdata {tmp_path / "outputs.txt"} {" ".join(f"v({port})" for port in outputs)}
     assert expected[0] == {cell: "OFF" for cell in CELLS}
     assert any(state == "PRE" for state in expected[1].values())
 
-    for sample, state in zip(samples, expected):
-        voltages = [np.interp(sample * 1e-9, time, wave) for wave in waves.T]
-        bits = {}
-        for port, voltage in zip(outputs, voltages):
-            assert voltage < 0.1 * vdd or voltage > 0.9 * vdd, f"{port} at {voltage:.3f} V"
-            bits[port] = int(voltage > vdd / 2)
-        seen = {f"m{index}": (bits[f"en_m_{index}"], bits[f"fl_m_{index}"]) for index in range(15)}
-        seen["b1"] = (bits["en_b_1"], bits["fl_b_1"])
-        seen["b0"] = (bits["en_b_0"], bits["fl_b_0"])
-        assert {cell: STATE[pair] for cell, pair in seen.items()} == state, f"at {sample} ns"
+    check_states(time, waves, outputs, samples, expected, vdd)
