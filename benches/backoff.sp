@@ -86,6 +86,9 @@ while k < most
             end
           end
         end
+        if level[next] > 0
+          let next = up
+        end
       end
     else
       let down = f - 1
@@ -108,6 +111,9 @@ while k < most
         end
         if next < fmin
           let next = fmin
+        end
+        if level[next] > 0
+          let next = down
         end
       end
     end
@@ -153,6 +159,9 @@ while k < most
           let next = guess
         end
       end
+      if codelevel[next] > 0
+        let next = down
+      end
     else
       let up = c + 1
       if codelevel[up] > 0
@@ -164,6 +173,9 @@ while k < most
         if guess > next
           let next = guess
         end
+      end
+      if codelevel[next] > 0
+        let next = up
       end
     end
     let c = next

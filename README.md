@@ -25,46 +25,78 @@ is in [doc/design_review.rst](doc/design_review.rst), and each design failure me
 
 ## Results
 
-Figures are from the schematic with estimated wire loads; the array is not drawn yet. They come from
-`signoff run signoff/pauflo.toml` on commit d5b91ab (CI's command, every corner), except t and r, which come
-from `signoff sim signoff/pauflo.toml cellchar --corner tt` on the same commit.
+Figures are from the schematic with estimated wire loads. The array is drawn, DRC and LVS clean, but the
+benches do not run its extracted netlist yet (see below). Unless a row says otherwise, they come from
+`signoff run signoff/pauflo.toml` on commit 6eed9eb (CI's command, every corner), run in a work tree
+beside other simulations. backoff comes from `signoff sim signoff/pauflo.toml backoff --corner CORNER`
+on the same circuits with the 11 ns states of commit 5c66b43, because the run's own backoff used 8 ns
+states, which ran out of time at tt and ss_cold and did not settle at ss_hot. At ss_cold that deck's
+12 dB search ran a code twice, which the committed deck mends, so the 6 dB figure there was taken from
+the same run's states with the project's measurement code. At ss_hot the measurement refused a 12 dB
+state (0.55% from cycle to cycle), and state C at fcount 40 lies 0.01 dB below the 6 dB point with
+20.8%, so no pair of counts brackets it there (doc/failures/backoff-settling.md).
 
-| Row | Limit | tt | Worst corner | Bench | Status |
-|---|---|---|---|---|---|
-| pout_peak | at least 10 dBm | 13.07 dBm | 9.19 dBm (ss_hot) | fullscale | unmet at ss_hot and ss_cold |
-| de_peak | at least 30% | 37.7% | 27.7% (ss_hot) | fullscale | unmet at ss_hot |
-| de_float_6db | at least 20% | 20.2% | 13.1% (ss_hot) | backoff | unmet except at tt |
-| band_flatness (tt) | at most 1.5 dB | 0.35 dB | | band | met |
-| supply_power (tt) | at most 130 mW | 87.3 mW | | fullscale | met |
-| envelope_settling | at most 5% | 0.045% | 0.46% (ss_hot) | step | met |
-| function_typical, function | 0 order errors | 0 | 0 at every corner | function | met |
-| float_stress | at most 1.6 V | 1.61 V | 1.96 V (ff_cold) | stress | unmet |
-| mismatch_monotonic (5 samples at tt) | at least 0 LSB | 1.015 LSB, the least of 5 | | segment | met |
-| de_float_12db (stretch) | at least 12% | 10.1% | | backoff | unmet |
-| hd3_peak (stretch) | at most -35 dBc | -23.7 dBc | | fullscale | unmet |
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench | Status |
+|---|---|---|---|---|---|---|---|
+| pout_peak | at least 10 dBm | 13.13 | 9.64 | 10.27 | 14.65 | fullscale | unmet at ss_hot |
+| de_peak | at least 30% | 46.0 | 44.4 | 48.6 | 43.0 | fullscale | met |
+| de_float_6db | at least 20% | 24.1 | not measured | 23.3 | 23.6 | backoff | unmet at ss_hot (not measured) |
+| band_flatness (tt) | at most 1.5 dB | 0.99 | | | | band | met |
+| supply_power (tt) | at most 130 mW | 96.2 | | | | fullscale | met |
+| envelope_settling | at most 5% | 0.034 | 0.21 | 0.24 | 0.027 | step | met |
+| function_typical, function | 0 order errors | 0 | 0 | 0 | 0 | function | met |
+| float_stress | at most 1.6 V | 1.90 | 1.59 | 1.62 | 2.03 | stress | unmet at tt, ss_cold and ff_cold |
+| on_stress (project) | at most 1.6 V | 1.76 | 1.65 | 1.69 | 2.07 | stress | unmet |
+| mismatch_monotonic (5 samples at tt) | at least 0 LSB | 1.047 LSB, the least of 5 | | | | segment | met |
+| mismatch_states (project, 5 samples at tt) | 0 wrong states | 0 in every sample | | | | cellstates | met |
+| step_reset (project) | 0 cells on under reset | 0 | 0 | 0 | 0 | step | met |
+| powerup_stress (project) | at most 1.6 V | 1.61 | 1.50 | 1.50 | 1.74 | powerup | unmet at tt and ff_cold |
+| de_float_12db (stretch) | at least 12% | 11.9 | not measured | not measured | 11.9 | backoff | reported |
+| hd3_peak (stretch) | at most -35 dBc | -22.3 | -28.1 | -33.6 | -20.1 | fullscale | unmet |
 
-| Cell figure at tt | Value | Bench |
-|---|---|---|
-| t, side load over switch resistance with every cell ON | 6.57 | cellchar |
-| r = C_par / C of a floated MSB cell | 0.367 | cellchar |
+fullscale also splits the loss. At tt the load takes 20.6 mW of the 44.7 mW of rail power, the series
+and lattice inductors 3.8 mW and 2.0 mW, and the array 18.3 mW (41%). N1 and P1 never conduct together
+at any corner (overlap_pct 0), and the plate of an MSB cell is in transition for 27% of the cycle at
+tt, 69% at ss_hot, 62% at ss_cold and 14% at ff_cold. The first cut lost 27.1 of 53.8 mW in the array
+at tt, with both stacks on for 5.7% of the cycle.
 
-CI's run took 90 minutes on 8 cores against an aim of 30, while other simulations shared the machine.
-The decoder's transistors then set the time of the two pa_top benches (function took 33 runs of
-fullscale at tt at ss_cold). Both now co-simulate the decoder RTL in Verilator. Function then took
-3.7 to 5.3 runs of fullscale at tt at tt and 2.8 to 4.0 at ss_cold, and step 1.3 to 2.0, against an
-aim of 6 for each deck. ff_cold is likely their slowest corner now and has not been timed.
-doc/datasheet.md lists the time of every bench and how these were measured.
+The array's own configuration, `signoff run signoff/pa_array.toml` on commit 6eed9eb, passes DRC,
+LVS (2720 devices and 46 ports) and extraction, and catches its layout fault. Its row,
+array_float_stress, has no bench yet, for a reason that belongs to signoff (signoff/pending). The
+drawn array puts 15 to 20 times the estimated wiring on the LO phases and r at 0.427 instead of
+0.367 at tt, so the benches keep the schematic until pa_lodrv and the plate are reworked.
+
+### Bench time
+
+Each deck's time is ngspice's analysis time (cpu_s), which counts wall time, so it grows when runs
+share the machine. A unit is fullscale at tt in the same run, 275 s here. Function and step
+co-simulate the decoder's RTL in Verilator, which took function from 33 units to about 4 at ss_cold.
+
+| Deck | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| fullscale | 1.00 (275 s) | 0.95 | 1.00 | 1.02 |
+| backoff (7 to 8 states of 11 ns, signoff sim runs four at a time) | 9.5 | 8.0 (7 states) | 9.4 (8 states, search not finished) | 8.4 |
+| band (tt only) | 2.19 | | | |
+| step | 2.03 | 1.90 | 2.01 | 2.36 |
+| function | 6.70 | 6.07 | 6.78 | 7.77 |
+| stress | 2.52 | 2.75 | 3.11 | 3.31 |
+| segment (tt only, each of 5 samples) | 2.12 to 2.62 | | | |
+| cellstates (tt only, each of 5 samples) | 0.18 to 0.24 | | | |
+| idle | 0.24 | 0.20 | 0.20 | 0.25 |
+| powerup | 0.03 | 0.05 | 0.04 | 0.04 |
+
+The aim of 6 units a deck and 65 for the whole run is not met yet, and stands in signoff/pending.
 
 The envelope model, the decoder's logic bench and its OpenROAD flow are not built yet, so their rows stand
-in `signoff/pending` with every unmet row above. The float-mode efficiency and the slow-corner peak output
-are the design's main open problems. Their causes and the attempts so far are in doc/failures/.
+in `signoff/pending` with every unmet row above. Their causes and the attempts so far are in doc/failures/.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make` | Builds the decoder's cell netlist and its two co-simulation libraries from the RTL and runs every bench at the typical corner |
-| `make test` | Runs the pytest suite and `signoff run signoff/pauflo.toml` over every corner, then prints signoff/pending |
+| `make` | Builds the decoder's cell netlist, its two co-simulation libraries and the array's layout, and runs every bench at the typical corner |
+| `make test` | Runs the pytest suite, then `signoff run` on signoff/pauflo.toml (every corner) and on signoff/pa_array.toml (the drawn array), then prints signoff/pending |
+| `make crossed` | Runs the short benches at the crossed corners of benches/crossed.toml, outside CI |
 
 CI runs `.ci/run`, which installs the Python packages and calls `make test`.
 
@@ -72,10 +104,12 @@ CI runs `.ci/run`, which installs the Python packages and calls `make test`.
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). It runs
 the benches of `signoff/pauflo.toml` at the corners of the locked limits in `signoff/pauflo.limits.toml`
-and holds each figure to the specification. Only a last line of `SIGNOFF PASS` is signed off. A last
+and holds each figure to the specification, and it checks the drawn array of `signoff/pa_array.toml`
+(DRC, LVS, extraction and its row) against `signoff/pa_array.limits.toml`. Only a last line of `SIGNOFF PASS` is signed off. A last
 line of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, with its
 reason, and the design is not signed off.
 
 The tools used are ngspice with the kit's PSP models, Yosys with read_slang for the decoder, Icarus
 Verilog for the decoder tests, Verilator (through ngspice's vlnggen and d_cosim) for the decoder in
-the pa_top benches, and Python 3 with numpy, scipy and pytest.
+the pa_top benches, KLayout with the kit's PCells for the layout, and Python 3 with numpy, scipy
+and pytest.

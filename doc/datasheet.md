@@ -106,65 +106,47 @@ These come from `signoff sim signoff/pauflo.toml BENCH --corner tt` on commit d5
 
 ## Performance
 
-The figures below come from `signoff run signoff/pauflo.toml` on commit d5b91ab, the command that CI
-runs, on the schematic with estimated wire loads. "not run" marks a corner that no row asks of that
-bench. The function run at ss_cold had not finished when this table was written.
+The figures below come from `signoff run signoff/pauflo.toml` on commit 6eed9eb, the command that CI
+runs, on the schematic with estimated wire loads, except the float-mode rows, which come from
+`signoff sim signoff/pauflo.toml backoff --corner CORNER` on the same circuits with the 11 ns states of
+commit 5c66b43 (README.md says how the ss_hot and ss_cold figures were taken).
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| Peak output, dBm | 13.07 | 9.19 | 9.81 | 14.12 |
-| Drain efficiency at peak, % | 37.7 | 27.7 | 31.4 | 35.8 |
-| vdd2 power at peak, mW | 53.8 | 30.0 | 30.5 | 72.2 |
-| vdd power at peak, mW | 33.5 | 21.4 | 21.8 | 43.9 |
-| Total supply power at peak, mW | 87.3 | 51.4 | 52.3 | 116.2 |
-| HD3 at peak, dBc | -23.7 | -31.0 | -37.1 | -21.7 |
-| State C at F_MIN, dBm | 8.92 | 3.70 | 4.55 | 9.88 |
-| Drain efficiency at 6 dB, float mode, % | 20.2 | 13.1 | 15.1 | 19.9 |
-| Drain efficiency at 12 dB, float mode, % | 10.1 | 6.3 | 7.3 | 10.2 |
-| Envelope error 10 ns after a full-scale step, % | 0.045 | 0.456 | 0.311 | 0.014 |
+| Peak output, dBm | 13.13 | 9.64 | 10.27 | 14.65 |
+| Drain efficiency at peak, % | 46.0 | 44.4 | 48.6 | 43.0 |
+| vdd2 power at peak, mW | 44.7 | 20.7 | 21.9 | 67.8 |
+| vdd power at peak, mW | 51.4 | 35.5 | 36.1 | 66.1 |
+| Total supply power at peak, mW | 96.2 | 56.2 | 58.0 | 133.9 |
+| HD3 at peak, dBc | -22.3 | -28.1 | -33.6 | -20.1 |
+| Load power, mW | 20.6 | 9.2 | 10.6 | 29.1 |
+| Loss in the series inductors, mW | 3.8 | 2.0 | 2.3 | 4.9 |
+| Loss in the lattice inductors, mW | 2.0 | 0.9 | 1.0 | 2.8 |
+| Loss in the array, mW (share of the rail power) | 18.3 (41%) | 8.6 (42%) | 7.9 (36%) | 31.0 (46%) |
+| N1 and P1 on together, % of the cycle | 0 | 0 | 0 | 0 |
+| Plate in transition (10% to 90%), % of the cycle | 27 | 69 | 62 | 14 |
+| Drain efficiency at 6 dB, float mode, % | 24.1 | not measured | 23.3 | 23.6 |
+| Float counts that bracket 6 dB | 41, 42 | 40, 41 (no bracket) | 41, 42 | 39, 40 |
+| Drain efficiency at 12 dB, float mode, % | 11.9 | not measured | not measured | 11.9 |
+| Envelope error 10 ns after a full-scale step, % | 0.034 | 0.21 | 0.24 | 0.027 |
 | Function order errors | 0 | 0 | 0 | 0 |
-| State C over ground code 27, dB | 1.86 | 2.06 | 1.92 | 1.56 |
-| State C at F_NOM (function dwell), dBm | 7.40 | 2.21 | 3.05 | 8.21 |
-| State B, ground code 32 (function dwell), dBm | 7.08 | 1.88 | 2.92 | 8.15 |
-| Largest device voltage in a floated cell, V | 1.611 | 1.464 | 1.564 | 1.965 |
-| Largest device voltage in an ON cell, V | 1.976 | 1.840 | 1.897 | 2.215 |
-| Floated plate, lowest, V | -0.30 | -0.14 | -0.16 | -0.00 |
-| Floated plate, highest, V | 2.48 | 2.54 | 2.64 | 2.67 |
+| State C over ground code 27, dB | 2.67 | 2.39 | 2.46 | 2.18 |
+| Largest device voltage in a floated cell, V | 1.90 | 1.59 | 1.62 | 2.03 |
+| Largest device voltage in an ON cell, V | 1.76 | 1.65 | 1.69 | 2.07 |
+| Largest device voltage while vdd2 leads vdd, V | 1.61 | 1.50 | 1.50 | 1.74 |
+| Floated plate, lowest, V | -0.53 | -0.35 | -0.39 | -0.39 |
+| Floated plate, highest, V | 2.00 | 1.74 | 1.79 | 2.59 |
 
-The 6 dB and 12 dB efficiencies are interpolated between float-mode states that bracket each point,
-with F_MIN = 30 floated. State C at F_NOM and state B are single 5 ns dwells of the function bench
-through the decoder, so they show the untrimmed mode step only roughly (0.1 dB to 0.35 dB).
-
-Other corners, from `signoff sim signoff/pauflo.toml BENCH --corner CORNER` on commit d5b91ab (the runs
-that `make corners` now makes):
-
-| Bench | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|
-| band, spread | not settled in its 8 ns states (0.96%) | not settled (0.53%) | 0.69 dB |
-| segment, step from code 3 to 4 | not settled (3.5%) | not settled (1.5%) | 0.978 to 1.004 LSB over 5 samples |
-
-The measurement refuses a window that varies by more than 0.5% from cycle to cycle, so at the slow
-corners these benches need longer states before they print figures.
-
-CPU minutes of ngspice for each deck, from the same signoff run. Eight runs shared the machine, so
-these are longer than a run alone. The backoff and segment decks reported only their last state then,
-which the decks now fix by timing every state. The band figure is from a run alone at tt. The whole CI
-run took 90 minutes of wall time on 8 cores, and the function run at ss_cold alone took 77 CPU-minutes.
-
-| Bench | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| fullscale | 2.3 | 1.8 | 1.9 | 3.3 |
-| backoff (last of 6 states) | 1.7 | 1.2 | 1.4 | 2.0 |
-| band (3 states, measured alone) | 7.3 | not run | not run | not run |
-| step | 9.7 | 8.3 | 37.0 | 9.2 |
-| function | 26.4 | 21.0 | 76.9 | 31.2 |
-| stress | 3.1 | 2.4 | 2.6 | 11.8 |
-| segment (last of 2 states, slowest sample) | 6.4 | not run | not run | not run |
+The 6 dB efficiency is interpolated between state C at the two adjacent float counts whose output
+brackets 6 dB below the bench's own peak, which is where the trim puts the part, and the 12 dB figure
+goes down the codes from the nearer of the two counts. Segment gives a rise of at least 1.047 LSB
+from code 3 to code 4 over five mismatch samples at tt, and the one-cell state run (cellstates) gives
+no wrong latch or clamp state in any of its five samples.
 
 ### The pa_top benches
 
-The table above was taken with the decoder's transistors in step and function, which set their
-time at ss_cold. Both decks now run the decoder RTL in Verilator through ngspice's d_cosim. Its
+Step and function run the decoder RTL in Verilator through ngspice's d_cosim, because its
+transistor cells had set their time at ss_cold (function took 77 CPU-minutes there). Its
 inputs arrive through kit buffers (sg13g2_buf_2) and bridges, and each of its 34 enables drives the
 core through a bridge and a sg13g2_buf_2, as the decoder's output cells would. The decoder tests show
 the RTL and the Yosys cell netlist equal, in Icarus, over every code, mode and fcount with a clk edge
@@ -176,22 +158,60 @@ edge and fail: function counts each such cell in order_errors, and step prints i
 A decoder with its reset branch removed left 11 cells on under reset in a short run of the
 fixture's decoder section.
 
-CPU seconds of ngspice, from `signoff sim` on commit 1b42b89 (step on be2a227, whose decks differ
-only in how many digits the tables print). Each deck ran in its own folder, two at a time, on a
-machine that other runs shared. A unit is fullscale at tt timed on the same machine in the same
-hour, which took 614 s, 528 s and 430 s in three runs, so each figure is given as a range.
+The time of every deck in the run above, in units of fullscale at tt, is in README.md (Bench time).
 
-| Deck | Corner | CPU s | Units | Decoder as transistors (CI run on d5b91ab) |
-|---|---|---|---|---|
-| step | tt | 848 | 1.4 to 2.0 | 4.2 |
-| step | ss_cold | 829 | 1.3 to 1.9 | 16.1 |
-| function | tt | 2291 | 3.7 to 5.3 | 11.5 |
-| function | ss_cold | 1738 | 2.8 to 4.0 | 33.4 |
+### Crossed corners
 
-Without the decoder's transistors the array sets the time, so tt now costs more than ss_cold, and
-ff_cold, where fullscale took 1.4 times its tt time, is likely the slowest corner of both decks. It
-was not timed. If function at ff_cold passes 6 units, its dwells can be shortened to 4 ns, where the
-step bench shows the envelope within 0.24% of its final value 1.5 ns after the clk edge at tt.
+The short benches of each block also ran once at crossings that the supply and temperature ranges
+allow but the locked corners do not hold (`make crossed`, benches/crossed.toml): fast and hot at the
+low supply (ff_hot_low: ff, 1.08 V, 85 C), slow transistors with fast passives (ss_hot_bcs: ss, 1.08 V,
+85 C, bcs) and fast transistors with slow passives (ff_cold_wcs: ff, 1.32 V, -40 C, wcs). These are
+`signoff sim benches/crossed.toml BENCH --corner CORNER --samples 0` runs on commit 6eed9eb's circuits.
+
+| Figure | ff_hot_low | ss_hot_bcs | ff_cold_wcs |
+|---|---|---|---|
+| Peak output, dBm | 12.19 | 9.60 | 14.36 |
+| Drain efficiency at peak, % | 43.6 | 41.1 | 43.8 |
+| Total supply power at peak, mW | 81.1 | 57.6 | 128.4 |
+| Largest device voltage in a floated cell, V | 1.55 | 1.43 | 2.19 |
+| Largest device voltage in an ON cell, V | 1.54 | 1.64 | 2.05 |
+| Wrong latch or clamp states (cellstates, nominal) | 0 | 0 | 0 |
+| vpb current of an OFF cell, uA | 0.008 | 0.0005 | below 0.001 |
+
+No block stopped working there. The misses are the ones the locked corners already show: peak output
+below 10 dBm with slow transistors and hot, and device stress above 1.6 V with fast transistors and
+cold, where slow passives raise the floated cell's figure from 2.03 V (ff_cold) to 2.19 V.
+
+## Layout
+
+pa_array is drawn by layout/pa_array.py with klayout.db and the kit's PCells (`make layout`, about 5 s),
+which writes the GDS of pa_cell, pa_cell_b1, pa_cell_b0, a dummy cell and pa_array under build/layout/.
+The script reads every device and size from the cell's schematic, so a size change follows into the
+layout. A cell is two rows of devices (NMOS below, PMOS above, with the isolated p-well of the level
+shifters in the upper row) and one routing channel between them, with one Metal2 track a net. Each side
+of the array is a column of cells with b1 and b0 in the middle and a dummy cell (its unit capacitor
+only, tied to vss) at each end, and side n mirrors side p. The summing nodes run on TopMetal1 over the
+unit capacitors, and each LO phase reaches its 17 cells through a four-level tree of equal length.
+
+| Figure | Value | Run |
+|---|---|---|
+| Array size | 562.9 um x 1112.7 um | `make layout` |
+| MSB cell area | 14325 um2 | signoff/pa_array.toml |
+| DRC, every cell and the array | no violation | signoff/pa_array.toml |
+| LVS, pa_array | 2720 devices and 46 ports match | signoff/pa_array.toml |
+| Extracted wiring, whole array | 34.9 pF | signoff/pa_array.toml |
+| Wiring on each LO phase | 0.72 pF (N phases), 1.11 pF (P phases), against 50 fF estimated | extraction on 7dc97c6 |
+| Wiring on an MSB cell's bottom plate | 15.1 fF, against 4.5 fF estimated | extraction on e704686 |
+
+The signoff/pa_array.toml figures are from `signoff run signoff/pa_array.toml` on commit 6eed9eb.
+The product's benches still simulate the schematic of pa_array with the estimates of
+circuits/pa_array_wires.spice, because the drawn LO wiring is 15 to 20 times its estimate and pa_lodrv is
+not sized for it yet (doc/failures/lo-wiring-drawn.md), and the drawn bottom plate puts r at 0.427
+instead of 0.367 at tt (doc/failures/plate-wiring-drawn.md). The array's own row, array_float_stress,
+has no bench yet, because signoff does not carry the stress deck's probes of inner cell nets onto an
+extracted array that sits under the undrawn pa_core.
+
+![pa_cell](pa_cell.png)
 
 ## Limitations and open items
 

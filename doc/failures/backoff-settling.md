@@ -12,4 +12,8 @@ full scale.
 
 **Fix:** every backoff state lasts 11 ns, the deck may take 75 minutes, and the 12 dB search jumps along
 the secant of its last two states instead of stepping one code at a time. The measurement's limits
-were not changed.
+were not changed. With 11 ns (signoff sim on the circuits of 6eed9eb) tt, ss_cold and ff_cold give
+their figures, but ss_hot still refuses code 11 of its 12 dB search (0.55%), and there the deck's rough
+RMS put fcount 40 above 6 dB while the fundamental puts it 0.01 dB below. At ss_cold the secant jump
+ran code 10 twice and went on searching; a jump onto a code or count already run now steps to the
+neighbour instead. Still open: the 6 dB search should steer by the fundamental, not the RMS.
