@@ -89,7 +89,7 @@ An MSB cell (units = 4) is sized as below; b1 and b0 scale the switch path by 1/
 |---|---|---|
 | N1, N2 | 12 um / 0.13 um each | about 120 ohm for the N stack, 7.6 ohm a side with every cell ON |
 | P1, P2 | 36 um / 0.13 um each | the same resistance as the N stack with the coupled P1 drive |
-| C (cap_cmim) | 6.1 um square, 57 fF | 63 LSB make 0.9 pF a side, tuned by 4.75 nH |
+| C (cap_cmim) | 6.1 um square, 57 fF | 63 LSB make 0.9 pF a side, which the output lattice tunes |
 | Coupling capacitor | 19.6 um square cap_cmim | about 9 times P1's gate, for a 1.1 V swing |
 | P1 bias resistor | rppd, 6 kOhm | 2.5 ns with the coupling capacitor |
 | Keeper | rhigh, 150 kOhm to vdd | 8 uA in OFF |
