@@ -60,7 +60,7 @@ at any corner (overlap_pct 0), and the plate of an MSB cell is in transition for
 tt, 69% at ss_hot, 62% at ss_cold and 14% at ff_cold. The first cut lost 27.1 of 53.8 mW in the array
 at tt, with both stacks on for 5.7% of the cycle.
 
-The array's own configuration, `signoff run signoff/pa_array.toml` on commit 6eed9eb, passes DRC,
+The array's own configuration, `signoff run signoff/pa_array.toml` on commit 3351d87 in a clean clone, passes DRC,
 LVS (2720 devices and 46 ports) and extraction, and catches its layout fault. Its row,
 array_float_stress, has no bench yet, for a reason that belongs to signoff (signoff/pending). The
 drawn array puts 15 to 20 times the estimated wiring on the LO phases and r at 0.427 instead of
@@ -70,7 +70,9 @@ drawn array puts 15 to 20 times the estimated wiring on the LO phases and r at 0
 
 Each deck's time is ngspice's analysis time (cpu_s), which counts wall time, so it grows when runs
 share the machine. A unit is fullscale at tt in the same run, 275 s here. Function and step
-co-simulate the decoder's RTL in Verilator, which took function from 33 units to about 4 at ss_cold.
+co-simulate the decoder's RTL in Verilator, which took function from 33 units to 6.8 at ss_cold. The whole
+run of signoff/pauflo.toml took 60.5 minutes of wall time on 8 cores while other simulations shared the
+machine, and signoff/pa_array.toml took under 2 minutes.
 
 | Deck | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
