@@ -13,8 +13,8 @@ from pauflo.waveform import MeasurementError, settled_window
 
 F0 = 2.44e9
 CONDUCTS_V = 0.3
-CELL = "xdut.xarray.xmp7"
-PLATE = "xdut.xarray.pl_mp7"
+CELL = "xdut.xmp7"
+PLATE = "xdut.pl_mp7"
 PORTS = {"rf_p": "rf_p", "rf_n": "rf_n", "out": "out", "vss": "0"}
 
 

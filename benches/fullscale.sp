@@ -9,7 +9,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 * supplies and load, MSB cell 7 of side p for the overlap and the plate, the nodes of the balun's loss resistors
-wrdata fullscale.txt v(out) v(vdd2) i(vvdd2) v(vdd) i(vvdd) v(xdut.xarray.xmp7.gn) v(xdut.xarray.xmp7.gpp) v(xdut.xarray.pl_mp7) v(xbalun.ls_p) v(xbalun.m_p) v(xbalun.lb_p) v(xbalun.ls_n)
+wrdata fullscale.txt v(out) v(vdd2) i(vvdd2) v(vdd) i(vvdd) v(xdut.xmp7.gn) v(xdut.xmp7.gpp) v(xdut.pl_mp7) v(xbalun.ls_p) v(xbalun.m_p) v(xbalun.lb_p) v(xbalun.ls_n)
 rusage time
 .endc
 .end

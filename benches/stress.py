@@ -55,15 +55,15 @@ def figures():
     worst, on_full, on_state_c, on_any, plates = None, None, None, None, []
     for side in "pn":
         for index in RECORDED:
-            path = f"xdut.xarray.xm{side}{index}"
+            path = f"xdut.xm{side}{index}"
             cell = instance_devices(ports, devices, path, cell_connections(side, index))
             start = entry_time(time, data[f"v({path}.gn)"], scheduled(index))
             keep = time >= start
             worst = worse(worst, device_stress(during(data, keep), cell))
             on_full = worse(on_full, device_stress(during(data, full), cell))
-            plates.append(data[f"v(xdut.xarray.pl_m{side}{index})"][keep])
+            plates.append(data[f"v(xdut.pl_m{side}{index})"][keep])
         for index in ON_RECORDED:
-            path = f"xdut.xarray.xm{side}{index}"
+            path = f"xdut.xm{side}{index}"
             cell = instance_devices(ports, devices, path, cell_connections(side, index))
             on_full = worse(on_full, device_stress(during(data, full), cell))
             on_state_c = worse(on_state_c, device_stress(during(data, state_c), cell))

@@ -18,6 +18,12 @@ XR4 vcasp vss vss rppd w=1u l=12.37u
 * bypass: 10 pF on each cascode gate, eight times the 1.2 pF of gate it feeds, because the gate
 * charge of the cells turning on kicks it and the ladder takes tens of ns to pull it back
 XCpb vdd2 vpb cap_cmim w=52u l=52u
-XCcp vcasp vss cap_cmim w=81u l=81u
-XCcn vcasn vss cap_cmim w=81u l=81u
+
+* Each cascode bypass is split between vdd2 and vss in its tap's ratio, so the capacitive divider
+* equals the ladder and the taps follow a vdd2 ramp at once. Tied to vss alone, vcasp lagged 0.29 V
+* behind its tap at the end of a 60 ns power-up ramp, and P2's gate-bulk voltage reached 1.74 V at ff_cold.
+XCcpt vdd2 vcasp cap_cmim w=54.3u l=54.3u
+XCcpb vcasp vss cap_cmim w=60.1u l=60.1u
+XCcnt vdd2 vcasn cap_cmim w=60.1u l=60.1u
+XCcnb vcasn vss cap_cmim w=54.3u l=54.3u
 .ends pa_bias

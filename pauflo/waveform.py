@@ -12,17 +12,37 @@ class MeasurementError(Exception):
     """A record that cannot give a figure we would trust."""
 
 
+def flattened(name):
+    """The name that a probe of a net inside a cell of an extracted, flat instance takes.
+
+    The extracted netlist joins the cell path below the instance with underscores, so
+    v(xdut.xmp7.gn) becomes v(xdut.xmp7_gn).
+    """
+    if not (name.startswith("v(") and name.endswith(")")):
+        return name
+    parts = name[2:-1].split(".")
+    if len(parts) < 3:
+        return name
+    return f"v({parts[0]}.{'_'.join(parts[1:])})"
+
+
 class Table(dict):
-    """Vectors by name, looked up without regard to case."""
+    """Vectors by name, looked up without regard to case, under their schematic or extracted names."""
+
+    def _key(self, name):
+        key = name.lower()
+        if not super().__contains__(key) and super().__contains__(flattened(key)):
+            return flattened(key)
+        return key
 
     def __getitem__(self, name):
-        return super().__getitem__(name.lower())
+        return super().__getitem__(self._key(name))
 
     def __contains__(self, name):
-        return isinstance(name, str) and super().__contains__(name.lower())
+        return isinstance(name, str) and super().__contains__(self._key(name))
 
     def get(self, name, default=None):
-        return super().get(name.lower(), default)
+        return super().get(self._key(name), default)
 
 
 # Reading wrdata tables

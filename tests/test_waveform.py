@@ -88,6 +88,20 @@ def test_missing_file_or_vector_raises(tmp_path):
         read_table(path, required=("v(a)", "v(out)"))
 
 
+
+def test_extracted_probe_names(tmp_path):
+    # an extracted flat cell names v(xdut.xmp7.gn) as v(xdut.xmp7_gn); plain top-level nets keep theirs
+    path = tmp_path / "extracted.txt"
+    path.write_text(" time v(xdut.xmp7_gn) v(xdut.pl_mp7)\n 0 0.5 1.0\n 1e-12 0.6 1.1\n")
+    table = read_table(path, required=("v(xdut.xmp7.gn)", "v(xdut.pl_mp7)"))
+    assert table["v(xdut.xmp7.gn)"][1] == pytest.approx(0.6)
+    assert table["v(xdut.pl_mp7)"][0] == pytest.approx(1.0)
+    with pytest.raises(MeasurementError, match="xmp7.gpp"):
+        read_table(path, required=("v(xdut.xmp7.gpp)",))
+    with pytest.raises(MeasurementError):
+        read_table(path, required=("v(xdut.xmp8.gn)",))
+
+
 # Whole-cycle harmonics
 
 def test_harmonic_on_uneven_grid():
