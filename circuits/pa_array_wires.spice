@@ -42,10 +42,10 @@ Cpl_bn0 pl_bn0 vss 4.5f
 Cw_p rf_p vss 30f
 Cw_n rf_n vss 30f
 
-* LO trees to 17 cells, one a phase and side
-Cw_loan lo_an vss 50f
-Cw_loap lo_ap vss 50f
-Cw_lobn lo_bn vss 50f
-Cw_lobp lo_bp vss 50f
+* LO wiring a phase and side as drawn: the trees and each cell's tracks to its AOI inputs
+Cw_loan lo_an vss 202f
+Cw_loap lo_ap vss 243f
+Cw_lobn lo_bn vss 202f
+Cw_lobp lo_bp vss 243f
 
 .ends pa_array_wires

@@ -5,7 +5,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from pauflo.waveform import MeasurementError, harmonic, product_mean
+from pauflo.waveform import MeasurementError, flattened, harmonic, product_mean
 
 
 # Power
@@ -236,7 +236,7 @@ def device_stress(nodes, devices):
 
     def voltage(node):
         key = str(node).lower()
-        for name in (key, f"v({key})"):
+        for name in (key, f"v({key})", flattened(f"v({key})")):
             if name in table:
                 if not np.all(np.isfinite(table[name])):
                     raise MeasurementError(f"node {node!r} holds NaN or inf")
