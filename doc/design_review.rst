@@ -77,7 +77,8 @@ benches of ``signoff/pauflo.toml``. A finding whose part is not built yet says s
      - vdd2 up before vdd puts 2.4 V across the devices of the vdd to vdd2 domain
      - major
      - Requirement on the supplies: vdd2 - vdd stays between 0 V and 1.5 V during ramps, stated with
-       the ports
+       the ports. The cascode bypass capacitors are split between vdd2 and vss in their taps' ratio,
+       so vcasn and vcasp follow the ramp (doc/failures/powerup-stress-rise.md)
      - powerup bench (rows powerup_stress, powerup_on_latch, powerup_hold_latch): vdd2 leads to
        1.5 V with vdd at 0, then both rise
    * - R2-2
