@@ -23,6 +23,7 @@ TEXT = {METAL2: (10, 25), METAL3: (30, 25), METAL5: (67, 25), TOPMETAL1: (126, 2
 SLOT = 1200
 TRACK = 600
 WIRE = 300
+QUIET = 3000
 
 # Nets that leave a cell have their own channel tracks, in this order from the lower row up. en and fl cross
 # to the other side's cell, the rest leave towards the routing beside the column. A quiet net lies between the
@@ -105,7 +106,7 @@ def mos(name, nets, model, size):
     origin = 5 * round((part.width - active) / 10)
     kind = "pmos" if "pmos" in model else "nmos"
     part.pcell(kind, {"w": microns(width / 1000), "l": microns(size["l"]), "ng": str(fingers)}, db.Trans(origin, 0))
-    part.bulk = bulk
+    part.bulk, part.finger = bulk, finger
     part.active.append(db.Box(origin, 0, origin + active, finger))
     stripes = [origin + 150 + 510 * k for k in range(fingers + 1)]
     gates = [origin + 405 + 510 * k for k in range(fingers)]
@@ -204,6 +205,68 @@ def capacitor(name, nets, size, keep_top=False):
     return part
 
 
+def merged(name, placed):
+    """One part from (part, displacement) pairs."""
+    part = Part(name)
+    for sub, (dx, dy) in placed:
+        trans = db.Trans(dx, dy)
+        part.shapes += [(layer, box.transformed(trans)) for layer, box in sub.shapes]
+        part.cells += [(kind, params, trans * local) for kind, params, local in sub.cells]
+        part.pins += [(net, x + dx, y + dy) for net, x, y in sub.pins]
+        part.labels += [(layer, text, x + dx, y + dy) for layer, text, x, y in sub.labels]
+        part.active += [box.transformed(trans) for box in sub.active]
+    return part
+
+
+def flipped(part):
+    """The part mirrored about its own middle, so that its source pin comes last."""
+    mirror = db.Trans(db.Trans.M90, part.width, 0)
+    flip = Part(part.name)
+    flip.width, flip.bulk, flip.finger = part.width, part.bulk, part.finger
+    flip.shapes = [(layer, box.transformed(mirror)) for layer, box in part.shapes]
+    flip.cells = [(kind, params, mirror * local) for kind, params, local in part.cells]
+    flip.pins = [(net, part.width - x, y) for net, x, y in part.pins]
+    flip.active = [box.transformed(mirror) for box in part.active]
+    return flip
+
+
+def output_stage(n1, n2, p2, p1, unit, well_tap):
+    """N1, N2, P2 and P1 side by side with their drain bars in line, so that one Metal2 bar over N2 and P2 is
+    the plate; the unit capacitor hangs below P2 from a Metal2 strip between N2 and P2, and the plate leaves
+    on one pin for the keeper."""
+    lift = p2.finger - n2.finger
+    p2 = flipped(p2)
+    x, placed = 0, []
+    for part in (n1, n2, p2, p1, well_tap):
+        placed.append((part, (x, lift if part in (n1, n2) else 0)))
+        x += part.width
+    at = {part.name: dx for part, (dx, _) in placed}
+    n2.pins, p2.pins = ([pin for pin in part.pins if pin[0] != "plate"] for part in (n2, p2))
+    strip = at[p2.name] - SLOT // 2
+    bar = p2.finger - 150
+    side = max(box.right - box.left for layer, box in unit.shapes if layer == METAL5) - 1200
+    tab = -1000
+    corner = (strip - SLOT // 2, tab - side - 1100)
+    unit.pins = []
+    stage = merged("output", placed + [(unit, corner)])
+    stage.width = x
+
+    # plate: drain bars joined, the strip down to the capacitor's tab, one pin for the keeper
+    drains = [box for layer, box in stage.shapes if layer == METAL2 and box.bottom == bar - 100 and box.left >= at[n2.name] and box.right <= at[p1.name]]
+    stage.box(METAL2, min(box.left for box in drains), bar - 100, max(box.right for box in drains), bar + 100)
+    stage.box(METAL2, strip - 150, tab - 200, strip + 150, bar + 100)
+    stage.square(VIA2, strip, tab, 190)
+    stage.square(METAL3, strip, tab, 400)
+    stage.via(2, strip, bar)
+    stage.pin("plate", strip, bar)
+
+    # vdd2 well over P2, P1 and their tap
+    wells = [box.moved(dx, dy) for part, (dx, dy) in placed if part in (p2, p1, well_tap) for box in part.active]
+    stage.shapes.append((NWELL, db.Region(wells).bbox().enlarged(620, 620)))
+    stage.plate = db.Trans(*corner)
+    return stage
+
+
 # Placement: NMOS and part of the capacitors below the channel, PMOS, the isolated NMOS and the rest above
 
 def parts_of(units):
@@ -249,33 +312,47 @@ class Row:
         return start + self.phase, self.x + self.phase
 
 
-def last(parts, names):
-    """The parts in their order, with those named moved to the end in the order given."""
-    return [part for part in parts if part.name not in names] + [part for name in names for part in parts if part.name == name]
+def first(parts, names):
+    """The parts in their order, with those named moved to the front in the order given."""
+    return [part for name in names for part in parts if part.name == name] + [part for part in parts if part.name not in names]
+
+
+# The gates that take the LO sit at the cell's outer edge, so that its LO tracks stay short.
+DRIVERS = ["gn_{}b", "gp_{}b", "gn_{}a", "gp_{}a", "gn_{}f", "gp_{}f", "gn_{}1", "gp_{}1", "gn_{}2", "gp_{}2"]
 
 
 def rows(units, lead=(0, 0)):
-    """The two rows, with the plate's devices (N2 with its capacitor, P2 with the keeper) at the same x."""
+    """The two rows, with the output stage's plate pin below and the keeper's above at about the same x."""
     below, wells, capacitors, resistors = parts_of(units)
     named = {part.name: part for part in capacitors + resistors}
+    stage = {part.name: part for part in below + wells["vdd2"] if part.name in ("N1", "N2", "P1", "P2")}
+    below = [part for part in below if part.name not in stage]
+    wells["vdd2"] = [part for part in wells["vdd2"] if part.name not in stage]
     lower, upper = Row(0), Row(SLOT // 2)
 
-    # lower row: kick and bias capacitors, substrate NMOS with ptaps, the plate's capacitor, the coupling
-    # capacitor and rppd
+    # lower row: substrate NMOS with ptaps, the output stage, the coupling capacitor and rppd, then the kick
+    # and bias capacitors
+    lower.group(with_taps(first(below, [name.format("n") for name in DRIVERS]), "vss", "ptap"), SLOT)
+    lower.add(output_stage(stage["N1"], stage["N2"], stage["P2"], stage["P1"], named.pop("C"), tap("tap_well", "vdd2", "ntap")), SLOT + lead[0])
+    lower.add(tap("tap_stage", "vss", "ptap"))
+    for name in ("Ccc", "Rb"):
+        lower.add(named.pop(name), SLOT)
     for name in sorted(named):
         if name.startswith(("K", "B")):
-            lower.add(named.pop(name), lead[0] + SLOT if not lower.placed else SLOT)
-    lower.group(with_taps(last(below, ["gp_n2", "gn_n2", "N1", "N2"]), "vss", "ptap"), SLOT)
-    for name in ("C", "Ccc", "Rb"):
-        lower.add(named.pop(name), SLOT)
+            lower.add(named.pop(name), SLOT)
 
-    # upper row: the vdd well, the isolated p-well, the vdd2 well, the keeper
+    # upper row: the vdd well, the keeper over the output stage, the isolated p-well, the vdd2 well
     spans = {}
-    spans["vdd"] = upper.group(with_taps(wells["vdd"], "vdd", "ntap"), lead[1] + 2 * SLOT)
+    spans["vdd"] = upper.group(with_taps(first(wells["vdd"], [name.format("p") for name in DRIVERS]), "vdd", "ntap"), 2 * SLOT)
+    upper.add(named["Rk"], SLOT + lead[1])
     spans["iso"] = upper.group(with_taps(wells["iso"], "vdd", "ptap", every=8), 3 * SLOT)
-    spans["vdd2"] = upper.group(with_taps(last(wells["vdd2"], ["P1", "P2"]), "vdd2", "ntap")[:-1])
-    upper.add(named["Rk"], SLOT)
+    spans["vdd2"] = upper.group(with_taps(wells["vdd2"], "vdd2", "ntap"))
     return lower, upper, wells, spans
+
+
+def plate_x(row, name):
+    part, origin = next((part, origin) for part, origin in row.placed if part.name == name)
+    return origin + next(x for net, x, _ in part.pins if net == "plate")
 
 
 Drawn = namedtuple("Drawn", "cell rf ends plate")
@@ -296,8 +373,7 @@ def place(layout, top, part, trans):
 
 def draw_cell(layout, name, units):
     lower, upper, wells, spans = rows(units)
-    ends = [next(origin + part.width for part, origin in row.placed if part.name == device) for row, device in ((lower, "N2"), (upper, "P2"))]
-    shift = SLOT * round((ends[1] - ends[0]) / SLOT)
+    shift = SLOT * round((plate_x(upper, "Rk") - plate_x(lower, "output")) / SLOT)
     lower, upper, wells, spans = rows(units, (max(shift, 0), max(-shift, 0)))
     top = layout.create_cell(name)
 
@@ -363,8 +439,8 @@ def draw_cell(layout, name, units):
     for net in sorted(spans_of):
         top.shapes(layout.layer(*TEXT[METAL2])).insert(db.Text(net, db.Trans(spans_of[net][0], track_y[net])))
     exits = {net: (edge.right if net in CROSSING else edge.left, track_y[net]) for net in LANES}
-    plate = next(part for part, _ in lower.placed if part.name == "C")
-    return Drawn(top, marks["rf"], exits, frames[id(plate)])
+    stage = next(part for part, _ in lower.placed if part.name == "output")
+    return Drawn(top, marks["rf"], exits, frames[id(stage)] * stage.plate)
 
 
 # Array: per side a column of cells, the binary cells in the middle, a dummy at each end; side n mirrors side p
@@ -507,8 +583,11 @@ def route_beside(router, top, layout, rows, ties, pitch, offset, bottom):
     first, last = min(rows), max(rows)
     segments, leaves = tree((first + last) / 2)
     assert all(position - 0.5 in leaves or position + 0.5 in leaves for position in rows), "a cell without a leaf"
+    # Each tree keeps 3 um from its neighbours, because a leaf track at the usual spacing runs beside the
+    # vpb spine or the other phase for half the column's length (about 40 fF).
     roots = {}
     for net in ("lop", "lon"):
+        x -= QUIET
         track = {level: x - TRACK * (5 - level) for level in range(1, 6)}
         height = {position: round(position * pitch) + offset[net] for position in [end for _, _, end in segments] + list(rows) + [(first + last) / 2]}
         for level, node, end in segments:
