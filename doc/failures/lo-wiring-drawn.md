@@ -1,16 +1,40 @@
 # LO wiring of the drawn array far above its estimate
 
 **Seen:** the extracted pa_array (Magic, capacitance only, `signoff run signoff/pa_array.toml --only
-drc,lvs,pex` on commit 7dc97c6) holds 723 fF of wiring on lo_an and lo_bn and
-1111 fF on lo_ap and lo_bp, against the schematic's estimate of 50 fF a phase and side. Of these, 587 fF
-and 951 fF lie inside the 17 cells and 136 fF and 160 fF in the LO trees beside the column. The first
-routed layout (commit 92d62d9) also had 440 fF between lo_an and lo_ap, and 75 fF between en and fl of one row.
+drc,lvs,pex` on commit 7dc97c6) held 723 fF of wiring on lo_an and lo_bn and 1111 fF on lo_ap and
+lo_bp, against the schematic's estimate of 50 fF a phase and side. Of these, 587 fF and 951 fF lay
+inside the 17 cells and 136 fF and 160 fF in the LO trees beside the column. The first routed layout
+(commit 92d62d9) also had 440 fF between lo_an and lo_ap, and 75 fF between en and fl of one row.
 
-**Cause:** each cell brings its LO phases out on Metal2 tracks that run from the cell's outer edge to
-the farthest LO pin, about 140 um and 160 um in an MSB cell, and every Metal3 column of the cell's other
-nets crosses them. The two phases first lay on neighbouring tracks, and so did en and fl.
+**Cause:** each cell brought its LO phases out on Metal2 tracks that ran from the cell's outer edge to
+the farthest LO pin, about 140 um and 160 um in an MSB cell, and every Metal3 column of the cell's
+other nets crossed them. The two phases first lay on neighbouring tracks, and so did en and fl. Beside
+the column, each tree's leaf tracks ran 0.85 um from the vpb spine or from the other phase's tree for
+about half the column's length.
 
-**Fix:** a quiet track (vss, vdd2) now lies between the two LO phases and between en and fl, which
-brought the couplings to 37 fF and 8 fF. The totals stay. The gates that take the LO (the AOI21
-inputs of N1's and P1's drivers) should sit together near the cell's outer edge, so that the LO tracks
-become short, and pa_lodrv must be sized for the wiring that remains.
+**Fix:** a quiet track (vss, vdd2) lies between the two LO phases and between en and fl, which brought
+the couplings to 37 fF and 8 fF. The AOI21 gates and the inverters of N1's and P1's drivers now come
+first in both rows, at the cell's outer edge, so the LO tracks of a cell are 5 um to 10 um long. Each
+tree also keeps 3 um from its neighbours. Figures from `signoff extract signoff/pa_array.toml
+pa_array` and `pa_cell`:
+
+| Net | Array, 2cd51a0 | Array, e7999a7 | MSB cell, 2cd51a0 | MSB cell, e7999a7 |
+|---|---|---|---|---|
+| lo_an, lo_bn | 724 fF | 202 fF | 34.6 fF | 4.5 fF |
+| lo_ap, lo_bp | 1113 fF | 243 fF | 56.0 fF | 7.0 fF |
+
+About 125 fF a phase now lies in the trees, whose balanced length (about 40 cell pitches) sets what
+remains, and 20 fF of it is between lo_an and lo_ap.
+
+circuits/pa_array_wires.spice now holds these LO figures and the drawn plates (see the note on the
+bottom plate), and pa_lodrv keeps its sizes, which were chosen for 0.3 pF to 0.4 pF a phase with the
+50 fF estimate. `signoff sim signoff/pauflo.toml fullscale --corner tt` on commit b3dd36c with each set
+of loads gives:
+
+| Loads | pout_dbm | de_pct | overlap_pct | n1_on_pct | p1_on_pct | transition_pct | pvdd_mw |
+|---|---|---|---|---|---|---|---|
+| Estimates (50 fF LO, 4.5 fF plate) | 13.14 | 46.0 | 0 | 46.4 | 48.0 | 27.1 | 51.5 |
+| Drawn (202 fF and 243 fF LO, 10.7 fF plate) | 12.98 | 45.2 | 0 | 44.1 | 46.4 | 32.4 | 53.8 |
+
+The slower LO edges take 1.6 to 2.3 points of the cycle from each device's on time, the plate spends
+5 points longer in transition, and vdd supplies 2.3 mW more. No overlap appears at tt. The slow and fast corners were not run with the drawn loads.

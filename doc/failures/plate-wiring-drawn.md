@@ -1,19 +1,39 @@
 # Bottom plate of the drawn cell above its estimate
 
-**Seen:** the first drawn MSB cell gives r = C_par / C = 0.427 at tt (C 57.6 fF, C_par 24.6 fF),
-0.411 at ss_hot and 0.450 at ff_cold. The schematic with its 4.5 fF plate estimate gives r = 0.367
-at tt (C_par 20.8 fF). These are cellchar runs on the cell that Magic extracted (capacitance only)
-from layout/pa_array.py on commit fcea904, with the deck's own 4.5 fF plate capacitor taken out, and
-on the schematic of the same commit. The runs used a scratch configuration that is not kept in the project.
+**Seen:** the first drawn MSB cell gave r = C_par / C = 0.427 at tt (C 57.6 fF, C_par 24.6 fF), 0.411
+at ss_hot and 0.450 at ff_cold, against 0.367 for the schematic with its 4.5 fF plate estimate
+(commit fcea904). On commit 2cd51a0 the drawn cell gave 0.433 at tt with 14.6 fF of wiring on its
+plate. Every figure here is a cellchar run at tt on the cell that Magic extracted (capacitance only,
+`signoff extract signoff/pa_array.toml pa_cell`), with the deck's own 4.5 fF plate capacitor taken out
+and the latches preset as in the schematic, through a scratch configuration that is not kept in the
+project.
 
-**Cause:** the drawn plate carries about 8.3 fF instead of 4.5 fF. The extracted netlist holds 13.9 fF
-of wiring capacitance on the plate, of which 4.7 fF is to vss and 4.1 fF to b (P2's source). The first layout
-places every device of the cell in two long rows with one routing channel between them, so N2's
-drain, P2's drain, the unit capacitor and the keeper meet through Metal3 columns and a Metal2 track
-in that channel. N2 and P2 are 12 fingers each with their drains shared between fingers, but the
-plate still runs beside P2's source fingers over their whole length.
+**Cause:** the first layout placed every device of the cell in two long rows with one routing channel
+between them, so N2's drain, P2's drain, the unit capacitor and the keeper met through Metal3 columns
+and a Metal2 track in that channel, beside gpp and b. A larger share lies in the transistors
+themselves. Extracted alone, P2 (36 um in 12 fingers) carries 4.06 fF between its drain and source
+stripes (b) and N2 carries 1.60 fF to a, 7.2 fF on the plate in all, and the schematic's models have
+none of it. Drawing the stripes' Metal1 at the contact width instead of the PCell's 0.32 um did not
+change Magic's figure, so we kept the PCells whole. With only this device coupling on the plate (no
+wiring and no bottom plate), the extracted cell gives r = 0.389.
 
-**Fix:** not made yet. The output stage (N1, N2, P2, P1 and the unit capacitor) should be drawn as
-one compact block with the plate wired in Metal2 over N2 and P2, away from the channel. Until then,
-the schematic's estimate should be raised to about 8.3 fF an MSB cell, and r stays above the 0.35
-of the plan's risk table.
+**Fix:** N1, N2, P2 and P1 are now one block in the lower row, side by side with their drain bars in
+line, in their own vdd2 well with its tap. One Metal2 bar over N2's and P2's drains is the plate, and
+P2 is mirrored so that its source column does not cross it. The unit capacitor hangs below P2 from a
+Metal2 strip between N2 and P2. Only the keeper's connection still crosses the channel, to Rk, which
+is placed right above the block.
+
+| Cell at tt | Plate wiring | C | C_par | r |
+|---|---|---|---|---|
+| Schematic, 4.5 fF estimate | | 56.8 fF | 21.1 fF | 0.371 |
+| Drawn, 2cd51a0 | 14.6 fF | 57.7 fF | 25.0 fF | 0.433 |
+| Drawn, e7999a7 | 11.3 fF | 57.7 fF | 23.8 fF | 0.412 |
+| Drawn, e7999a7, device coupling only | 7.2 fF | 57.5 fF | 22.4 fF | 0.389 |
+| Schematic, 10.7 fF estimate | | 56.7 fF | 23.4 fF | 0.412 |
+
+The aim of 0.38 is out of reach with these transistors, and r stays above the 0.35 of the plan's risk
+table. In the extracted array, with the summing node's strip over them, the plates of an MSB cell, b1
+and b0 carry 11.8 fF, 7.8 fF and 6.0 fF (15.1 fF, 10.1 fF and 8.0 fF on 2cd51a0).
+circuits/pa_array_wires.spice holds the drawn plate as one capacitor to vss that gives the drawn
+cell's r on the schematic: 10.7 fF an MSB cell, and 6.9 fF and 5.1 fF for b1 and b0 in proportion to
+the wiring of their extracted cells (7.3 fF and 5.4 fF, against 11.3 fF).
