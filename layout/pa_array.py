@@ -230,10 +230,11 @@ def flipped(part):
     return flip
 
 
-def output_stage(n1, n2, p2, p1, unit, well_tap):
+def output_stage(n1, n2, p2, p1, unit, keeper, well_tap):
     """N1, N2, P2 and P1 side by side with their drain bars in line, so that one Metal2 bar over N2 and P2 is
-    the plate; the unit capacitor hangs below P2 from a Metal2 strip between N2 and P2, and the plate leaves
-    on one pin for the keeper."""
+    the plate. A Metal2 strip between N2 and P2 takes the plate down to the unit capacitor, which hangs
+    below P2, and on to the keeper, folded in two below the capacitor's tab, so the plate stays out of the
+    channel."""
     lift = p2.finger - n2.finger
     p2 = flipped(p2)
     x, placed = 0, []
@@ -241,24 +242,35 @@ def output_stage(n1, n2, p2, p1, unit, well_tap):
         placed.append((part, (x, lift if part in (n1, n2) else 0)))
         x += part.width
     at = {part.name: dx for part, (dx, _) in placed}
-    n2.pins, p2.pins = ([pin for pin in part.pins if pin[0] != "plate"] for part in (n2, p2))
+    for part in (n2, p2):
+        drain = next((x, y) for net, x, y in part.pins if net == "plate")
+        part.shapes = [(layer, box) for layer, box in part.shapes if layer not in (VIA2, METAL3) or (box.center().x, box.center().y) != drain]
+        part.pins = [pin for pin in part.pins if pin[0] != "plate"]
     strip = at[p2.name] - SLOT // 2
     bar = p2.finger - 150
     side = max(box.right - box.left for layer, box in unit.shapes if layer == METAL5) - 1200
     tab = -1000
     corner = (strip - SLOT // 2, tab - side - 1100)
     unit.pins = []
-    stage = merged("output", placed + [(unit, corner)])
-    stage.width = x
 
-    # plate: drain bars joined, the strip down to the capacitor's tab, one pin for the keeper
+    # keeper: two halves in series, the upper from the plate, the lower to vdd next to the strip
+    upper, lower = keeper
+    rows = (tab - 2000, tab - 4400)
+    links = [(net, x + dx, y + dy) for part, dx, dy in ((upper, strip - SLOT // 2, rows[0]), (lower, strip + SLOT // 2, rows[1])) for net, x, y in part.pins]
+    upper.pins, lower.pins = [], [pin for pin in lower.pins if pin[0] == "vdd"]
+    stage = merged("output", placed + [(unit, corner), (upper, (strip - SLOT // 2, rows[0])), (lower, (strip + SLOT // 2, rows[1]))])
+    stage.width = x
+    (_, upper_x, upper_y), (_, lower_x, lower_y) = [pin for pin in links if pin[0] == "link"]
+    stage.box(METAL2, upper_x - 150, lower_y - 150, upper_x + 150, upper_y + 150)
+    stage.box(METAL2, upper_x - 150, lower_y - 150, lower_x + 150, lower_y + 150)
+
+    # plate: drain bars joined, the strip down past the capacitor's tab to the keeper
     drains = [box for layer, box in stage.shapes if layer == METAL2 and box.bottom == bar - 100 and box.left >= at[n2.name] and box.right <= at[p1.name]]
     stage.box(METAL2, min(box.left for box in drains), bar - 100, max(box.right for box in drains), bar + 100)
-    stage.box(METAL2, strip - 150, tab - 200, strip + 150, bar + 100)
+    stage.box(METAL2, strip - 150, upper_y - 200, strip + 150, bar + 100)
     stage.square(VIA2, strip, tab, 190)
     stage.square(METAL3, strip, tab, 400)
-    stage.via(2, strip, bar)
-    stage.pin("plate", strip, bar)
+    stage.labels.append((METAL2, "plate", strip, bar))
 
     # vdd2 well over P2, P1 and their tap
     wells = [box.moved(dx, dy) for part, (dx, dy) in placed if part in (p2, p1, well_tap) for box in part.active]
@@ -321,8 +333,8 @@ def first(parts, names):
 DRIVERS = ["gn_{}b", "gp_{}b", "gn_{}a", "gp_{}a", "gn_{}f", "gp_{}f", "gn_{}1", "gp_{}1", "gn_{}2", "gp_{}2"]
 
 
-def rows(units, lead=(0, 0)):
-    """The two rows, with the output stage's plate pin below and the keeper's above at about the same x."""
+def rows(units):
+    """The two rows."""
     below, wells, capacitors, resistors = parts_of(units)
     named = {part.name: part for part in capacitors + resistors}
     stage = {part.name: part for part in below + wells["vdd2"] if part.name in ("N1", "N2", "P1", "P2")}
@@ -333,7 +345,9 @@ def rows(units, lead=(0, 0)):
     # lower row: substrate NMOS with ptaps, the output stage, the coupling capacitor and rppd, then the kick
     # and bias capacitors
     lower.group(with_taps(first(below, [name.format("n") for name in DRIVERS]), "vss", "ptap"), SLOT)
-    lower.add(output_stage(stage["N1"], stage["N2"], stage["P2"], stage["P1"], named.pop("C"), tap("tap_well", "vdd2", "ntap")), SLOT + lead[0])
+    model, size = next((model, size) for name, _, model, size in devices(ROOT / "circuits" / "pa_cell.spice", "pa_cell", units) if name == "Rk")
+    keeper = [resistor(f"Rk{half}", nets, model, {"w": size["w"], "l": size["l"] / 2}) for half, nets in (("a", ["plate", "link", "vss"]), ("b", ["vdd", "link", "vss"]))]
+    lower.add(output_stage(stage["N1"], stage["N2"], stage["P2"], stage["P1"], named.pop("C"), keeper, tap("tap_well", "vdd2", "ntap")), SLOT)
     lower.add(tap("tap_stage", "vss", "ptap"))
     for name in ("Ccc", "Rb"):
         lower.add(named.pop(name), SLOT)
@@ -341,18 +355,12 @@ def rows(units, lead=(0, 0)):
         if name.startswith(("K", "B")):
             lower.add(named.pop(name), SLOT)
 
-    # upper row: the vdd well, the keeper over the output stage, the isolated p-well, the vdd2 well
+    # upper row: the vdd well, the isolated p-well, the vdd2 well
     spans = {}
     spans["vdd"] = upper.group(with_taps(first(wells["vdd"], [name.format("p") for name in DRIVERS]), "vdd", "ntap"), 2 * SLOT)
-    upper.add(named["Rk"], SLOT + lead[1])
     spans["iso"] = upper.group(with_taps(wells["iso"], "vdd", "ptap", every=8), 3 * SLOT)
     spans["vdd2"] = upper.group(with_taps(wells["vdd2"], "vdd2", "ntap"))
     return lower, upper, wells, spans
-
-
-def plate_x(row, name):
-    part, origin = next((part, origin) for part, origin in row.placed if part.name == name)
-    return origin + next(x for net, x, _ in part.pins if net == "plate")
 
 
 Drawn = namedtuple("Drawn", "cell rf ends plate")
@@ -373,8 +381,6 @@ def place(layout, top, part, trans):
 
 def draw_cell(layout, name, units):
     lower, upper, wells, spans = rows(units)
-    shift = SLOT * round((plate_x(upper, "Rk") - plate_x(lower, "output")) / SLOT)
-    lower, upper, wells, spans = rows(units, (max(shift, 0), max(-shift, 0)))
     top = layout.create_cell(name)
 
     # channel: the array's nets on their own tracks below, then one Metal2 track per net packed from the left;
