@@ -19,21 +19,24 @@ wiring and no bottom plate), the extracted cell gives r = 0.389.
 
 **Fix:** N1, N2, P2 and P1 are now one block in the lower row, side by side with their drain bars in
 line, in their own vdd2 well with its tap. One Metal2 bar over N2's and P2's drains is the plate, and
-P2 is mirrored so that its source column does not cross it. The unit capacitor hangs below P2 from a
-Metal2 strip between N2 and P2. Only the keeper's connection still crosses the channel, to Rk, which
-is placed right above the block.
+P2 is mirrored so that its source column does not cross it. A Metal2 strip between N2 and P2 takes the
+plate down to the unit capacitor, which hangs below P2, and on to the keeper. Rk is drawn as two rhigh
+halves of 23 um in series, folded below the capacitor's tab, so only the vdd end leaves the block and
+the plate no longer enters the channel.
 
 | Cell at tt | Plate wiring | C | C_par | r |
 |---|---|---|---|---|
 | Schematic, 4.5 fF estimate | | 56.8 fF | 21.1 fF | 0.371 |
 | Drawn, 2cd51a0 | 14.6 fF | 57.7 fF | 25.0 fF | 0.433 |
-| Drawn, e7999a7 | 11.3 fF | 57.7 fF | 23.8 fF | 0.412 |
-| Drawn, e7999a7, device coupling only | 7.2 fF | 57.5 fF | 22.4 fF | 0.389 |
-| Schematic, 10.7 fF estimate | | 56.7 fF | 23.4 fF | 0.412 |
+| Drawn, e7999a7 (keeper above the channel) | 11.3 fF | 57.7 fF | 23.8 fF | 0.412 |
+| Drawn, 085e7f6 | 10.0 fF | 57.8 fF | 23.0 fF | 0.398 |
+| Drawn, device coupling only | 7.2 fF | 57.5 fF | 22.4 fF | 0.389 |
+| Schematic, 8.5 fF estimate | | 56.7 fF | 22.6 fF | 0.398 |
 
-The aim of 0.38 is out of reach with these transistors, and r stays above the 0.35 of the plan's risk
-table. In the extracted array, with the summing node's strip over them, the plates of an MSB cell, b1
-and b0 carry 11.8 fF, 7.8 fF and 6.0 fF (15.1 fF, 10.1 fF and 8.0 fF on 2cd51a0).
-circuits/pa_array_wires.spice holds the drawn plate as one capacitor to vss that gives the drawn
-cell's r on the schematic: 10.7 fF an MSB cell, and 6.9 fF and 5.1 fF for b1 and b0 in proportion to
-the wiring of their extracted cells (7.3 fF and 5.4 fF, against 11.3 fF).
+On 085e7f6 the drawn cell gives 0.380 at ss_hot and 0.423 at ff_cold (0.415 and 0.458 on 2cd51a0).
+The aim of 0.38 at tt is out of reach with these transistors, and r stays above the 0.35 of the plan's
+risk table. In the extracted array, with the summing node's strip over them, the plates of an MSB cell,
+b1 and b0 carry 10.5 fF, 6.4 fF and 4.4 fF (15.1 fF, 10.1 fF and 8.0 fF on 2cd51a0).
+circuits/pa_array_wires.spice holds the drawn plate as one capacitor to vss that gives the drawn cell's
+r on the schematic: 8.5 fF an MSB cell, and 5.1 fF and 3.4 fF for b1 and b0 in proportion to the wiring
+of their extracted cells (6.0 fF and 4.0 fF, against 10.0 fF).
