@@ -255,10 +255,10 @@ def output_stage(n1, n2, p2, p1, unit, keeper, well_tap):
 
     # keeper: two halves in series, the upper from the plate, the lower to vdd next to the strip
     upper, lower = keeper
-    rows = (tab - 2000, tab - 4400)
-    links = [(net, x + dx, y + dy) for part, dx, dy in ((upper, strip - SLOT // 2, rows[0]), (lower, strip + SLOT // 2, rows[1])) for net, x, y in part.pins]
+    halves = [(upper, (strip - SLOT // 2, tab - 2000)), (lower, (strip + SLOT // 2, tab - 4400))]
+    links = [(net, x + dx, y + dy) for part, (dx, dy) in halves for net, x, y in part.pins]
     upper.pins, lower.pins = [], [pin for pin in lower.pins if pin[0] == "vdd"]
-    stage = merged("output", placed + [(unit, corner), (upper, (strip - SLOT // 2, rows[0])), (lower, (strip + SLOT // 2, rows[1]))])
+    stage = merged("output", placed + [(unit, corner)] + halves)
     stage.width = x
     (_, upper_x, upper_y), (_, lower_x, lower_y) = [pin for pin in links if pin[0] == "link"]
     stage.box(METAL2, upper_x - 150, lower_y - 150, upper_x + 150, upper_y + 150)
@@ -279,7 +279,8 @@ def output_stage(n1, n2, p2, p1, unit, keeper, well_tap):
     return stage
 
 
-# Placement: NMOS and part of the capacitors below the channel, PMOS, the isolated NMOS and the rest above
+# Placement: NMOS, the output stage and the capacitors below the channel, the other PMOS and the isolated NMOS
+# above
 
 def parts_of(units):
     found = devices(ROOT / "circuits" / "pa_cell.spice", "pa_cell", units)
@@ -345,6 +346,9 @@ def rows(units):
     # lower row: substrate NMOS with ptaps, the output stage, the coupling capacitor and rppd, then the kick
     # and bias capacitors
     lower.group(with_taps(first(below, [name.format("n") for name in DRIVERS]), "vss", "ptap"), SLOT)
+
+    # Rk is drawn as two halves in series, which LVS merges into the schematic's one; the extra pair of
+    # contact heads puts the drawn keeper slightly above its schematic value.
     model, size = next((model, size) for name, _, model, size in devices(ROOT / "circuits" / "pa_cell.spice", "pa_cell", units) if name == "Rk")
     keeper = [resistor(f"Rk{half}", nets, model, {"w": size["w"], "l": size["l"] / 2}) for half, nets in (("a", ["plate", "link", "vss"]), ("b", ["vdd", "link", "vss"]))]
     lower.add(output_stage(stage["N1"], stage["N2"], stage["P2"], stage["P1"], named.pop("C"), keeper, tap("tap_well", "vdd2", "ntap")), SLOT)
