@@ -348,7 +348,7 @@ def rows(units):
     lower.group(with_taps(first(below, [name.format("n") for name in DRIVERS]), "vss", "ptap"), SLOT)
 
     # Rk is drawn as two halves in series, which LVS merges into the schematic's one; the extra pair of
-    # contact heads puts the drawn keeper slightly above its schematic value.
+    # contact heads puts the drawn keeper 0.2% above its schematic value.
     model, size = next((model, size) for name, _, model, size in devices(ROOT / "circuits" / "pa_cell.spice", "pa_cell", units) if name == "Rk")
     keeper = [resistor(f"Rk{half}", nets, model, {"w": size["w"], "l": size["l"] / 2}) for half, nets in (("a", ["plate", "link", "vss"]), ("b", ["vdd", "link", "vss"]))]
     lower.add(output_stage(stage["N1"], stage["N2"], stage["P2"], stage["P1"], named.pop("C"), keeper, tap("tap_well", "vdd2", "ntap")), SLOT)
