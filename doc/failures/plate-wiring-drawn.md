@@ -3,7 +3,7 @@
 **Seen:** the first drawn MSB cell gave r = C_par / C = 0.427 at tt (C 57.6 fF, C_par 24.6 fF), 0.411
 at ss_hot and 0.450 at ff_cold, against 0.367 for the schematic with its 4.5 fF plate estimate
 (commit fcea904). On commit 2cd51a0 the drawn cell gave 0.433 at tt with 14.6 fF of wiring on its
-plate. Every figure here is a cellchar run at tt on the cell that Magic extracted (capacitance only,
+plate. Every r here comes from cellchar on the cell that Magic extracted (capacitance only,
 `signoff extract signoff/pa_array.toml pa_cell`), with the deck's own 4.5 fF plate capacitor taken out
 and the latches preset as in the schematic, through a scratch configuration that is not kept in the
 project.
@@ -24,7 +24,7 @@ plate down to the unit capacitor, which hangs below P2, and on to the keeper. Rk
 halves of 23 um in series, folded below the capacitor's tab, so only the vdd end leaves the block and
 the plate no longer enters the channel.
 
-| Cell at tt | Plate wiring | C | C_par | r |
+| Cell at tt | Extracted on the plate | C | C_par | r |
 |---|---|---|---|---|
 | Schematic, 4.5 fF estimate | | 56.8 fF | 21.1 fF | 0.371 |
 | Drawn, 2cd51a0 | 14.6 fF | 57.7 fF | 25.0 fF | 0.433 |
