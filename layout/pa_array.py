@@ -298,10 +298,10 @@ def parts_of(units):
     return below, wells, capacitors, resistors
 
 
-def with_taps(parts, net, kind, every=6):
+def with_taps(parts, net, kind, every=6, lead=0):
     placed = []
     for index, part in enumerate(parts):
-        if index % every == 0:
+        if index % every == lead:
             placed.append(tap(f"tap{len(placed)}", net, kind))
         placed.append(part)
     return placed + [tap("tap_end", net, kind)]
@@ -345,7 +345,7 @@ def rows(units):
 
     # lower row: substrate NMOS with ptaps, the output stage, the coupling capacitor and rppd, then the kick
     # and bias capacitors
-    lower.group(with_taps(first(below, [name.format("n") for name in DRIVERS]), "vss", "ptap"), SLOT)
+    lower.group(with_taps(first(below, [name.format("n") for name in DRIVERS]), "vss", "ptap", lead=2), SLOT)
 
     # Rk is drawn as two halves in series, which LVS merges into the schematic's one; the extra pair of
     # contact heads puts the drawn keeper 0.2% above its schematic value.
@@ -361,7 +361,7 @@ def rows(units):
 
     # upper row: the vdd well, the isolated p-well, the vdd2 well
     spans = {}
-    spans["vdd"] = upper.group(with_taps(first(wells["vdd"], [name.format("p") for name in DRIVERS]), "vdd", "ntap"), 2 * SLOT)
+    spans["vdd"] = upper.group(with_taps(first(wells["vdd"], [name.format("p") for name in DRIVERS]), "vdd", "ntap", lead=2), 2 * SLOT)
     spans["iso"] = upper.group(with_taps(wells["iso"], "vdd", "ptap", every=8), 3 * SLOT)
     spans["vdd2"] = upper.group(with_taps(wells["vdd2"], "vdd2", "ntap"))
     return lower, upper, wells, spans
