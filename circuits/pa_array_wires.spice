@@ -44,9 +44,9 @@ Cw_p rf_p vss 30f
 Cw_n rf_n vss 30f
 
 * LO wiring of the drawn array, a phase and side: the tree beside the column and the tracks in 17 cells
-Cw_loan lo_an vss 204f
-Cw_loap lo_ap vss 244f
-Cw_lobn lo_bn vss 204f
-Cw_lobp lo_bp vss 244f
+Cw_loan lo_an vss 193f
+Cw_loap lo_ap vss 218f
+Cw_lobn lo_bn vss 193f
+Cw_lobp lo_bp vss 218f
 
 .ends pa_array_wires
