@@ -14,14 +14,14 @@ about half the column's length.
 
 **Fix:** a quiet track (vss, vdd2) lies between the two LO phases and between en and fl, which brought
 the couplings to 37 fF and 8 fF. The AOI21 gates and the inverters of N1's and P1's drivers now come
-first in both rows, at the cell's outer edge, so the LO tracks of a cell are 5 um to 10 um long. Each
-tree also keeps 3 um from its neighbours. Figures from `signoff extract signoff/pa_array.toml
-pa_array` and `pa_cell`:
+first in both rows, ahead of the first tap at the cell's outer edge, so the LO tracks of a cell are a
+few microns long. Each tree also keeps 3 um from its neighbours. Figures from `signoff extract
+signoff/pa_array.toml pa_array` and `pa_cell`:
 
-| Net | Array, 2cd51a0 | Array, 085e7f6 | MSB cell, 2cd51a0 | MSB cell, 085e7f6 |
+| Net | Array, 2cd51a0 | Array, 4c4940f | MSB cell, 2cd51a0 | MSB cell, 4c4940f |
 |---|---|---|---|---|
-| lo_an, lo_bn | 724 fF | 204 fF | 34.6 fF | 4.6 fF |
-| lo_ap, lo_bp | 1113 fF | 244 fF | 56.0 fF | 7.1 fF |
+| lo_an, lo_bn | 724 fF | 193 fF | 34.6 fF | 4.0 fF |
+| lo_ap, lo_bp | 1113 fF | 218 fF | 56.0 fF | 5.5 fF |
 
 About 125 fF a phase now lies in the trees, whose balanced length (about 40 cell pitches) sets what
 remains, and 20 fF of it is between lo_an and lo_ap.
@@ -29,13 +29,13 @@ remains, and 20 fF of it is between lo_an and lo_ap.
 circuits/pa_array_wires.spice now holds these LO figures and the drawn plates (see the note on the
 bottom plate), and pa_lodrv keeps its sizes, which were chosen for 0.3 pF to 0.4 pF a phase with the
 50 fF estimate. `signoff sim signoff/pauflo.toml fullscale --corner tt` on the schematic, whose circuits
-are the same on b3dd36c and da9f7eb, gives with each set of loads:
+are the same on b3dd36c and afbef95, gives with each set of loads:
 
 | Loads | pout_dbm | de_pct | overlap_pct | n1_on_pct | p1_on_pct | transition_pct | pvdd_mw |
 |---|---|---|---|---|---|---|---|
 | Estimates (50 fF LO, 4.5 fF plate), b3dd36c | 13.14 | 46.0 | 0 | 46.4 | 48.0 | 27.1 | 51.5 |
-| Drawn (204 fF and 244 fF LO, 8.5 fF plate), da9f7eb | 12.99 | 45.9 | 0 | 44.1 | 46.4 | 32.0 | 53.8 |
+| Drawn (193 fF and 218 fF LO, 8.5 fF plate), afbef95 | 13.00 | 45.8 | 0 | 44.3 | 46.7 | 31.5 | 53.6 |
 
-The slower LO edges take 1.6 to 2.3 points of the cycle from each device's on time, the plate spends
-5 points longer in transition, and vdd supplies 2.4 mW more. No overlap appears at tt. The slow and
+The slower LO edges take 1.3 to 2.2 points of the cycle from each device's on time, the plate spends
+4.5 points longer in transition, and vdd supplies 2.1 mW more. No overlap appears at tt. The slow and
 fast corners were not run with the drawn loads.
