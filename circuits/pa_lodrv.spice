@@ -5,7 +5,7 @@
 * after the other device's turn-off. Gates with series stacks would give the same order, but at ss_hot
 * their slow edges cost three times the dead time that they give at tt. Each output drives one AOI
 * input in 17 cells, about 0.24 pF of gate on N1's phase and 0.32 pF on P1's, and the drawn LO wiring
-* of 0.20 pF and 0.24 pF, so the whole driver is 1.5 times the size it had for a 50 fF tree.
+* of 0.19 pF and 0.22 pF, so the whole driver is 1.5 times the size it had for a 50 fF tree.
 .subckt pa_lodrv lo_p lo_n lo_an lo_ap lo_bn lo_bp vdd vss
 Xa lo_p lo_an lo_ap vdd vss pa_lodrv_side
 Xb lo_n lo_bn lo_bp vdd vss pa_lodrv_side
