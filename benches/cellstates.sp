@@ -24,7 +24,8 @@ Xdfl fl fl_i vdd_bench 0 sg13g2_buf_2
 * the summing node as the other cells hold it: DC to ground through the balun, 0.9 pF of array
 Rrf rf 0 50
 Crf rf 0 0.9p
-Cplate plate 0 4.5f
+* plate estimate of the drawn MSB cell, as in pa_array_wires
+Cplate plate 0 8.5f
 Xcell rf plate lo_an lo_ap en fl vcasn vcasp vpb vdd vdd2 0 pa_cell units=4
 
 .tran 5p 45n

@@ -42,7 +42,7 @@ its trough (-0.22 V), and each cascode then holds nearly the whole swing on the 
 |---|---|---|---|---|
 | 1 | PRE clamps 4 um, N1 released after the clamp, P2's midpoint held in OFF | 1.61 V | not run | `signoff run` on commit d5b91ab |
 | 2 | cascode taps 0.55 and 0.45 of vdd2 (for the ON cells) | 1.90 V | 2.04 V | doc/failures/on-cell-overstress.md |
-| 3 | PRE clamps 8 um (Sa, Sb) | 1.77 V (P2's drain-source after PRE, plate from -0.22 V) | see below | commit 7de9a80's circuits with both clamps at 8 um, uncommitted copy |
+| 3 | PRE clamps 8 um (Sa, Sb) | 1.77 V (P2's drain-source after PRE, plate from -0.22 V) | 2.00 V (P2's drain-source after PRE) | commit 7de9a80's circuits with both clamps at 8 um, uncommitted copy |
 
 A wider clamp stops the plate's dip below ground while a cell enters from OFF, but the floating
 midpoints after PRE then set the figure, and it stays above the rating. Attempt 3 is not kept. Holding
