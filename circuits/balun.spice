@@ -7,17 +7,19 @@
 * same array at tt, a first tuning of it lost 4.5 mW in its inductors against 6.0 mW for the four-inductor
 * network, at 0.4 dB less output and 2.6 dB worse HD3. The values below are retuned for about 15% more
 * output, with each half's current still lagging by about 15 degrees at full scale, which carries the
-* plate across during the dead time.
+* plate across during the dead time. The drawn summing node adds 70 fF a side to the array's 0.93 pF,
+* which takes about 5 ohm off each half's capacitive reactance, so both series inductors are 0.33 nH
+* shorter than for the first estimate (fullscale at tt, 12.45 dBm before and 12.74 dBm after).
 .subckt balun rf_p rf_n out vss
 
 * side p: series inductor, shunt capacitor, series inductor to the load
-Ls_p rf_p ls_p 8.14n
-Rs_p ls_p m_p {6.2832*2.44e9*8.14n/10}
+Ls_p rf_p ls_p 7.81n
+Rs_p ls_p m_p {6.2832*2.44e9*7.81n/10}
 XCb_p m_p vss cap_cmim w=29.1u l=29.1u
 Lb_p m_p lb_p 6.47n
 Rb_p lb_p out {6.2832*2.44e9*6.47n/10}
 
 * side n: one inductor tunes part of the half's capacitance and brings it to the load
-Ls_n rf_n ls_n 3.08n
-Rs_n ls_n out {6.2832*2.44e9*3.08n/10}
+Ls_n rf_n ls_n 2.75n
+Rs_n ls_n out {6.2832*2.44e9*2.75n/10}
 .ends balun
