@@ -187,29 +187,40 @@ cold, where slow passives raise the floated cell's figure from 2.03 V (ff_cold) 
 pa_array is drawn by layout/pa_array.py with klayout.db and the kit's PCells (`make layout`, about 5 s),
 which writes the GDS of pa_cell, pa_cell_b1, pa_cell_b0, a dummy cell and pa_array under build/layout/.
 The script reads every device and size from the cell's schematic, so a size change follows into the
-layout. A cell is two rows of devices (NMOS below, PMOS above, with the isolated p-well of the level
-shifters in the upper row) and one routing channel between them, with one Metal2 track a net. Each side
-of the array is a column of cells with b1 and b0 in the middle and a dummy cell (its unit capacitor
-only, tied to vss) at each end, and side n mirrors side p. The summing nodes run on TopMetal1 over the
-unit capacitors, and each LO phase reaches its 17 cells through a four-level tree of equal length.
+layout. A cell is two rows of devices with one routing channel between them. The AOI gates and
+inverters that take the LO phases come first in both rows, at the cell's outer edge, so each cell's LO
+tracks are a few um long. The output stage (N1, N2, P2 and P1) sits side by side in the lower row in
+its own vdd2 well, with one Metal2 bar over N2's and P2's drains as the plate and the unit capacitor
+below it, so the plate never enters the channel. The keeper is two rhigh halves in series folded below
+the capacitor. Each side of the array is a column of cells with b1 and b0 in the middle and a dummy cell
+(its unit capacitor only, tied to vss) at each end, and side n mirrors side p. The summing nodes run on
+TopMetal1 over the unit capacitors, and each LO phase reaches its 17 cells through a four-level tree of
+equal length, 3 um from the vpb spine and from the other phase.
 
 | Figure | Value | Run |
 |---|---|---|
-| Array size | 562.9 um x 1112.7 um | `make layout` |
-| MSB cell area | 14325 um2 | signoff/pa_array.toml |
+| Array size | 595.7 um x 1022.1 um | `make layout` |
+| MSB cell area | 13677 um2 | signoff/pa_array.toml |
 | DRC, every cell and the array | no violation | signoff/pa_array.toml |
-| LVS, pa_array | 2720 devices and 46 ports match | signoff/pa_array.toml |
-| Extracted wiring, whole array | 34.9 pF | signoff/pa_array.toml |
-| Wiring on each LO phase | 0.72 pF (N phases), 1.11 pF (P phases), against 50 fF estimated | extraction on 7dc97c6 |
-| Wiring on an MSB cell's bottom plate | 15.1 fF, against 4.5 fF estimated | extraction on e704686 |
+| LVS, pa_array | match | signoff/pa_array.toml |
+| Extracted wiring, whole array | 25.4 pF | signoff/pa_array.toml |
+| Wiring on each LO phase | 193 fF (N phases), 218 fF (P phases) | extraction on 4c4940f |
+| Capacitance on an MSB cell's plate | 10.0 fF (8.5 fF to vss gives the same r on the schematic) | extraction and cellchar on 4c4940f |
+| r = C_par / C of an MSB cell | 0.398 at tt, 0.380 at ss_hot, 0.423 at ff_cold | cellchar on the extracted cell, 4c4940f |
+| Summing node, each side | about 100 fF | extraction on 4c4940f |
 
-The signoff/pa_array.toml figures are from `signoff run signoff/pa_array.toml` on commit 6eed9eb.
-The product's benches still simulate the schematic of pa_array with the estimates of
-circuits/pa_array_wires.spice, because the drawn LO wiring is 15 to 20 times its estimate and pa_lodrv is
-not sized for it yet (doc/failures/lo-wiring-drawn.md), and the drawn bottom plate puts r at 0.427
-instead of 0.367 at tt (doc/failures/plate-wiring-drawn.md). The array's own row, array_float_stress,
-has no bench yet, because signoff does not carry the stress deck's probes of inner cell nets onto an
-extracted array that sits under the undrawn pa_core.
+The signoff/pa_array.toml figures are from `signoff run signoff/pa_array.toml` on commit 4b3786d.
+circuits/pa_array_wires.spice carries the drawn LO wiring, plates and summing node, and pa_lodrv and
+the balun are sized for them. The transistors alone hold r at 0.389, because P2 has 4.1 fF and N2 1.6 fF
+between their drain and source fingers in the extraction, which the device models leave out, so the
+plan's r of 0.35 is out of reach with these switches (doc/failures/plate-wiring-drawn.md).
+
+With the array's extracted netlist in place of its schematic (a configuration under build/ that gives
+pa_array its layout key, `signoff sim ... fullscale --corner tt` on the circuits of commit e2cda1e
+before the balun's retune), fullscale gives 12.27 dBm and 41.2% against 12.45 dBm and 40.9% for the
+schematic with the drawn loads. N1 and P1 overlap for 0.44% of the cycle there, because the gate
+wiring of N1 (33 fF) and P1's coupling node (49 fF) slows the cell's own drivers, which were sized for
+the gates alone. The product's benches still run the schematic (signoff/pending, extracted_benches).
 
 ![pa_cell](pa_cell.png)
 
