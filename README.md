@@ -60,11 +60,13 @@ at any corner (overlap_pct 0), and the plate of an MSB cell is in transition for
 tt, 69% at ss_hot, 62% at ss_cold and 14% at ff_cold. The first cut lost 27.1 of 53.8 mW in the array
 at tt, with both stacks on for 5.7% of the cycle.
 
-The array's own configuration, `signoff run signoff/pa_array.toml` on commit 3351d87 in a clean clone, passes DRC,
-LVS (2720 devices and 46 ports) and extraction, and catches its layout fault. Its row,
-array_float_stress, has no bench yet, for a reason that belongs to signoff (signoff/pending). The
-drawn array puts 15 to 20 times the estimated wiring on the LO phases and r at 0.427 instead of
-0.367 at tt, so the benches keep the schematic until pa_lodrv and the plate are reworked.
+The array's own configuration, `signoff run signoff/pa_array.toml`, checks DRC, LVS and extraction of the
+drawn array, catches its layout fault, and runs the stress bench on the extracted array for its row
+array_float_stress. The compact layout brought the LO wiring from 0.72 pF and 1.11 pF a phase to 193 fF
+and 218 fF and r from 0.433 to 0.398 at tt. The schematic now carries these drawn loads and the drawn
+summing node, pa_lodrv is 1.5 times larger for them, and the balun is retuned. The product's benches
+still run the schematic of pa_array, because the extracted array takes about 1.6 times as long to
+simulate and its own gate drivers need resizing first (doc/datasheet.md, Layout).
 
 ### Bench time
 
