@@ -2,13 +2,17 @@
 
 from pauflo.bench import cells_on_under_reset, check_cosim, clock_edge, cpu_seconds, main, table
 from pauflo.measure import dbm, order_faults, output_power
-from pauflo.waveform import MeasurementError, Window
+from pauflo.waveform import MeasurementError, Window, cycle_coefficients
 
 
 F0 = 2.44e9
-FIRST_EDGE = 7.5e-9
-CLOCK = 5e-9
-CYCLES = 6
+RESET_RELEASE = 1e-9
+# Loads: dwell 0, which holds PRE for the rated clk period, then one dwell every CLOCK
+FIRST_EDGE = 1.5e-9
+PRE_PERIOD = 5e-9
+CLOCK = 3.5e-9
+CYCLES = 3
+SETTLED = 0.005
 # (mode, code) in bench order; state C is float code 63
 DWELLS = [(1, 3), (1, 4), (1, 16), (1, 63), (0, 27), (0, 32), (0, 33), (0, 62), (0, 63)]
 STATE_C, GROUND_MATCH = 3, 4
@@ -20,20 +24,27 @@ def figures():
     data = table("function.txt", ["v(out)", "v(clk)"])
     time, out = data["time"], data["v(out)"]
     level = 0.5 * max(data["v(clk)"])
-    edges = [clock_edge(time, data["v(clk)"], FIRST_EDGE + k * CLOCK, level) for k in range(1, len(DWELLS))]
+    loads = [FIRST_EDGE] + [FIRST_EDGE + PRE_PERIOD + k * CLOCK for k in range(len(DWELLS) - 1)]
+    edges = [clock_edge(time, data["v(clk)"], load, level) for load in loads[1:]]
     ends = edges + [time[-1]]
-    found, dwells = {}, []
+    found, dwells, spreads = {}, [], []
     for k, ((mode, code), end) in enumerate(zip(DWELLS, ends)):
         window = Window(end - CYCLES / F0, F0, CYCLES)
-        if window.start < FIRST_EDGE + k * CLOCK:
+        if window.start < loads[k]:
             raise MeasurementError(f"dwell {k} is shorter than {CYCLES} cycles")
         power = dbm(output_power(time, out, window))
         found[f"dwell{k}_{'float' if mode else 'ground'}{code}_dbm"] = power
+        amplitudes = abs(cycle_coefficients(time, out, window.boundaries(), 1, F0))
+        spread = (max(amplitudes) - min(amplitudes)) / amplitudes.mean()
+        spreads.append(spread)
+        if not spread < SETTLED:
+            raise MeasurementError(f"dwell {k} is not settled: cycle amplitude varies by {spread:.3%}")
         dwells.append((mode, power))
+    found["window_spread_pct"] = 100 * max(spreads)
     errors = len(order_faults(dwells))
 
     # Reset is held over a clk edge with a float code applied, so flops that ignore it show here.
-    reset_on = cells_on_under_reset("function_enables.txt", level)
+    reset_on = cells_on_under_reset("function_enables.txt", level, RESET_RELEASE)
     found["reset_cells_on"] = len(reset_on)
     errors += len(reset_on)
 

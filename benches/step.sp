@@ -1,9 +1,12 @@
-PAUFLO step: code 0 to 63 in ground mode through the decoder, loaded by the clk edge at 7.5 ns
-.param f0=2.44e9
+PAUFLO step: code 0 to 63 in ground mode through the decoder, loaded by the clk edge at 1.5 ns
+.param f0=2.44e9 trst=1n
 .include $ROOT/benches/top_fixture.inc
 
-* Code 63 is applied from the start while reset is held over the clk edge at 2.5 ns, so every
-* cell is OFF (the enables of code 0) until the edge at 7.5 ns loads it. Mode and fcount stay 0.
+* Code 63 is applied from the start while reset is held over the clk edge at 0.5 ns, so every
+* cell is OFF (the enables of code 0) until the edge at 1.5 ns loads it. Mode and fcount stay 0.
+* The clk stops after these two edges because later edges left a 0.1% ripple on the envelope.
+* Settling is taken from 10 ns after the step to the end, 11 LO cycles later.
+Vclk clk_s 0 pulse(0 {vdd} 475p 50p 50p 450p 1n 2)
 Vc5 c5 0 {vdd}
 Rc5 c5 code_5 {rin}
 Rc4 c5 code_4 {rin}
@@ -20,7 +23,7 @@ Rf2 mode_s fcount_2 {rin}
 Rf1 mode_s fcount_1 {rin}
 Rf0 mode_s fcount_0 {rin}
 
-.tran 5p 22n
+.tran 5p 16.4n
 .control
 run
 set wr_singlescale

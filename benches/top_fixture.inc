@@ -1,11 +1,11 @@
-* PAUFLO top fixture: supplies, bench LO, 200 MHz clock and reset, co-simulated decoder, balun and 50 ohm load
-* A deck adds the sources of code, mode and fcount (through rin) and the analysis
+* PAUFLO top fixture: supplies, bench LO, clock and reset, co-simulated decoder, balun and 50 ohm load
+* A deck sets trst and adds the sources of clk (at clk_s), code, mode and fcount (through rin) and the analysis
 .include $ROOT/circuits/pa_core.spice
 .include $ROOT/circuits/pa_array.spice
 .include $ROOT/circuits/pa_cell_b1.spice
 .include $ROOT/circuits/pa_cell_b0.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.param tedge=30p tclk=5n tclk0=2.5n trst=5n rin=200
+.param tedge=30p rin=200
 
 * one supply for the core and its decoder
 Vvdd vdd 0 {vdd}
@@ -17,8 +17,7 @@ Rlop lop_s lo_p 50
 Vlon lon_s 0 pulse({vdd} 0 0 {tedge} {tedge} {0.5/f0-tedge} {1/f0})
 Rlon lon_s lo_n 50
 
-* amplitude clock, rising edges at tclk0 + k tclk; reset held over the first edge
-Vclk clk_s 0 pulse(0 {vdd} {tclk0-25p} 50p 50p {0.5*tclk-50p} {tclk})
+* amplitude clock from the deck's source at clk_s; reset held over its first edge
 Rclk clk_s clk 50
 Vrst rst_s 0 pwl(0 0 {trst} 0 {trst+50p} {vdd})
 Rrst rst_s rst_n {rin}

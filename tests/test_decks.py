@@ -20,3 +20,40 @@ def test_backoff_uses_the_decoder_floor():
     post = re.search(r"^F_MIN = (\d+)$", Path("benches/backoff.py").read_text(), re.MULTILINE)
     assert rtl and deck and post
     assert rtl.group(1) == deck.group(1) == post.group(1)
+
+
+def rising_edges(deck):
+    """Times in ns at which the deck's clk PWL reaches vdd from 0."""
+    text = re.search(r"^Vclk clk_s 0 pwl\((.*?)\)$", deck, re.MULTILINE | re.DOTALL).group(1)
+    fields = text.replace("\n+", " ").split()
+    points = [(float(fields[i].rstrip("n")), fields[i + 1]) for i in range(0, len(fields), 2)]
+    return [(start + end) / 2 for (start, low), (end, high) in zip(points, points[1:])
+            if low == "0" and high == "{vdd}"]
+
+
+def test_function_loads_match_its_post():
+    from benches import function
+
+    deck = Path("benches/function.sp").read_text()
+    edges = rising_edges(deck)
+    release = float(re.search(r"trst=([0-9.]+)n", deck).group(1))
+    loads = [function.FIRST_EDGE] + [function.FIRST_EDGE + function.PRE_PERIOD + k * function.CLOCK
+                                     for k in range(len(function.DWELLS) - 1)]
+    assert len(edges) == len(loads) + 1
+    assert abs(release * 1e-9 - function.RESET_RELEASE) < 1e-12
+    assert edges[0] < release < edges[1]
+    assert all(abs(edge * 1e-9 - load) < 1e-12 for edge, load in zip(edges[1:], loads))
+
+
+def test_step_edges_match_its_post():
+    from benches import step
+
+    deck = Path("benches/step.sp").read_text()
+    delay, _, period, count = re.search(
+        r"^Vclk clk_s 0 pulse\(0 \{vdd\} (\d+)p 50p 50p (\d+)p ([0-9.]+)n (\d+)\)$", deck, re.MULTILINE).groups()
+    release = float(re.search(r"trst=([0-9.]+)n", deck).group(1))
+    first = (float(delay) + 25) * 1e-3
+    assert int(count) == 2
+    assert abs(release * 1e-9 - step.RESET_RELEASE) < 1e-12
+    assert first < release < first + float(period)
+    assert abs((first + float(period)) * 1e-9 - step.EDGE) < 1e-12

@@ -474,9 +474,10 @@ def test_cosim_in_ngspice(rtl, tmp_path):
 .lib {KIT}/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .include {KIT}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .option method=gear reltol=1e-4
-.param vdd={vdd} tedge=30p tclk={period}n tclk0={first_edge}n trst={release}n rin=200
+.param vdd={vdd} tedge=30p trst={release}n rin=200
 
 Vvdd vdd 0 {{vdd}}
+Vclk clk_s 0 pulse(0 {{vdd}} {first_edge - 0.025}n 50p 50p {period / 2 - 0.05}n {period}n {len(edges)})
 {section}
 {loads}
 {stimulus}
