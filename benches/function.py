@@ -7,12 +7,12 @@ from pauflo.waveform import MeasurementError, Window, cycle_coefficients
 
 F0 = 2.44e9
 RESET_RELEASE = 1e-9
-# Loads: dwell 0, which holds PRE for the rated clk period, then one dwell every CLOCK
 FIRST_EDGE = 1.5e-9
-PRE_PERIOD = 5e-9
-CLOCK = 3.5e-9
+# clk periods of the dwells; PRE and the first FLOAT period keep the rated 5 ns
+PERIODS = [5e-9, 5e-9] + [3.5e-9] * 7
 CYCLES = 3
-SETTLED = 0.005
+# Cycle amplitudes of a window must agree to 1%, under the 1.6% rise from code 62 to 63.
+SETTLED = 0.01
 # (mode, code) in bench order; state C is float code 63
 DWELLS = [(1, 3), (1, 4), (1, 16), (1, 63), (0, 27), (0, 32), (0, 33), (0, 62), (0, 63)]
 STATE_C, GROUND_MATCH = 3, 4
@@ -24,7 +24,7 @@ def figures():
     data = table("function.txt", ["v(out)", "v(clk)"])
     time, out = data["time"], data["v(out)"]
     level = 0.5 * max(data["v(clk)"])
-    loads = [FIRST_EDGE] + [FIRST_EDGE + PRE_PERIOD + k * CLOCK for k in range(len(DWELLS) - 1)]
+    loads = [FIRST_EDGE + sum(PERIODS[:k]) for k in range(len(DWELLS))]
     edges = [clock_edge(time, data["v(clk)"], load, level) for load in loads[1:]]
     ends = edges + [time[-1]]
     found, dwells, spreads = {}, [], []

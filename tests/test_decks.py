@@ -37,12 +37,12 @@ def test_function_loads_match_its_post():
     deck = Path("benches/function.sp").read_text()
     edges = rising_edges(deck)
     release = float(re.search(r"trst=([0-9.]+)n", deck).group(1))
-    loads = [function.FIRST_EDGE] + [function.FIRST_EDGE + function.PRE_PERIOD + k * function.CLOCK
-                                     for k in range(len(function.DWELLS) - 1)]
+    loads = [function.FIRST_EDGE + sum(function.PERIODS[:k]) for k in range(len(function.DWELLS))]
     assert len(edges) == len(loads) + 1
     assert abs(release * 1e-9 - function.RESET_RELEASE) < 1e-12
     assert edges[0] < release < edges[1]
     assert all(abs(edge * 1e-9 - load) < 1e-12 for edge, load in zip(edges[1:], loads))
+    assert re.search(r"^\.tran 5p ([0-9.]+)n$", deck, re.MULTILINE).group(1) == f"{(loads[-1] + function.PERIODS[-1]) * 1e9:g}"
 
 
 def test_step_edges_match_its_post():
