@@ -1,6 +1,6 @@
 PAUFLO band: code 63 in ground mode at 2.2, 2.44 and 2.7 GHz
 .param f0=2.2e9 code=63 fset=0
-* Each run holds 8 whole LO cycles after the output settles, from 2.7, 2.0 and 3.0 ns at 2.2, 2.44 and 2.7 GHz
+* Each run holds 8 whole LO cycles after the output settles, from 2.7, 2.0 and 3.3 ns at 2.2, 2.44 and 2.7 GHz
 .include $ROOT/benches/core_fixture.inc
 
 .control
@@ -20,7 +20,7 @@ rusage time
 
 alterparam f0=2.7e9
 reset
-tran 5p 5.93n
+tran 5p 6.3n
 wrdata band_2700.txt v(out) v(vdd2) i(vvdd2) v(vdd) i(vvdd)
 rusage time
 .endc

@@ -152,11 +152,17 @@ core through a bridge and a sg13g2_buf_2, as the decoder's output cells would. T
 the RTL and the Yosys cell netlist equal, in Icarus, over every code, mode and fcount with a clk edge
 each. The cell netlist's own timing belongs to the decoder's flow.
 
-Each deck opens with clk running, a nonzero code and rst_n held low over one clk edge, and every
-cell must stay OFF until reset is released at 5 ns. Flops that ignore reset load the code on that
+Each deck opens with clk running, a nonzero code and rst_n held low over the clk edge at 0.5 ns, and
+every cell must stay OFF until reset is released at 1 ns. Flops that ignore reset load the code on that
 edge and fail: function counts each such cell in order_errors, and step prints it as reset_cells_on.
 A decoder with its reset branch removed left 11 cells on under reset in a short run of the
 fixture's decoder section.
+
+To keep CI short, both decks run clk edges closer than the rated 200 MHz where the clk rate checks
+nothing, since the RTL decoder has no timing. Step loads code 63 at 1.5 ns and stops the clk. Function
+keeps the rated 5 ns for the PRE period and the first FLOAT period, where the small output of codes 3
+and 4 rings for about 3 ns after nine cells change state, and loads its other seven dwells 3.5 ns
+apart. It measures each dwell over its last three LO cycles, whose amplitudes must agree to 1%.
 
 The time of every deck in the run above, in units of fullscale at tt, is in README.md (Bench time).
 
