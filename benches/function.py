@@ -9,7 +9,7 @@ F0 = 2.44e9
 RESET_RELEASE = 1e-9
 FIRST_EDGE = 1.5e-9
 # clk periods of the dwells; PRE and the first FLOAT period keep the rated 5 ns
-PERIODS = [5e-9, 5e-9] + [3.5e-9] * 7
+PERIODS = [5e-9, 5e-9] + [4.5e-9] * 7
 CYCLES = 3
 # Cycle amplitudes of a window must agree to 1%, under the 1.6% rise from code 62 to 63.
 SETTLED = 0.01

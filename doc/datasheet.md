@@ -161,7 +161,7 @@ fixture's decoder section.
 To keep CI short, both decks run clk edges closer than the rated 200 MHz where the clk rate checks
 nothing, since the RTL decoder has no timing. Step loads code 63 at 1.5 ns and stops the clk. Function
 keeps the rated 5 ns for the PRE period and the first FLOAT period, where the small output of codes 3
-and 4 rings for about 3 ns after nine cells change state, and loads its other seven dwells 3.5 ns
+and 4 rings for about 3 ns after nine cells change state, and loads its other seven dwells 4.5 ns
 apart. It measures each dwell over its last three LO cycles, whose amplitudes must agree to 1%.
 
 The time of every deck in the run above, in units of fullscale at tt, is in README.md (Bench time).
