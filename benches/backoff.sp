@@ -1,7 +1,7 @@
 PAUFLO backoff: peak, then float mode at the trimmed operating point, state C around 6 dB and codes around 12 dB
 * The enables follow F = max(fcount, F_MIN) as the decoder sets them, so only reachable states run.
-* Each state's count and code go to backoff_states.txt for the post script, which measures every state
-* exactly; the rough RMS here only steers the search.
+* Each state's count and code go to backoff_states.txt for the post script. The search steers by the
+* fundamental of v(out) over the same whole cycles that the post script measures.
 .param f0=2.44e9 code=63 fset=0
 .include $ROOT/benches/core_fixture.inc
 
@@ -10,14 +10,32 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 
-* decoder constants F_MIN and F_NOM, and the last 8 LO cycles of each 11 ns state; float-mode states
-* need about 10 ns at ss_hot before the rail current settles to 1% from cycle to cycle
+* decoder constants F_MIN and F_NOM
 let fmin = 30
 let fnom = 36
-let stop = 11e-9
-let from = stop - 8/2.44e9
-let most = 12
 
+* whole LO cycles
+let f0 = 2.44e9
+let w = 2*pi*f0
+let cycles = 8
+let earliest = 13
+let longest = 60
+let tstop = longest/f0 + 2e-12
+
+* A state runs until its last 8 cycles pass the post script's settling limits, checked at every
+* cycle end, so quick states stop early and slow ones get up to 25 ns. The 1% margin covers the
+* 7 digits of the written record.
+let amplitude_limit = 0.99*0.005
+let current_limit = 0.99*0.01
+
+* 6 dB and 12 dB below the peak, in amplitude
+let ratio6 = 10^(-6/20)
+let ratio12 = 10^(-12/20)
+
+* first count of state C, inside the pairs seen at every corner (39 to 42)
+let fstart = 41
+
+let most = 12
 let level = vector(64)*0
 let codelevel = vector(64)*0
 let k = 0
@@ -42,53 +60,148 @@ while k < most
   alterparam fset = $&fset_now
   alterparam code = $&c
   reset
-  tran 5p 11n
+
+  * run to each cycle end in turn until the last 8 cycles have settled
+  let last = earliest - 1
+  let settled = 0
+  let fresh = 1
+  while settled = 0
+    let last = last + 1
+    let check = last/f0 + 1e-12
+    delete all
+    stop when time > $&check
+    if fresh = 1
+      tran 5p $&tstop
+      set run = $curplot
+      let fresh = 0
+    else
+      resume
+    end
+    setplot $run
+
+    * fundamental of v(out) and mean rail current of each cycle, exact for the linear segments
+    let n = length(time)
+    let t0 = time[0,n-2]
+    let t1 = time[1,n-1]
+    let y0 = v(out)[0,n-2]
+    let y1 = v(out)[1,n-1]
+    let a0 = i(vvdd2)[0,n-2]
+    let a1 = i(vvdd2)[1,n-1]
+    let slope = (y1 - y0)/(t1 - t0)
+    let aslope = (a1 - a0)/(t1 - t0)
+    let amplitudes = vector(cycles)
+    let currents = vector(cycles)
+    let j = 0
+    while j <= cycles
+      let ta = (last - cycles + j)/f0
+      let tb = ta + 1/f0
+      if j = cycles
+        let ta = (last - cycles)/f0
+        let tb = last/f0
+      end
+      let s0 = t0 + (ta - t0)*(t0 lt ta)
+      let s1 = t1 + (tb - t1)*(t1 gt tb)
+      let inside = s1 gt s0
+      let ya = y0 + slope*(s0 - t0)
+      let yb = y0 + slope*(s1 - t0)
+      let re = mean(inside*((yb*sin(w*s1) - ya*sin(w*s0))/w + slope*(cos(w*s1) - cos(w*s0))/w^2))*(n - 1)
+      let im = mean(inside*((ya*cos(w*s0) - yb*cos(w*s1))/w + slope*(sin(w*s1) - sin(w*s0))/w^2))*(n - 1)
+      let amplitude = 2*sqrt(re^2 + im^2)/(tb - ta)
+      if j = cycles
+        let window_amplitude = amplitude
+      else
+        let aa = a0 + aslope*(s0 - t0)
+        let ab = a0 + aslope*(s1 - t0)
+        let amplitudes[j] = amplitude
+        let currents[j] = mean(inside*(aa + ab)*(s1 - s0))*(n - 1)*f0/2
+      end
+      let j = j + 1
+    end
+    let amplitude_spread = (vecmax(amplitudes) - vecmin(amplitudes))/mean(amplitudes)
+    let current_spread = abs((vecmax(currents) - vecmin(currents))/mean(currents))
+    set level_now = "$&window_amplitude"
+    set spread_now = "$&amplitude_spread $&current_spread"
+    set done_now = 0
+    if amplitude_spread < amplitude_limit
+      if current_spread < current_limit
+        set done_now = 1
+      end
+    end
+    if last >= longest
+      set done_now = 2
+    end
+    setplot const
+    let settled = $done_now
+  end
+
+  setplot $run
+  rusage time
   set name = backoff_{$&k}.txt
   wrdata $name v(out) v(vdd2) i(vvdd2) v(vdd) i(vvdd)
-  rusage time
-  meas tran vr RMS v(out) from=$&from to=$&stop
   echo "$&k $&mode $&fset_now $&c" >> backoff_states.txt
 
-  * Back to the const plot, where the search's vectors live: a let after tran would make new ones
-  * in the transient's plot, out of sight of the next state.
-  set level_now = "$&vr"
+  * Back to the const plot, where the search's vectors live: a let in the transient's plot would
+  * make new ones there, out of sight of the next state.
+  setplot const
   destroy all
   let vr = $level_now
+  echo "state $&k fset $&fset_now code $&c: $&last cycles, spreads $spread_now, amplitude $&vr"
+  if settled = 2
+    echo "state $&k did not settle in $&longest cycles"
+    break
+  end
   let k = k + 1
 
-  * peak: then state C from F_NOM
+  * peak: then state C from the first count
   if phase = 0
-    let target = vr/2
-    let target12 = vr/4
+    let peak = vr
+    let target = vr*ratio6
+    let target12 = vr*ratio12
     let phase = 1
     let mode = 1
-    let f = fnom
+    let f = fstart
     let c = 63
     continue
   end
 
   * state C at count f: step or jump toward the adjacent pair around 6 dB
+  * With one count run, the jump comes from state C's divider: a floated cell loads the summing node
+  * like a fraction a of an ON cell, so the output is (63 - F)/(63 - F + a F) of the peak, with a
+  * fitted to this state. With two, it comes from the secant in log amplitude.
   if phase = 1
     let level[f] = vr
     let next = -1
+    if previous_f < 0
+      let ratio = vr/peak
+      let load = (63 - f)*(1/ratio - 1)/f
+      let crossing = 63*(1 - ratio6)/(1 - ratio6 + ratio6*load)
+    else
+      let slope = (ln(vr) - ln(previous_v))/(f - previous_f)
+      let crossing = f + 100
+      if slope < 0
+        let crossing = f + (ln(target) - ln(vr))/slope
+      end
+    end
     if vr >= target
       let up = f + 1
       if level[up] > 0
-        let pair = f
-      else
-        let next = up
-        if previous_f >= 0
-          let slope = (vr - previous_v)/(f - previous_f)
-          if slope < 0
-            let guess = floor(f + (target - vr)/slope)
-            if guess > next
-              let next = guess
-            end
-          end
+        if level[up] < target
+          let pair = f
         end
-        if level[next] > 0
+      end
+      if pair < 0
+        let next = up
+        let guess = floor(crossing)
+        if guess > next
+          let next = guess
+        end
+        if next > 62
           let next = up
         end
+      end
+      if f >= 62
+        echo "state C at 62 floated LSBs lies above 6 dB back-off"
+        break
       end
     else
       let down = f - 1
@@ -96,35 +209,32 @@ while k < most
         echo "state C at F_MIN lies below 6 dB back-off"
         break
       end
-      if level[down] > 0
+      if level[down] >= target
         let pair = down
       else
         let next = down
-        if previous_f >= 0
-          let slope = (vr - previous_v)/(f - previous_f)
-          if slope < 0
-            let guess = floor(f + (target - vr)/slope) + 1
-            if guess < next
-              let next = guess
-            end
-          end
+        let guess = floor(crossing) + 1
+        if guess < next
+          let next = guess
         end
         if next < fmin
           let next = fmin
-        end
-        if level[next] > 0
-          let next = down
         end
       end
     end
     let previous_f = f
     let previous_v = vr
     if pair < 0
+      if level[next] > 0
+        echo "the 6 dB search would run count $&next again"
+        break
+      end
       let f = next
       continue
     end
 
-    * 12 dB goes down the codes from the count of the pair nearer 6 dB
+    * 12 dB goes down the codes from the count of the pair nearer 6 dB, starting where the
+    * output is proportional to the code
     let upper = pair + 1
     let above = level[pair]/target
     let below = target/level[upper]
