@@ -63,7 +63,6 @@ def figures():
     if len(counts) != 1:
         raise MeasurementError(f"the 12 dB states must share one floated count, not {sorted(counts)}")
     count = counts.pop()
-    # The deck picks the nearer count by a rough RMS, so a near tie may land on either one.
     chosen = [item for item in (first, second) if item[0] == count]
     if not chosen:
         raise MeasurementError(f"the 12 dB states float {count} LSBs, neither count of the 6 dB pair")

@@ -233,8 +233,8 @@ while k < most
       continue
     end
 
-    * 12 dB goes down the codes from the count of the pair nearer 6 dB, starting where the
-    * output is proportional to the code
+    * 12 dB goes down the codes from the count of the pair nearer 6 dB, starting at the code
+    * nearest the target if the output were proportional to the code
     let upper = pair + 1
     let above = level[pair]/target
     let below = target/level[upper]
@@ -246,7 +246,7 @@ while k < most
     let codelevel[63 - f12] = level[f12]
     let previous_c = 63 - f12
     let previous_v = level[f12]
-    let c = floor((63 - f12)*target12/level[f12])
+    let c = floor((63 - f12)*target12/level[f12] + 0.5)
     let phase = 2
     continue
   end
