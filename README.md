@@ -29,18 +29,14 @@ Figures are from the schematic with estimated wire loads. The array is drawn, DR
 benches do not run its extracted netlist yet (see below). Unless a row says otherwise, they come from
 `signoff run signoff/pauflo.toml` on commit 6eed9eb (CI's command, every corner), run in a work tree
 beside other simulations. backoff comes from `signoff sim signoff/pauflo.toml backoff --corner CORNER`
-on the same circuits with the 11 ns states of commit 5c66b43, because the run's own backoff used 8 ns
-states, which ran out of time at tt and ss_cold and did not settle at ss_hot. At ss_cold that deck's
-12 dB search ran a code twice, which the committed deck mends, so the 6 dB figure there was taken from
-the same run's states with the project's measurement code. At ss_hot the measurement refused a 12 dB
-state (0.55% from cycle to cycle), and state C at fcount 40 lies 0.01 dB below the 6 dB point with
-20.8%, so no pair of counts brackets it there (doc/failures/backoff-settling.md).
+on the same circuits with the deck of commit ebdb9f7, whose states run until they settle and whose
+searches steer by the fundamental (doc/failures/backoff-settling.md).
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench | Status |
 |---|---|---|---|---|---|---|---|
 | pout_peak | at least 10 dBm | 13.13 | 9.64 | 10.27 | 14.65 | fullscale | unmet at ss_hot |
 | de_peak | at least 30% | 46.0 | 44.4 | 48.6 | 43.0 | fullscale | met |
-| de_float_6db | at least 20% | 24.1 | not measured | 23.3 | 23.6 | backoff | unmet at ss_hot (not measured) |
+| de_float_6db | at least 20% | 24.06 | 20.79 | 23.19 | 23.59 | backoff | met |
 | band_flatness (tt) | at most 1.5 dB | 0.99 | | | | band | met |
 | supply_power (tt) | at most 130 mW | 96.2 | | | | fullscale | met |
 | envelope_settling | at most 5% | 0.034 | 0.21 | 0.24 | 0.027 | step | met |
@@ -51,7 +47,7 @@ state (0.55% from cycle to cycle), and state C at fcount 40 lies 0.01 dB below t
 | mismatch_states (project, 5 samples at tt) | 0 wrong states | 0 in every sample | | | | cellstates | met |
 | step_reset (project) | 0 cells on under reset | 0 | 0 | 0 | 0 | step | met |
 | powerup_stress (project) | at most 1.6 V | 1.61 | 1.50 | 1.50 | 1.74 | powerup | unmet at tt and ff_cold |
-| de_float_12db (stretch) | at least 12% | 11.9 | not measured | not measured | 11.9 | backoff | reported |
+| de_float_12db (stretch) | at least 12% | 11.98 | 9.71 | 11.28 | 11.95 | backoff | reported |
 | hd3_peak (stretch) | at most -35 dBc | -22.3 | -28.1 | -33.6 | -20.1 | fullscale | unmet |
 
 fullscale also splits the loss. At tt the load takes 20.6 mW of the 44.7 mW of rail power, the series
@@ -77,7 +73,7 @@ machine, and signoff/pa_array.toml took under 2 minutes.
 | Deck | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | fullscale | 1.00 (275 s) | 0.95 | 1.00 | 1.02 |
-| backoff (7 to 8 states of 11 ns, signoff sim runs four at a time) | 9.5 | 8.0 (7 states) | 9.4 (8 states, search not finished) | 8.4 |
+| backoff (signoff sim, two runs at a time, 5 or 6 states) | 3.4 to 4.1 | 4.1 to 5.0 | 6.0 to 7.3 | 4.0 to 4.9 |
 | band (tt only) | 2.19 | | | |
 | step | 2.03 | 1.90 | 2.01 | 2.36 |
 | function | 6.70 | 6.07 | 6.78 | 7.77 |
@@ -86,6 +82,9 @@ machine, and signoff/pa_array.toml took under 2 minutes.
 | cellstates (tt only, each of 5 samples) | 0.18 to 0.24 | | | |
 | idle | 0.24 | 0.20 | 0.20 | 0.25 |
 | powerup | 0.03 | 0.05 | 0.04 | 0.04 |
+
+The backoff row divides its runs by two timings of fullscale at tt made between them, 242 s and 296 s,
+because the shared load changed while they ran.
 
 The aim of 6 units a deck and 65 for the whole run is not met yet, and stands in signoff/pending.
 

@@ -108,8 +108,8 @@ These come from `signoff sim signoff/pauflo.toml BENCH --corner tt` on commit d5
 
 The figures below come from `signoff run signoff/pauflo.toml` on commit 6eed9eb, the command that CI
 runs, on the schematic with estimated wire loads, except the float-mode rows, which come from
-`signoff sim signoff/pauflo.toml backoff --corner CORNER` on the same circuits with the 11 ns states of
-commit 5c66b43 (README.md says how the ss_hot and ss_cold figures were taken).
+`signoff sim signoff/pauflo.toml backoff --corner CORNER` on the same circuits with the deck of commit
+ebdb9f7.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -125,9 +125,9 @@ commit 5c66b43 (README.md says how the ss_hot and ss_cold figures were taken).
 | Loss in the array, mW (share of the rail power) | 18.3 (41%) | 8.6 (42%) | 7.9 (36%) | 31.0 (46%) |
 | N1 and P1 on together, % of the cycle | 0 | 0 | 0 | 0 |
 | Plate in transition (10% to 90%), % of the cycle | 27 | 69 | 62 | 14 |
-| Drain efficiency at 6 dB, float mode, % | 24.1 | not measured | 23.3 | 23.6 |
-| Float counts that bracket 6 dB | 41, 42 | 40, 41 (no bracket) | 41, 42 | 39, 40 |
-| Drain efficiency at 12 dB, float mode, % | 11.9 | not measured | not measured | 11.9 |
+| Drain efficiency at 6 dB, float mode, % | 24.06 | 20.79 | 23.19 | 23.59 |
+| Float counts that bracket 6 dB | 41, 42 | 40, 41 | 41, 42 | 39, 40 |
+| Drain efficiency at 12 dB, float mode, % | 11.98 | 9.71 | 11.28 | 11.95 |
 | Envelope error 10 ns after a full-scale step, % | 0.034 | 0.21 | 0.24 | 0.027 |
 | Function order errors | 0 | 0 | 0 | 0 |
 | State C over ground code 27, dB | 2.67 | 2.39 | 2.46 | 2.18 |
@@ -222,7 +222,7 @@ extracted array that sits under the undrawn pa_core.
   full scale and 2.05 V at state C with F_MIN (on_vmax_v of the stress bench, row on_stress), because
   the tank current leads the plate in float mode and drives it past the rail during the dead time.
 - An OFF cell draws about 10.7 uA from vdd, 8 uA of it through the keeper, against a budget of 10 uA.
-- Peak output and drain efficiency fall short at the slow corners, and float-mode efficiency at 6 dB
-  back-off falls short at every corner. signoff/pending lists each with its best figure.
+- Peak output and drain efficiency fall short at the slow corners. signoff/pending lists each with its
+  best figure.
 - ngspice has no periodic noise analysis and its devices make no noise in a transient, so no noise
   figure is given.

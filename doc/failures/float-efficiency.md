@@ -18,5 +18,7 @@ on the working tree of the time, and are not kept in the project.
 | 1 | first cut, r = 0.375, F = 36 | 17.5% at -6.5 dB | not run |
 | 2 | switches and unit capacitor 1.5x | 22.9% at -4.7 dB (F = 32) | 13.6% at -5.9 dB (F = 32) |
 
-**Status:** unmet at the slow corners and in signoff/pending. A higher float-mode load would need the
+**Status:** met at every corner with the committed circuits, 24.06% at tt, 20.79% at ss_hot, 23.19% at
+ss_cold and 23.59% at ff_cold (backoff, `signoff sim` per corner, doc/failures/backoff-settling.md).
+It was unmet at the slow corners in the runs above. A higher float-mode load would need the
 balun to switch, which the specification leaves for later ("a balun tuned by switched capacitors").
