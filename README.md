@@ -87,6 +87,22 @@ machine, and signoff/pa_array.toml took under 2 minutes.
 | idle | 0.24 | 0.20 | 0.20 | 0.25 |
 | powerup | 0.03 | 0.05 | 0.04 | 0.04 |
 
+Band, step, segment and function have since been shortened. A band or segment run now ends 8 LO
+cycles after its output settles, step loads code 63 at 1.5 ns and ends 11 LO cycles after the 10 ns
+from which its settling is taken, and function's dwells are 5 ns for PRE and the first FLOAT period
+and 4.5 ns for the other seven.
+The figures below come from `signoff sim signoff/pauflo.toml BENCH --corner CORNER`, one run at a time
+beside other simulations, against fullscale at tt timed in the same state (288 s). Function's 3.5 ns
+dwells (commit ff7ec0c) took 3.55 units at tt, 3.38 at ss_hot and 3.84 at ff_cold, but a window at
+ss_hot varied by 0.93% against the 1% it is allowed, so the dwells were lengthened.
+
+| Deck | Length | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| band (three runs) | 18.0 ns, was 24 ns | 1.91 (1.65 for 17.6 ns) | | |
+| step | 16.4 ns, was 22 ns | 1.75 | 1.72 | 1.69 |
+| segment (nominal, two runs) | 12.3 ns, was 16 ns | 1.18 | | |
+| function | 43 ns, was 52.5 ns | not run (about 4.2) | 4.24 | not run (about 4.6) |
+
 The aim of 6 units a deck and 65 for the whole run is not met yet, and stands in signoff/pending.
 
 The envelope model, the decoder's logic bench and its OpenROAD flow are not built yet, so their rows stand
