@@ -35,11 +35,26 @@ changed together. A run is named by the commit whose circuits it simulated.
 
 With attempt 7 ss_cold gives 10.30 dBm and 48.8% (commit 03ba3eb).
 
+**With the drawn loads:** the compact layout's LO wiring (193 fF and 218 fF a phase), plates (8.5 fF to
+vss) and summing node (100 fF a side) went into the schematic together with a 1.5 times larger pa_lodrv.
+
+| Attempt | Change | ss_hot | ss_cold | tt |
+|---|---|---|---|---|
+| 8 | pa_lodrv 1.5 times larger, LO estimates raised to 202 fF and 243 fF (commit 08e3954) | 9.82 dBm, 44.8% | 10.42 dBm, 48.9% | 13.15 dBm, 45.8% |
+| 9 | attempt 8 with the drawn plates and summing node (commit e2cda1e) | 9.56 dBm, 43.2% | not run | 12.45 dBm, 40.9% |
+| 10 | attempt 9 with both series inductors of the balun 0.33 nH shorter (commit d6a7e55) | 9.76 dBm, 43.2% | 10.26 dBm, 46.8% | 12.74 dBm, 41.7% |
+
+The summing node's 100 fF divides the array's drive by C / (C + C_w), about 0.6 dB more than the first
+30 fF estimate, and no tuning of the network wins that back. Shortening the series inductors further
+gives more output at tt (12.96 dBm with 7.5 nH and 2.45 nH) by loading the array harder, with the
+current lagging less at the dead time. It was not kept, because float-mode stress and the band were not
+run with it.
+
 In attempt 4 the N1 pulse at ss_hot was too short for the plate to reach ground (it turned back at
 0.85 V). The dead time at ss_hot is still 50 ps to 60 ps an edge, against 7 ps at ff_cold, because
 the phases' skew comes from edge rates, which slow down about three times from ff_cold to ss_hot.
 
-**Status:** pout_peak is met at ss_cold (10.30 dBm) but still short at ss_hot (9.66 dBm), so it stays in
+**Status:** pout_peak is met at ss_cold (10.26 dBm) but still short at ss_hot (9.76 dBm), so it stays in
 signoff/pending. Drain efficiency now clears 30% at tt, ss_hot and ss_cold. The next step is the dead
 time at ss_hot: it is set by edge rates and grows three times from ff_cold, and the plate spends most of
 the cycle in transition there.
