@@ -125,7 +125,8 @@ benches of ``signoff/pauflo.toml``. A finding whose part is not built yet says s
      - major
      - backoff searches the reachable float counts (F = max(fcount, F_MIN)) for the adjacent pair
        whose state C brackets 6 dB, interpolates there, and goes down the codes from the nearer count
-       for 12 dB
+       for 12 dB. The search is steered by the fundamental over the post script's own cycles, and
+       each state runs until those cycles settle (doc/failures/backoff-settling.md)
      - backoff (de_float_6db, de6_fcount_lower, de6_fcount_upper)
    * - R3-5
      - The output network loses 6.4 mW in its inductors against 20.3 mW out
@@ -161,5 +162,7 @@ benches of ``signoff/pauflo.toml``. A finding whose part is not built yet says s
    * - R4-5
      - The CPU budget has no room on a slower machine or with 2 cores
      - major
-     - Decks are budgeted in runs of fullscale at tt timed in the same run: 6 a deck, 65 the whole run
+     - Decks are budgeted in runs of fullscale at tt timed in the same run: 6 a deck, 65 the whole run.
+       function, step, band and segment were shortened to the settling that their checks need, and
+       backoff runs each state only until it settles; the whole run is not yet within 65 (pending)
      - cpu_s of every deck, in README.md
