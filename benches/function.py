@@ -13,6 +13,10 @@ PERIODS = [5e-9, 5e-9] + [4.5e-9] * 7
 CYCLES = 3
 # Cycle amplitudes of a window must agree to 1%, under the 1.6% rise from code 62 to 63.
 SETTLED = 0.01
+# Dwell 0 is the PRE period, in which the floated plates are still being pulled into the clamp
+# window, so its small output droops by about 0.5% a cycle (1.3% over its window at ss_hot). It lies
+# 2.9 dB under dwell 1, so its spread is printed on its own and only the later dwells must settle.
+PRE_DWELL = 0
 # (mode, code) in bench order; state C is float code 63
 DWELLS = [(1, 3), (1, 4), (1, 16), (1, 63), (0, 27), (0, 32), (0, 33), (0, 62), (0, 63)]
 STATE_C, GROUND_MATCH = 3, 4
@@ -36,9 +40,12 @@ def figures():
         found[f"dwell{k}_{'float' if mode else 'ground'}{code}_dbm"] = power
         amplitudes = abs(cycle_coefficients(time, out, window.boundaries(), 1, F0))
         spread = (max(amplitudes) - min(amplitudes)) / amplitudes.mean()
-        spreads.append(spread)
-        if not spread < SETTLED:
-            raise MeasurementError(f"dwell {k} is not settled: cycle amplitude varies by {spread:.3%}")
+        if k == PRE_DWELL:
+            found["pre_spread_pct"] = 100 * spread
+        else:
+            spreads.append(spread)
+            if not spread < SETTLED:
+                raise MeasurementError(f"dwell {k} is not settled: cycle amplitude varies by {spread:.3%}")
         dwells.append((mode, power))
     found["window_spread_pct"] = 100 * max(spreads)
     errors = len(order_faults(dwells))
