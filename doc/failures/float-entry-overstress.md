@@ -50,3 +50,9 @@ the midpoints at vdd in FLOAT would clamp the plate and lose the float, so the r
 cascode gates move to a float bias that keeps both cascodes off over the plate's whole swing, with the
 midpoints held. That changes the cell's plan and comes with the next design review; float_stress stays
 in signoff/pending until then.
+
+On the extracted array (stress through `signoff sim signoff/pa_array.toml` at tt, commit 992ba2c) the
+floated-cell figure is 2.03 V, on P2's drain-source in a cell entering PRE from ON, and the ON-cell
+figure 1.93 V at full scale. The extracted gate wiring slows the cells' own drivers of N1 and P1
+(fullscale overlaps them for 0.44% of the cycle there), so they are resized before these figures are
+taken as the design's.
