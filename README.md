@@ -25,36 +25,36 @@ is in [doc/design_review.rst](doc/design_review.rst), and each design failure me
 
 ## Results
 
-Figures are from the schematic with estimated wire loads. The array is drawn, DRC and LVS clean, but the
-benches do not run its extracted netlist yet (see below). Unless a row says otherwise, they come from
-`signoff run signoff/pauflo.toml` on commit 6eed9eb (CI's command, every corner), run in a work tree
-beside other simulations. backoff comes from `signoff sim signoff/pauflo.toml backoff --corner CORNER`
-on the same circuits with the deck of commit ebdb9f7, whose states run until they settle and whose
-searches steer by the fundamental (doc/failures/backoff-settling.md).
+Figures are from the schematic, which carries the drawn array's wire loads (LO phases, plates and
+summing node, taken from its extraction). The array is drawn, DRC and LVS clean, but the product's
+benches do not run its extracted netlist yet (see below). They come from `signoff run
+signoff/pauflo.toml` on commit e4eb853 in a clean clone through `.ci/run` (CI's command, every corner),
+while two other simulations shared the machine for its first half hour.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench | Status |
 |---|---|---|---|---|---|---|---|
-| pout_peak | at least 10 dBm | 13.13 | 9.64 | 10.27 | 14.65 | fullscale | unmet at ss_hot |
-| de_peak | at least 30% | 46.0 | 44.4 | 48.6 | 43.0 | fullscale | met |
-| de_float_6db | at least 20% | 24.06 | 20.79 | 23.19 | 23.59 | backoff | met |
-| band_flatness (tt) | at most 1.5 dB | 0.99 | | | | band | met |
-| supply_power (tt) | at most 130 mW | 96.2 | | | | fullscale | met |
-| envelope_settling | at most 5% | 0.034 | 0.21 | 0.24 | 0.027 | step | met |
+| pout_peak | at least 10 dBm | 12.74 | 9.76 | 10.26 | 14.12 | fullscale | unmet at ss_hot |
+| de_peak | at least 30% | 41.7 | 43.2 | 46.8 | 38.4 | fullscale | met |
+| de_float_6db | at least 20% | 22.2 | 20.9 | 22.9 | 21.4 | backoff | met |
+| band_flatness (tt) | at most 1.5 dB | 0.97 | | | | band | met |
+| supply_power (tt) | at most 130 mW | 103.1 | | | | fullscale | met |
+| envelope_settling | at most 5% | 0.009 | 0.18 | 0.23 | 0.003 | step | met |
 | function_typical, function | 0 order errors | 0 | 0 | 0 | 0 | function | met |
-| float_stress | at most 1.6 V | 1.90 | 1.59 | 1.62 | 2.03 | stress | unmet at tt, ss_cold and ff_cold |
-| on_stress (project) | at most 1.6 V | 1.76 | 1.65 | 1.69 | 2.07 | stress | unmet |
-| mismatch_monotonic (5 samples at tt) | at least 0 LSB | 1.047 LSB, the least of 5 | | | | segment | met |
+| float_stress | at most 1.6 V | 1.78 | 1.57 | 1.60 | 1.78 | stress | unmet at tt, ss_cold and ff_cold |
+| on_stress (project) | at most 1.6 V | 1.75 | 1.67 | 1.71 | 2.05 | stress | unmet |
+| mismatch_monotonic (5 samples at tt) | at least 0 LSB | 1.028 LSB, the least of 5 | | | | segment | met |
 | mismatch_states (project, 5 samples at tt) | 0 wrong states | 0 in every sample | | | | cellstates | met |
 | step_reset (project) | 0 cells on under reset | 0 | 0 | 0 | 0 | step | met |
-| powerup_stress (project) | at most 1.6 V | 1.61 | 1.50 | 1.50 | 1.74 | powerup | unmet at tt and ff_cold |
-| de_float_12db (stretch) | at least 12% | 11.98 | 9.71 | 11.28 | 11.95 | backoff | reported |
-| hd3_peak (stretch) | at most -35 dBc | -22.3 | -28.1 | -33.6 | -20.1 | fullscale | unmet |
+| powerup_stress (project) | at most 1.6 V | 1.50 | 1.50 | 1.50 | 1.50 | powerup | met |
+| de_float_12db (stretch) | at least 12% | 11.1 | 9.5 | 10.8 | 10.8 | backoff | unmet |
+| hd3_peak (stretch) | at most -35 dBc | -21.5 | -28.5 | -29.9 | -19.5 | fullscale | unmet |
 
-fullscale also splits the loss. At tt the load takes 20.6 mW of the 44.7 mW of rail power, the series
-and lattice inductors 3.8 mW and 2.0 mW, and the array 18.3 mW (41%). N1 and P1 never conduct together
-at any corner (overlap_pct 0), and the plate of an MSB cell is in transition for 27% of the cycle at
-tt, 69% at ss_hot, 62% at ss_cold and 14% at ff_cold. The first cut lost 27.1 of 53.8 mW in the array
-at tt, with both stacks on for 5.7% of the cycle.
+float_stress at ss_cold is 1.6003 V, just over its limit. fullscale also splits the loss. At tt the load
+takes 18.8 mW of the 45.1 mW of rail power, the series and lattice inductors 3.2 mW and 1.8 mW, and the
+array 21.3 mW (47%). N1 and P1 never conduct together at any corner (overlap_pct 0), and the plate of an
+MSB cell is in transition for 26% of the cycle at tt, 64% at ss_hot, 58% at ss_cold and 14% at
+ff_cold. The drawn loads cost 0.4 dB at tt against the first estimates (13.13 dBm), most of it from
+the summing node (doc/failures/peak-output-slow-corners.md).
 
 The array's own configuration, `signoff run signoff/pa_array.toml`, checks DRC, LVS and extraction of the
 drawn array, catches its layout fault, and runs the stress bench on the extracted array for its row
@@ -67,44 +67,31 @@ simulate and its own gate drivers need resizing first (doc/datasheet.md, Layout)
 ### Bench time
 
 Each deck's time is ngspice's analysis time (cpu_s), which counts wall time, so it grows when runs
-share the machine. A unit is fullscale at tt in the same run, 275 s here. Function and step
-co-simulate the decoder's RTL in Verilator, which took function from 33 units to 6.8 at ss_cold. The whole
-run of signoff/pauflo.toml took 60.5 minutes of wall time on 8 cores while other simulations shared the
-machine, and signoff/pa_array.toml took under 2 minutes.
+share the machine. A unit is fullscale at tt in the same run, 411 s in the CI run above, where signoff
+ran eight simulations at a time on 8 cores. The whole run of signoff/pauflo.toml took 62 minutes of
+wall time, 49 for its rows and 13 for its faults.
 
 | Deck | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| fullscale | 1.00 (275 s) | 0.95 | 1.00 | 1.02 |
-| backoff (signoff sim, two runs at a time, 5 or 6 states) | 3.4 to 4.1 | 4.1 to 5.0 | 6.0 to 7.3 | 4.0 to 4.9 |
-| band (tt only) | 2.19 | | | |
-| step | 2.03 | 1.90 | 2.01 | 2.36 |
-| function | 6.70 | 6.07 | 6.78 | 7.77 |
-| stress | 2.52 | 2.75 | 3.11 | 3.31 |
-| segment (tt only, each of 5 samples) | 2.12 to 2.62 | | | |
-| cellstates (tt only, each of 5 samples) | 0.18 to 0.24 | | | |
-| idle | 0.24 | 0.20 | 0.20 | 0.25 |
-| powerup | 0.03 | 0.05 | 0.04 | 0.04 |
+| fullscale | 1.00 (411 s) | 0.96 | 1.01 | 1.16 |
+| backoff (5 to 7 states, each until it settles) | 2.96 | 3.62 | 5.50 | 3.50 |
+| band (tt only, 18 ns) | 1.58 | | | |
+| step (16.4 ns) | 1.56 | 1.41 | 1.41 | 1.39 |
+| function (43 ns) | 3.27 | 3.15 | 3.29 | 3.74 |
+| stress | 1.42 | 1.36 | 1.40 | 1.54 |
+| segment (tt only, each of 5 samples, 12.3 ns) | 0.83 to 0.98 | | | |
+| cellstates (tt only, each of 5 samples) | 0.08 to 0.12 | | | |
+| idle | 0.08 | 0.08 | 0.08 | 0.09 |
+| powerup | 0.01 | 0.01 | 0.01 | 0.01 |
 
-The backoff row divides its runs by two timings of fullscale at tt made between them, 242 s and 296 s,
-because the shared load changed while they ran.
-
-Band, step, segment and function have since been shortened. A band or segment run now ends 8 LO
-cycles after its output settles, step loads code 63 at 1.5 ns and ends 11 LO cycles after the 10 ns
-from which its settling is taken, and function's dwells are 5 ns for PRE and the first FLOAT period
-and 4.5 ns for the other seven.
-The figures below come from `signoff sim signoff/pauflo.toml BENCH --corner CORNER`, one run at a time
-beside other simulations, against fullscale at tt timed in the same state (288 s). Function's 3.5 ns
-dwells (commit ff7ec0c) took 3.55 units at tt, 3.38 at ss_hot and 3.84 at ff_cold, but a window at
-ss_hot varied by 0.93% against the 1% it is allowed, so the dwells were lengthened.
-
-| Deck | Length | tt | ss_hot | ff_cold |
-|---|---|---|---|---|
-| band (three runs) | 18.0 ns, was 24 ns | 1.91 (1.65 for 17.6 ns) | | |
-| step | 16.4 ns, was 22 ns | 1.75 | 1.72 | 1.69 |
-| segment (nominal, two runs) | 12.3 ns, was 16 ns | 1.18 | | |
-| function | 43 ns, was 52.5 ns | not run (about 4.2) | 4.24 | not run (about 4.6) |
-
-The aim of 6 units a deck and 65 for the whole run is not met yet, and stands in signoff/pending.
+The rows sum to 51.6 units, and the faults add 3.2 (fullscale at tt for p1_driver_tied_high, five
+segment samples for b0_scaled_as_msb), so the whole run took 54.8 units and every deck stays within
+6 at its slowest corner. signoff/pa_array.toml then runs the stress bench again on the extracted
+array at every corner, four runs at a time: 870 s to 1096 s a corner, 9.4 units of the pauflo run's
+fullscale at tt, so both configurations together took 64.2. Its whole run took 22 minutes of wall
+time (DRC 66 s, LVS 33 s, extraction 33 s, the stress rows 1155 s, the layout fault 34 s).
+Function and step co-simulate the decoder's RTL in Verilator, and backoff ends each state as soon as
+its last 8 cycles settle, so its time varies with the corner.
 
 The envelope model, the decoder's logic bench and its OpenROAD flow are not built yet, so their rows stand
 in `signoff/pending` with every unmet row above. Their causes and the attempts so far are in doc/failures/.
