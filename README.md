@@ -53,7 +53,8 @@ float_stress at ss_cold is 1.6003 V, just over its limit. fullscale also splits 
 takes 18.8 mW of the 45.1 mW of rail power, the series and lattice inductors 3.2 mW and 1.8 mW, and the
 array 21.3 mW (47%). N1 and P1 never conduct together at any corner (overlap_pct 0), and the plate of an
 MSB cell is in transition for 26% of the cycle at tt, 64% at ss_hot, 58% at ss_cold and 14% at
-ff_cold. The drawn loads cost 0.4 dB at tt against the first estimates (13.13 dBm), most of it from
+ff_cold. The drawn loads cost 0.4 dB at tt against the first estimates (13.13 dBm in the run on commit
+6eed9eb), most of it from
 the summing node (doc/failures/peak-output-slow-corners.md).
 
 The array's own configuration, `signoff run signoff/pa_array.toml`, checks DRC, LVS and extraction of the
@@ -90,6 +91,9 @@ segment samples for b0_scaled_as_msb), so the whole run took 54.8 units and ever
 array at every corner, four runs at a time: 870 s to 1096 s a corner, 9.4 units of the pauflo run's
 fullscale at tt, so both configurations together took 64.2. Its whole run took 22 minutes of wall
 time (DRC 66 s, LVS 33 s, extraction 33 s, the stress rows 1155 s, the layout fault 34 s).
+In CPU-minutes the slowest decks were backoff at ss_cold (37.7) and function at ff_cold (25.6), above
+the 15 a deck that a CI of 30 minutes needs, and the whole `.ci/run` took 85 minutes on 8 cores
+(13:04 to 14:28), against the 30 aimed at and the 120 at which CI stops (signoff/pending, ci_time).
 Function and step co-simulate the decoder's RTL in Verilator, and backoff ends each state as soon as
 its last 8 cycles settle, so its time varies with the corner.
 

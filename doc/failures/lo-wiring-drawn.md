@@ -39,3 +39,11 @@ are the same on b3dd36c and afbef95, gives with each set of loads:
 The slower LO edges take 1.3 to 2.2 points of the cycle from each device's on time, the plate spends
 4.5 points longer in transition, and vdd supplies 2.1 mW more. No overlap appears at tt. The slow and
 fast corners were not run with the drawn loads.
+
+**Seen with the extracted array:** before the resize, fullscale at tt on the extracted array of the
+first layout (a configuration under build/ that gives pa_array its layout key, commit 7de9a80) did not
+settle (cycle amplitude varying by 1.1%) and settled near 0.31 V peak to peak at the load, about 19 dB
+down, because N1's gate reached only 0.72 V: the skewed N1 phase of pa_lodrv (26 um NMOS) could not pull
+0.9 pF of LO line down within half a cycle. With the compact layout (193 fF and 218 fF) and pa_lodrv
+1.5 times larger, the extracted array gave 12.27 dBm at tt (commit e2cda1e), with N1 and P1 overlapping
+for 0.44% of the cycle, which the cells' own gate drivers must now remove.
