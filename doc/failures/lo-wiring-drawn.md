@@ -41,7 +41,8 @@ The slower LO edges take 1.3 to 2.2 points of the cycle from each device's on ti
 fast corners were not run with the drawn loads.
 
 **Seen with the extracted array:** before the resize, fullscale at tt on the extracted array of the
-first layout (a configuration under build/ that gives pa_array its layout key, commit 7de9a80) did not
+first layout (a configuration under build/ that gives pa_array its layout key, on the working tree
+that became commit 7de9a80) did not
 settle (cycle amplitude varying by 1.1%) and settled near 0.31 V peak to peak at the load, about 19 dB
 down, because N1's gate reached only 0.72 V: the skewed N1 phase of pa_lodrv (26 um NMOS) could not pull
 0.9 pF of LO line down within half a cycle. With the compact layout (193 fF and 218 fF) and pa_lodrv
