@@ -56,9 +56,13 @@ test: decoder cosim layout pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# both configurations run, whatever the first one says
+# Both configurations run at once, the array's on two cores beside the product's decks, and either
+# verdict fails the target. The array's report is printed after the product's.
 signoff: decoder cosim layout
-	status=0; signoff run $(CONFIG) || status=1; signoff run $(ARRAY) || status=1; \
+	mkdir -p build; status=0; \
+	signoff run $(ARRAY) -j 2 > build/pa_array.signoff.log 2>&1 & array=$$!; \
+	signoff run $(CONFIG) || status=1; \
+	wait $$array || status=1; cat build/pa_array.signoff.log; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 clean:

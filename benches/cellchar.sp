@@ -16,9 +16,7 @@ Xdlo lo 0 vdd_bench 0 sg13g2_buf_2
 
 * small-signal probe on the summing node, held at its DC of 0 V
 Vprobe rf 0 dc 0 ac 1
-* plate estimate of the drawn MSB cell, as in pa_array_wires
-Cplate plate 0 8.5f
-Xcell rf plate lo lo en fl vcasn vcasp vpb vdd vdd2 0 pa_cell units=4
+Xcell rf plate lo lo en fl vcasn vcasp vpb vdd vdd2 0 pa_cell
 
 .control
 ac lin 1 2.44e9 2.44e9

@@ -4,6 +4,7 @@
 .include $ROOT/circuits/pa_array.spice
 .include $ROOT/circuits/pa_cell_b1.spice
 .include $ROOT/circuits/pa_cell_b0.spice
+.include $ROOT/benches/presets.inc
 
 * supplies; the enable buffers have their own so that vdd carries only the core
 Vvdd vdd 0 {vdd}

@@ -80,6 +80,7 @@ def stress_deck():
 .include $ROOT/circuits/pa_array.spice
 .include $ROOT/circuits/pa_cell_b1.spice
 .include $ROOT/circuits/pa_cell_b0.spice
+.include $ROOT/benches/presets.inc
 
 Vvdd vdd 0 {{vdd}}
 Vvdd2 vdd2 0 {{vdd2}}
@@ -112,6 +113,16 @@ rusage time
 """
 
 
+def presets():
+    """Every cell's two level-shifter latches OFF, by their names in the array at the deck's top."""
+    cells = [f"xdut.xm{side}{index}" for side in "pn" for index in range(15)]
+    cells += [f"xdut.xb{side}{bit}.x0" for side in "pn" for bit in (1, 0)]
+    lines = [f".ic v({cell}.h)={{vdd}} v({cell}.hb)={{vdd2}} v({cell}.q)={{vdd2}} v({cell}.qb)={{vdd}}" for cell in cells]
+    return f"""* PAUFLO presets: the level shifters of every cell start OFF, as the power-up bias leaves them under reset
+{GENERATED}* A DC solution alone leaves each latch midway, and the extracted array has no initial state of its own.
+""" + "\n".join(lines) + "\n"
+
+
 def powerup_deck():
     ports, devices = subckt_devices(CELL, "pa_cell")
     connections = {port: port for port in ports}
@@ -129,7 +140,7 @@ Xden en 0 vdd 0 sg13g2_buf_2
 Xdfl fl 0 vdd 0 sg13g2_buf_2
 Rrf rf 0 50
 Crf rf 0 0.9p
-Xcell rf plate lo_an lo_ap en fl vcasn vcasp vpb vdd vdd2 0 pa_cell units=4 preset=0
+Xcell rf plate lo_an lo_ap en fl vcasn vcasp vpb vdd vdd2 0 pa_cell
 
 .tran 50p 120n
 .control
@@ -147,3 +158,4 @@ rusage time
 if __name__ == "__main__":
     Path("benches/stress.sp").write_text(stress_deck())
     Path("benches/powerup.sp").write_text(powerup_deck())
+    Path("benches/presets.inc").write_text(presets())

@@ -29,7 +29,8 @@ Xdfl fl fl_i vdd_bench 0 sg13g2_buf_2
 * the summing node as the other cells hold it: DC to ground through the balun, 0.9 pF of array
 Rrf rf 0 50
 Crf rf 0 0.9p
-Xcell rf plate lo_an lo_ap en fl vcasn vcasp vpb vdd vdd2 0 pa_cell units=4
+Xcell rf plate lo_an lo_ap en fl vcasn vcasp vpb vdd vdd2 0 pa_cell
+.ic v(xcell.h)={vdd} v(xcell.hb)={vdd2} v(xcell.q)={vdd2} v(xcell.qb)={vdd}
 
 .tran 5p 40n
 .control

@@ -1,9 +1,10 @@
 * PAUFLO top fixture: supplies, bench LO, clock and reset, co-simulated decoder, balun and 50 ohm load
 * A deck sets trst and adds the sources of clk (at clk_s), code, mode and fcount (through rin) and the analysis
-.include $ROOT/circuits/pa_core.spice
+.include $ROOT/circuits/pa_array_wires.spice
 .include $ROOT/circuits/pa_array.spice
 .include $ROOT/circuits/pa_cell_b1.spice
 .include $ROOT/circuits/pa_cell_b0.spice
+.include $ROOT/benches/presets.inc
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .param tedge=30p rin=200
 
@@ -99,8 +100,11 @@ Xout_fl_m_0 fl_m_0 fl_m_0_q vdd 0 sg13g2_buf_2
 Xout_fl_b_1 fl_b_1 fl_b_1_q vdd 0 sg13g2_buf_2
 Xout_fl_b_0 fl_b_0 fl_b_0_q vdd 0 sg13g2_buf_2
 
-* Core, driven by the decoder's enables
-Xcore lo_p lo_n rf_p rf_n en_m_14 en_m_13 en_m_12 en_m_11 en_m_10 en_m_9 en_m_8 en_m_7 en_m_6 en_m_5 en_m_4 en_m_3 en_m_2 en_m_1 en_m_0
-+ fl_m_14 fl_m_13 fl_m_12 fl_m_11 fl_m_10 fl_m_9 fl_m_8 fl_m_7 fl_m_6 fl_m_5 fl_m_4 fl_m_3 fl_m_2 fl_m_1 fl_m_0 en_b_1 en_b_0 fl_b_1 fl_b_0 vdd vdd2 0 pa_core
+* pa_core's blocks, driven by the decoder's enables, with the array at the top as xdut so that the presets
+* reach its cells in the extracted netlist too
+Xlodrv lo_p lo_n lo_an lo_ap lo_bn lo_bp vdd 0 pa_lodrv
+Xbias vcasn vcasp vpb vdd2 0 pa_bias
+Xdut rf_p rf_n lo_an lo_ap lo_bn lo_bp en_m_14 en_m_13 en_m_12 en_m_11 en_m_10 en_m_9 en_m_8 en_m_7 en_m_6 en_m_5 en_m_4 en_m_3 en_m_2 en_m_1 en_m_0 fl_m_14 fl_m_13 fl_m_12 fl_m_11 fl_m_10 fl_m_9 fl_m_8 fl_m_7 fl_m_6 fl_m_5 fl_m_4 fl_m_3 fl_m_2 fl_m_1 fl_m_0 en_b_1 en_b_0 fl_b_1 fl_b_0 vcasn vcasp vpb vdd vdd2 0 pa_array
+Xwires rf_p rf_n lo_an lo_ap lo_bn lo_bp xdut.pl_mp0 xdut.pl_mp1 xdut.pl_mp2 xdut.pl_mp3 xdut.pl_mp4 xdut.pl_mp5 xdut.pl_mp6 xdut.pl_mp7 xdut.pl_mp8 xdut.pl_mp9 xdut.pl_mp10 xdut.pl_mp11 xdut.pl_mp12 xdut.pl_mp13 xdut.pl_mp14 xdut.pl_bp1 xdut.pl_bp0 xdut.pl_mn0 xdut.pl_mn1 xdut.pl_mn2 xdut.pl_mn3 xdut.pl_mn4 xdut.pl_mn5 xdut.pl_mn6 xdut.pl_mn7 xdut.pl_mn8 xdut.pl_mn9 xdut.pl_mn10 xdut.pl_mn11 xdut.pl_mn12 xdut.pl_mn13 xdut.pl_mn14 xdut.pl_bn1 xdut.pl_bn0 0 pa_array_wires
 Xbalun rf_p rf_n out 0 balun
 Rload out 0 50

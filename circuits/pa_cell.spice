@@ -1,19 +1,19 @@
 * PAUFLO unit cell: cascode inverter on vdd2 switching one cap_cmim, with ON, OFF, FLOAT and PRE
 * units scales the switch path (4 for an MSB cell, 2 for b1, 1 for b0) so every cell has the same R*C
-.subckt pa_cell rf plate lon lop en fl vcasn vcasp vpb vdd vdd2 vss units=4 preset=1
+.subckt pa_cell rf plate lon lop en fl vcasn vcasp vpb vdd vdd2 vss units=4
 
 * state decode
 Xen_n enb en vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 Xen_p enb en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-Xon_n1 on enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-Xon_n2 on fl vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-Xon_p1 on_m enb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
-Xon_p2 on fl on_m vdd sg13_lv_pmos w=4u l=0.13u ng=1
-Xonb_n onb on vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-Xonb_p onb on vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+Xon_n1 on enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+Xon_n2 on fl vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+Xon_p1 on_m enb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
+Xon_p2 on fl on_m vdd sg13_lv_pmos w=6u l=0.13u ng=2
+Xonb_n onb on vss vss sg13_lv_nmos w=3u l=0.13u ng=1
+Xonb_p onb on vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
 * on drives the AOIs, so a separate copy kicks the level shifter with a fast edge
-Xon2_n on2 onb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-Xon2_p on2 onb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+Xon2_n on2 onb vss vss sg13_lv_nmos w=3u l=0.13u ng=1
+Xon2_p on2 onb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
 Xpreb_n1 preb en pre_m vss sg13_lv_nmos w=2u l=0.13u ng=1
 Xpreb_n2 pre_m fl vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 Xpreb_p1 preb en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
@@ -31,10 +31,10 @@ Xholdb_n2 holdb off vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 Xholdb_p1 hold_m pre vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 Xholdb_p2 holdb off hold_m vdd sg13_lv_pmos w=4u l=0.13u ng=1
 * the NOR's rising edge is slow at ss, so two inverters drive the level shifter's kicks
-Xhold_n hold holdb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-Xhold_p hold holdb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-Xholdb2_n holdb2 hold vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-Xholdb2_p holdb2 hold vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+Xhold_n hold holdb vss vss sg13_lv_nmos w=3u l=0.13u ng=1
+Xhold_p hold holdb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
+Xholdb2_n holdb2 hold vss vss sg13_lv_nmos w=3u l=0.13u ng=1
+Xholdb2_p holdb2 hold vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
 
 * fl through two inverters, so that N1 turns off only after the PRE clamp on its midpoint is on
 * The second inverter is strong because it holds the AOI21's series PMOS gate against the LO's kick.
@@ -97,34 +97,29 @@ XSvpb f hb vpb vdd2 sg13_lv_pmos w=4u l=0.13u ng=2
 XSvdd2 f h vdd2 vdd2 sg13_lv_pmos w=1u l=0.13u ng=1
 
 * level shifter for on, latch between vdd and vdd2 kicked through two small MIMs
-* The latch is narrow so that the kick, about 0.8 V through 38 fF, wins before it regenerates
+* The latch is narrow so that the kick wins before it regenerates. Each kick capacitor is 96 fF against
+* about 20 fF of drawn wiring on a latch node, which left 38 fF unable to flip the extracted latch back.
 * Its NMOS sit in an isolated p-well tied to vdd, so no gate sees more than vdd
 Xlh_p h hb vdd2 vdd2 sg13_lv_pmos w=0.5u l=0.13u ng=1
 Xlh_n h hb vdd vdd sg13_lv_nmos w=0.5u l=0.13u ng=1
 Xlhb_p hb h vdd2 vdd2 sg13_lv_pmos w=0.5u l=0.13u ng=1
 Xlhb_n hb h vdd vdd sg13_lv_nmos w=0.5u l=0.13u ng=1
-XKh h on2 cap_cmim w=5u l=5u
-XKhb hb onb cap_cmim w=5u l=5u
+XKh h on2 cap_cmim w=8u l=8u
+XKhb hb onb cap_cmim w=8u l=8u
 
 * level shifter for hold
 Xlq_p q qb vdd2 vdd2 sg13_lv_pmos w=0.5u l=0.13u ng=1
 Xlq_n q qb vdd vdd sg13_lv_nmos w=0.5u l=0.13u ng=1
 Xlqb_p qb q vdd2 vdd2 sg13_lv_pmos w=0.5u l=0.13u ng=1
 Xlqb_n qb q vdd vdd sg13_lv_nmos w=0.5u l=0.13u ng=1
-XKq q hold cap_cmim w=5u l=5u
-XKqb qb holdb2 cap_cmim w=5u l=5u
+XKq q hold cap_cmim w=8u l=8u
+XKqb qb holdb2 cap_cmim w=8u l=8u
 
 * power-up bias: h and qb follow vdd and their complements vdd2, so both latches come up in the OFF state
 XBh h vdd cap_cmim w=2.5u l=2.5u
 XBhb vdd2 hb cap_cmim w=2.5u l=2.5u
 XBq vdd2 q cap_cmim w=2.5u l=2.5u
 XBqb qb vdd cap_cmim w=2.5u l=2.5u
-
-* Both latches start in the OFF state, as at power-up under reset, because a DC solution alone lands them
-* midway. A power-up run sets preset=0 and lets the ramp decide.
-.if (preset == 1)
-.ic v(h)={vdd} v(hb)={vdd2} v(q)={vdd2} v(qb)={vdd}
-.endif
 
 * PRE: both cascode midpoints to vdd, which clamps the plate between about 0.7 V and 1.7 V
 * P2's midpoint also stays at vdd in OFF, so P2 sees vdd rather than vcasp + Vth with the plate at 0

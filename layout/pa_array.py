@@ -30,6 +30,10 @@ QUIET = 3000
 # two LO phases and between en and fl, which otherwise couple by about 440 fF and 75 fF along an MSB row.
 LANES = ["lon", "vss", "lop", "vdd", "vcasn", "vcasp", "vpb", "en", "vdd2", "fl"]
 CROSSING = ["en", "fl"]
+
+# The level shifters' latch nodes keep an empty track on either side. Packed next to the kick lines they
+# took 14 fF from the other latch's kick, and the extracted latches then missed their kick.
+LATCHES = ["h", "hb", "q", "qb"]
 OUTER = [net for net in LANES if net not in CROSSING]
 
 
@@ -53,6 +57,15 @@ def devices(path, name, units):
         values = {key: number(value, units) * (1 if key in ("ng", "m") else 1e6) for key, value in re.findall(r"(\w+)=(\S+)", line)}
         found.append((words[0][1:], words[1:-1], words[-1], values))
     return found
+
+
+def units_of(name):
+    """A cell's scale: the default of pa_cell's units, or the value that a binary cell's file passes."""
+    if name == "pa_cell":
+        text = (ROOT / "circuits" / "pa_cell.spice").read_text()
+        return int(re.search(r"^\.subckt\s+pa_cell\b.*\bunits=(\d+)", text, re.M | re.I)[1])
+    text = (ROOT / "circuits" / f"{name}.spice").read_text()
+    return int(re.search(r"^X.*\bpa_cell\s+units=(\d+)", text, re.M)[1])
 
 
 # Parts: shapes, PCells and pins in their own frame, pins on the channel side (+y)
@@ -398,11 +411,13 @@ def draw_cell(layout, name, units):
     for net, (low, high) in sorted(spans_of.items(), key=lambda item: item[1]):
         if net in tracks:
             continue
-        lane = next((index for index, end in enumerate(ends) if end + 2 * TRACK < low), None)
-        if lane is None:
-            lane = len(ends)
-            ends.append(0)
-        ends[lane] = high
+        reach = 1 if net in LATCHES else 0
+        ends += [0] * (reach + 1)
+        lane = next(index for index in range(len(LANES) + reach, len(ends))
+                    if all(end + 2 * TRACK < low for end in ends[index - reach:index + reach + 1]))
+        ends[lane - reach:lane + reach + 1] = [high] * (2 * reach + 1)
+        while ends and ends[-1] == 0:
+            ends.pop()
         tracks[net] = lane
     track_y = {net: 1000 + TRACK * lane + TRACK // 2 for net, lane in tracks.items()}
     ceiling = 2000 + TRACK * len(ends)
@@ -643,7 +658,7 @@ def main():
         sys.exit("the kit's PCell library SG13_dev is not loaded: run under klayout -zz -r with KLAYOUT_PATH set")
     layout.dbu = 0.001
     OUT.mkdir(parents=True, exist_ok=True)
-    cells = {name: draw_cell(layout, name, units) for name, units in (("pa_cell", 4), ("pa_cell_b1", 2), ("pa_cell_b0", 1))}
+    cells = {name: draw_cell(layout, name, units_of(name)) for name in ("pa_cell", "pa_cell_b1", "pa_cell_b0")}
     array = draw_array(layout, cells)
     for cell in [*(drawn.cell for drawn in cells.values()), array]:
         cell.write(str(OUT / f"{cell.name}.gds"))

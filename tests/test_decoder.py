@@ -450,7 +450,7 @@ def test_cosim_in_ngspice(rtl, tmp_path):
         subprocess.run(["make", "cosim"], check=True, cwd=REPO, capture_output=True)
 
     fixture = FIXTURE.read_text()
-    section = fixture[fixture.index("* amplitude clock"):fixture.index("* Core")]
+    section = fixture[fixture.index("* amplitude clock"):fixture.index("* pa_core's blocks")]
     section = section.replace("$ROOT", str(REPO))
 
     # Float code 40 under reset with clk running, then PRE, FLOAT, ground mode and float mode again
