@@ -11,7 +11,8 @@ Xon_p1 on_m enb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
 Xon_p2 on fl on_m vdd sg13_lv_pmos w=6u l=0.13u ng=2
 Xonb_n onb on vss vss sg13_lv_nmos w=3u l=0.13u ng=1
 Xonb_p onb on vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
-* on drives the AOIs, so a separate copy kicks the level shifter with a fast edge
+* on drives the AOIs, so a separate copy kicks the level shifter. onb and on2 each drive a 96 fF kick MIM
+* and its wiring in about 100 ps, so that the kick lands before the latch can restore.
 Xon2_n on2 onb vss vss sg13_lv_nmos w=3u l=0.13u ng=1
 Xon2_p on2 onb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
 Xpreb_n1 preb en pre_m vss sg13_lv_nmos w=2u l=0.13u ng=1
@@ -30,7 +31,7 @@ Xholdb_n1 holdb pre vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 Xholdb_n2 holdb off vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 Xholdb_p1 hold_m pre vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 Xholdb_p2 holdb off hold_m vdd sg13_lv_pmos w=4u l=0.13u ng=1
-* the NOR's rising edge is slow at ss, so two inverters drive the level shifter's kicks
+* the NOR's rising edge is slow at ss, so two inverters, as strong as onb and on2, drive the kicks
 Xhold_n hold holdb vss vss sg13_lv_nmos w=3u l=0.13u ng=1
 Xhold_p hold holdb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
 Xholdb2_n holdb2 hold vss vss sg13_lv_nmos w=3u l=0.13u ng=1

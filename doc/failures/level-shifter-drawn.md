@@ -15,11 +15,17 @@ The schematic benches could not see this, because neither the wiring nor the cou
 **Fix:**
 - Each latch node gets an empty channel track on either side, which brings the worst coupling to
   another net's kick line down to 5.2 fF. The MSB cell grows from 52.7 um to 58.1 um in height.
-- The kick capacitors grow to 8 x 8 um (96 fF), so the kick again dominates the node.
+- The kick capacitors grow to 8 x 8 um (96 fF), so the kick again dominates the node. On the old
+  1/2 um inverters the kick edges then took about 0.5 ns, the latch restored during them, and 3 of 5
+  mismatch samples left the on latch midway at the end of PRE. onb, on2, hold and holdb2 are now
+  3/6 um inverters (edges of about 100 ps), and the NAND that makes on is twice as wide. Wider
+  latch devices (1 um) regenerate faster but fight the kick, which then left 0.14 V instead of
+  0.39 V across the latch, so the latch stays at 0.5 um.
 - pauflo's cell benches (cellchar, cellstates, idle, powerup) now run the extracted MSB cell, so
   the mismatch row mismatch_states judges the drawn latch.
 - The latch presets moved from pa_cell into the benches (benches/presets.inc for the array), since
   the extracted netlist has no initial state of its own and a DC solution leaves a latch midway.
 
-With both changes cellstates on the extracted cell at tt gave 0 wrong states (working tree on top of
-0b8c1a7, `signoff sim` with the cell's layout key).
+With these changes cellstates on the extracted cell gave 0 wrong states in each of its 5 mismatch
+samples at tt and at nominal at ss_hot, ss_cold and ff_cold (`signoff sim` of commit 9526376's
+circuits with the cell's layout key).
