@@ -50,40 +50,42 @@ Xfld_p fld fld1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 * The two paths are sized for about equal delay, so the skew of pa_lodrv's phases sets the dead time.
 * The drawn gn and gp carry 28 fF to 50 fF of wiring in every cell, so each stage scales with units plus
 * a constant for the wiring rather than with units alone, and b1 and b0 switch with the MSB cell. An MSB
-* cell keeps its AOI21 and its LO load. The larger AOI21s of b1 and b0 add about 14 fF of gate to lon and
-* 19 fF to lop on each side. One-cell runs of the extracted cells on pa_lodrv with the drawn LO load give
-* dead times of at least 8.6 ps at tt, 4.2 ps at ff_cold and 51 ps at ss_hot, and put b1's and b0's gn and
-* gp edges within 5 ps of the MSB cell's at tt.
+* cell keeps its N1 path and its LO load. The larger AOI21s of b1 and b0 add about 14 fF of gate to lon
+* and 19 fF to lop on each side. Only P1's path is skewed, towards an early turn-off, because at ss_hot
+* N1's gate pulse is the shorter one and barely reaches vdd. One-cell runs of the extracted cells on
+* pa_lodrv with the drawn LO load give dead times of at least 4.8 ps at tt, 1.6 ps at ff_cold and 23 ps
+* at ss_hot.
 * N1 path: gn = not((on and lon) or fl)
-* AOI21, the LO input as before in an MSB cell
+* AOI21, as before in an MSB cell
 Xgn_na gn0 on gn_m vss sg13_lv_nmos w={0.25u*(units+12)} l=0.13u ng=1
 Xgn_nb gn_m lon vss vss sg13_lv_nmos w={0.25u*(units+12)} l=0.13u ng=1
 Xgn_nf gn0 fld vss vss sg13_lv_nmos w={0.25u*units} l=0.13u ng=1
 Xgn_pa gn_u on vdd vdd sg13_lv_pmos w={1u*units} l=0.13u ng=1
 Xgn_pb gn_u lon vdd vdd sg13_lv_pmos w={0.5u*(units+12)} l=0.13u ng=1
 Xgn_pf gn0 fld gn_u vdd sg13_lv_pmos w={0.5u*(units+12)} l=0.13u ng=1
-* middle stage, PMOS strong for N1's turn-off
+* middle stage, as before in an MSB cell
 Xgn_n1 gn1 gn0 vss vss sg13_lv_nmos w={0.1u*(units+20)} l=0.13u ng=1
-Xgn_p1 gn1 gn0 vdd vdd sg13_lv_pmos w={0.4u*(units+14)} l=0.13u ng=1
-* last stage for N1's gate (6 fF a unit) and gn's wiring, NMOS strong for N1's turn-off
-Xgn_n2 gn gn1 vss vss sg13_lv_nmos w={0.25u*(units+20)} l=0.13u ng=2
-Xgn_p2 gn gn1 vdd vdd sg13_lv_pmos w={1.28u*(units+6)} l=0.13u ng={units+6}
+Xgn_p1 gn1 gn0 vdd vdd sg13_lv_pmos w={0.3u*(units+16)} l=0.13u ng=1
+* last stage for N1's gate (6 fF a unit) and gn's wiring, as before in an MSB cell
+Xgn_n2 gn gn1 vss vss sg13_lv_nmos w={0.4u*(units+8)} l=0.13u ng=1
+Xgn_p2 gn gn1 vdd vdd sg13_lv_pmos w={1.28u*(units+6)} l=0.13u ng=1
 
 * P1 path, the same AOI21 with its third input grounded: gp = not(on and lop)
-* AOI21, the LO input as before in an MSB cell
+* AOI21, as before in an MSB cell
 Xgp_na gp0 on gp_m vss sg13_lv_nmos w={0.25u*(units+12)} l=0.13u ng=1
 Xgp_nb gp_m lop vss vss sg13_lv_nmos w={0.25u*(units+12)} l=0.13u ng=1
 Xgp_nf gp0 vss vss vss sg13_lv_nmos w={0.25u*units} l=0.13u ng=1
 Xgp_pa gp_u on vdd vdd sg13_lv_pmos w={1u*units} l=0.13u ng=1
 Xgp_pb gp_u lop vdd vdd sg13_lv_pmos w={0.75u*(units+12)} l=0.13u ng=1
 Xgp_pf gp0 vss gp_u vdd sg13_lv_pmos w={0.25u*(units+12)} l=0.13u ng=1
-* middle stage, NMOS strong for P1's turn-off
+* middle stage, NMOS strong for P1's turn-off and PMOS weak to delay its turn-on
 Xgp_n1 gp1 gp0 vss vss sg13_lv_nmos w={0.4u*(units+8)} l=0.13u ng=1
-Xgp_p1 gp1 gp0 vdd vdd sg13_lv_pmos w={0.65u*(units+7)} l=0.13u ng=1
+Xgp_p1 gp1 gp0 vdd vdd sg13_lv_pmos w={0.7u*(units+5)} l=0.13u ng=1
 * last stage for P1's gate through the coupling capacitor (about 15 fF a unit) and gp's wiring, PMOS
 * strong for P1's turn-off
-* The NMOS scales nearly with units, so P1 turns on later in b1 and b0. Their coupled gates swing up
-* to 50 mV lower, which would otherwise turn P1 on up to 5 ps earlier than in an MSB cell.
+* The NMOS here and the PMOS of the middle stage scale nearly with units, so P1 turns on later in b1
+* and b0. Their coupled gates swing up to 50 mV lower and would otherwise turn P1 on up to 5 ps earlier
+* than in an MSB cell.
 Xgp_n2 gp gp1 vss vss sg13_lv_nmos w={1.8u*(units+1)} l=0.13u ng={units+1}
 Xgp_p2 gp gp1 vdd vdd sg13_lv_pmos w={2.56u*(units+6)} l=0.13u ng={units+6}
 
