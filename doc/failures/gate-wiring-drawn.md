@@ -13,37 +13,53 @@ nearly the same in an MSB cell, b1 and b0. A one-cell run of the three extracted
 | b0 | 244.9 | 244.2 | -14.7 | -5.9 | 4.8 |
 
 **Cause:** every driver stage scaled with units (4, 2 and 1), so b0's drivers saw five to six times
-the load that they were sized for, and even the MSB cell's P1 path lagged by 6 ps more than N1's.
+the load that they were sized for, and the MSB cell's P1 path lagged N1's by 6 ps.
 
-**Fix:** each stage now scales with units plus a constant for its wiring (circuits/pa_cell.spice), and
-each driver's turn-off edge is the stronger one. The AOI21s of the binary cells grow 1.75 and 3.25 times,
-which adds about 14 fF of gate to each N1 phase and 19 fF to each P1 phase of pa_lodrv. In b1 and b0,
-P1's turn-on comes a little later than in the MSB cell, because their coupled gates swing up to 50 mV
-lower and would turn P1 on up to 5 ps early.
+**First fix, withdrawn:** every stage scaled with units plus a constant for its wiring, with both
+drivers' turn-off edges made stronger (commit 14aa192). The one-cell runs met every aim, and fullscale on
+the extracted array gave 12.62 dBm and 44.9% at tt and 14.09 dBm at ff_cold with no overlap. At ss_hot
+it gave -2.76 dBm against 8.75 dBm for commit 0b8c1a7 on the same extracted array. N1's gate pulse
+reached only 0.79 V there, because at ss_hot N1's turn-on runs through the AOI21's series PMOS and comes
+about 110 ps after its turn-off, and the stronger turn-off narrowed the pulse further. The one-cell runs
+had shown the same runt (0.77 V) without flagging it.
+
+**Fix:** each stage still scales with units plus a constant for its wiring, so b1 and b0 switch with
+the MSB cell, but the MSB cell keeps its N1 path and its AOI21s, and only P1's path is skewed, towards
+an early turn-off (circuits/pa_cell.spice). The AOI21s of b1 and b0 grow 1.75 and 3.25 times, which adds
+about 14 fF of gate to each N1 phase of pa_lodrv and 19 fF to each P1 phase. In b1 and b0, P1 turns on a
+little later than in the MSB cell, because their coupled gates swing up to 50 mV lower and would turn P1
+on early. b0's gp edges then sit 6 ps to 8 ps from the MSB cell's at tt, because aligning them would
+leave b0 no dead time at ff_cold.
 
 The one-cell deck places the extracted MSB cell, b1 and b0 at its top, driven by pa_lodrv from the
 50 ohm bench LO with 30 ps edges. Each LO phase carries the drawn tree (160 fF and 180 fF to vss, 20 fF
-between the phases) and the AOI inputs of the 14 MSB cells that are not in the deck. Each summing node goes to vss
-through 800 ohm per LSB. Delays run from the LO phase at the cells' pins to gn's and gp's 50% crossing,
-and a switch conducts while its drive exceeds 0.3 V, as in fullscale. With the final sizes, from
-`signoff sim` of the deck on the extracted cells at each corner (working tree before the commit that
-adds this note):
+between the phases) and the AOI inputs of the 14 MSB cells that are not in the deck. Each summing node
+goes to vss through 800 ohm per LSB. Delays run from the LO phase at the cells' pins to gn's and gp's
+50% crossing, and a switch conducts while its drive exceeds 0.3 V, as in fullscale. With the final sizes
+(commit 97af5c0), `signoff sim` of the deck on the extracted cells gives:
 
-| Corner | Least dead time, MSB | Least dead time, b1 | Least dead time, b0 | Largest edge offset from the MSB cell, b1 and b0 |
-|---|---|---|---|---|
-| tt | 8.6 ps | 10.6 ps | 9.5 ps | 5.0 ps (b0, gp falling) |
-| ss_hot | 51.2 ps | 52.1 ps | 55.4 ps | 13.4 ps (b0, gp falling) |
-| ff_cold | 4.3 ps | 6.1 ps | 4.2 ps | 3.5 ps (b0, gp rising) |
+| Corner | Least dead time, MSB | b1 | b0 | Largest edge offset from the MSB cell | N1 gate peak, MSB |
+|---|---|---|---|---|---|
+| tt | 4.8 ps | 6.8 ps | 5.4 ps | 8.3 ps (b0, gp falling), gn within 0.4 ps | 1.24 V |
+| ss_hot | 40.1 ps | 33.8 ps | 23.3 ps | 19.6 ps (b0, gp falling) | 0.97 V |
+| ff_cold | 1.7 ps | 3.3 ps | 1.6 ps | 5.3 ps (b0, gp falling) | 1.36 V |
 
-No cell overlaps at any of the three corners. The thinnest edge is P1's turn-off to N1's turn-on in
-the MSB cell at ff_cold and N1's turn-off to P1's turn-on in b0 there.
+Fullscale on the extracted array (a configuration under build/ that adds pa_array's layout to
+signoff/pauflo.toml) at tt gives 12.60 dBm and 44.7% with no overlap in MSB cell 7, against 12.27 dBm and
+41.2% on commit e2cda1e, and at ff_cold 14.03 dBm and 41.0% with no overlap. At ss_hot the run does not settle (the cycle amplitude still varies by 0.97%),
+and the load swings 1.63 V peak to peak against 1.84 V for commit 0b8c1a7, about 1.1 dB less, because P1's
+earlier turn-off shortens its on time there. The thin dead time at ff_cold and the loss at ss_hot come
+from the same trade in the cell, and pa_lodrv's skew is the better place to make it. The schematic with
+the drawn wire loads (signoff/pauflo.toml) gives 12.68 dBm and 43.2% at tt with no overlap, against
+12.74 dBm and 41.7% in the CI run on commit e4eb853.
 
 **Also seen:** the `on` latch of the extracted cells stayed OFF in this deck when en rose at 0.3 ns
-through a kit buffer (0b8c1a7, tt). The kick moved h and hb by about 0.3 V, and the latch then
-restored. P1's bias resistor stayed on vdd2, and the coupled gate drifted up to 0.5 V above vdd2. The deck
-therefore starts both latches in the ON state. The schematic cell flips in the same deck, and the
-extracted cells with the new driver sizes still do not (`signoff sim` of the deck with en ramped, at tt).
-In the extracted MSB cell h and hb carry about 30 fF and 37 fF of wiring against the 38 fF kick
-capacitors, hb couples 13.7 fF to on2 and h 13.9 fF to holdb2, and onb and on2 carry 61 fF and 55 fF
-from their 1 um inverters, whose edges take about 0.5 ns there. This is left open. The level shifter
-and its layout must change, and the driver sizes do not bear on it.
+through a kit buffer (0b8c1a7, tt, latches started OFF). The kick moved h and hb by about 0.3 V, and
+the latch then restored. P1's bias resistor stayed on vdd2, and the coupled gate drifted up to 0.5 V
+above vdd2. The schematic cell flips in the same deck, and the extracted cells with resized drivers
+(14aa192) still do not. The deck therefore starts both latches in the ON state. In the extracted MSB cell
+h and hb carry about 30 fF and 37 fF of wiring against the 38 fF kick capacitors, hb couples 13.7 fF to
+on2 and h 13.9 fF to holdb2, and onb and on2 carry 61 fF and 55 fF from their 1 um inverters, whose edges
+take about 0.5 ns there. The extracted netlists also lose the schematic's preset of both latches, so
+the array benches on the extracted array start them midway, where the weak kick still tips them. This is
+left open, because the level shifter and its layout must change.
