@@ -51,7 +51,11 @@ and the load swings 1.63 V peak to peak against 1.84 V for commit 0b8c1a7, about
 earlier turn-off shortens its on time there. The thin dead time at ff_cold and the loss at ss_hot come
 from the same trade in the cell, and pa_lodrv's skew is the better place to make it. The schematic with
 the drawn wire loads (signoff/pauflo.toml) gives 12.68 dBm and 43.2% at tt with no overlap, against
-12.74 dBm and 41.7% in the CI run on commit e4eb853.
+12.74 dBm and 41.7% in the CI run on commit e4eb853. At ss_hot the schematic does not settle either
+(3.5%). Its load swings 1.70 V peak to peak at 9 ns and is still rising, against 9.76 dBm (about 1.95 V)
+on e4eb853. P1's coupled gate swings only 1.28 V to 2.12 V there. This is unmet: fullscale at ss_hot
+fails to measure until P1's skew moves into pa_lodrv or is given back in the MSB cell, which costs the
+dead time at ff_cold.
 
 **Also seen:** the `on` latch of the extracted cells stayed OFF in this deck when en rose at 0.3 ns
 through a kit buffer (0b8c1a7, tt, latches started OFF). The kick moved h and hb by about 0.3 V, and
