@@ -1,6 +1,7 @@
 PAUFLO band: code 63 in ground mode at 2.2, 2.44 and 2.7 GHz
 .param f0=2.2e9 code=63 fset=0
-* Each run holds 8 whole LO cycles after the output settles, from 2.7, 2.0 and 3.3 ns at 2.2, 2.44 and 2.7 GHz
+* Each run holds 8 whole LO cycles after the drawn array's rail current settles, from 3.6, 3.3 and 3.3 ns at
+* 2.2, 2.44 and 2.7 GHz
 .include $ROOT/benches/core_fixture.inc
 
 .control
@@ -8,13 +9,13 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 
-tran 5p 6.37n
+tran 5p 7.28n
 wrdata band_2200.txt v(out) v(vdd2) i(vvdd2) v(vdd) i(vvdd)
 rusage time
 
 alterparam f0=2.44e9
 reset
-tran 5p 5.33n
+tran 5p 6.56n
 wrdata band_2440.txt v(out) v(vdd2) i(vvdd2) v(vdd) i(vvdd)
 rusage time
 

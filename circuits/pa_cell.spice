@@ -48,33 +48,46 @@ Xfld_p fld fld1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 * N1 and P1 take separate LO phases (lon, lop), made once a side by pa_lodrv, whose non-overlap sets
 * the dead time. We tried an interlock in each cell that sensed gn and gp first, but it put two more
 * gate delays into every dead time (P1 conducted under 10% of the cycle at ss_hot in a one-cell run).
-* The two paths are sized for about equal delay, so the skew of pa_lodrv's phases sets the dead time
-* (one-cell runs: about 7 ps at ff_cold, 14 ps at tt and 55 ps to 60 ps at ss_hot at each edge).
+* The two paths are sized for about equal delay, so the skew of pa_lodrv's phases sets the dead time.
+* The drawn gn and gp carry 28 fF to 50 fF of wiring in every cell, so each stage scales with units plus
+* a constant for the wiring rather than with units alone, and b1 and b0 switch with the MSB cell. An MSB
+* cell keeps its drivers and its LO load. The larger AOI21s of b1 and b0 add about 14 fF of gate to lon
+* and 19 fF to lop on each side. Skewing P1's path towards an early turn-off cleared a 1.8 ps overlap at
+* ff_cold but shortened P1's gate pulse at ss_hot until the output fell by 1.1 dB, so the skew is left
+* to pa_lodrv's phases.
 * N1 path: gn = not((on and lon) or fl)
-Xgn_na gn0 on gn_m vss sg13_lv_nmos w={1u*units} l=0.13u ng=1
-Xgn_nb gn_m lon vss vss sg13_lv_nmos w={1u*units} l=0.13u ng=1
+* AOI21, as before in an MSB cell
+Xgn_na gn0 on gn_m vss sg13_lv_nmos w={0.25u*(units+12)} l=0.13u ng=1
+Xgn_nb gn_m lon vss vss sg13_lv_nmos w={0.25u*(units+12)} l=0.13u ng=1
 Xgn_nf gn0 fld vss vss sg13_lv_nmos w={0.25u*units} l=0.13u ng=1
 Xgn_pa gn_u on vdd vdd sg13_lv_pmos w={1u*units} l=0.13u ng=1
-Xgn_pb gn_u lon vdd vdd sg13_lv_pmos w={2u*units} l=0.13u ng=1
-Xgn_pf gn0 fld gn_u vdd sg13_lv_pmos w={2u*units} l=0.13u ng=1
-Xgn_n1 gn1 gn0 vss vss sg13_lv_nmos w={0.6u*units} l=0.13u ng=1
-Xgn_p1 gn1 gn0 vdd vdd sg13_lv_pmos w={1.5u*units} l=0.13u ng=1
-* last stage sized to 25 fF of N1 gate
-Xgn_n2 gn gn1 vss vss sg13_lv_nmos w={1.2u*units} l=0.13u ng=1
-Xgn_p2 gn gn1 vdd vdd sg13_lv_pmos w={3.2u*units} l=0.13u ng=1
+Xgn_pb gn_u lon vdd vdd sg13_lv_pmos w={0.5u*(units+12)} l=0.13u ng=1
+Xgn_pf gn0 fld gn_u vdd sg13_lv_pmos w={0.5u*(units+12)} l=0.13u ng=1
+* middle stage, as before in an MSB cell
+Xgn_n1 gn1 gn0 vss vss sg13_lv_nmos w={0.1u*(units+20)} l=0.13u ng=1
+Xgn_p1 gn1 gn0 vdd vdd sg13_lv_pmos w={0.3u*(units+16)} l=0.13u ng=1
+* last stage for N1's gate (6 fF a unit) and gn's wiring, as before in an MSB cell
+Xgn_n2 gn gn1 vss vss sg13_lv_nmos w={0.4u*(units+8)} l=0.13u ng=1
+Xgn_p2 gn gn1 vdd vdd sg13_lv_pmos w={1.28u*(units+6)} l=0.13u ng=1
 
 * P1 path, the same AOI21 with its third input grounded: gp = not(on and lop)
-Xgp_na gp0 on gp_m vss sg13_lv_nmos w={1u*units} l=0.13u ng=1
-Xgp_nb gp_m lop vss vss sg13_lv_nmos w={1u*units} l=0.13u ng=1
+* AOI21, as before in an MSB cell
+Xgp_na gp0 on gp_m vss sg13_lv_nmos w={0.25u*(units+12)} l=0.13u ng=1
+Xgp_nb gp_m lop vss vss sg13_lv_nmos w={0.25u*(units+12)} l=0.13u ng=1
 Xgp_nf gp0 vss vss vss sg13_lv_nmos w={0.25u*units} l=0.13u ng=1
 Xgp_pa gp_u on vdd vdd sg13_lv_pmos w={1u*units} l=0.13u ng=1
-Xgp_pb gp_u lop vdd vdd sg13_lv_pmos w={3u*units} l=0.13u ng=1
-Xgp_pf gp0 vss gp_u vdd sg13_lv_pmos w={1u*units} l=0.13u ng=1
-Xgp_n1 gp1 gp0 vss vss sg13_lv_nmos w={1u*units} l=0.13u ng=1
-Xgp_p1 gp1 gp0 vdd vdd sg13_lv_pmos w={1.75u*units} l=0.13u ng=1
-* last stage sized to about 60 fF of P1 gate through the coupling capacitor
-Xgp_n2 gp gp1 vss vss sg13_lv_nmos w={2.25u*units} l=0.13u ng={units}
-Xgp_p2 gp gp1 vdd vdd sg13_lv_pmos w={5.6u*units} l=0.13u ng={units}
+Xgp_pb gp_u lop vdd vdd sg13_lv_pmos w={0.75u*(units+12)} l=0.13u ng=1
+Xgp_pf gp0 vss gp_u vdd sg13_lv_pmos w={0.25u*(units+12)} l=0.13u ng=1
+* middle stage, as before in an MSB cell
+Xgp_n1 gp1 gp0 vss vss sg13_lv_nmos w={0.4u*(units+6)} l=0.13u ng=1
+Xgp_p1 gp1 gp0 vdd vdd sg13_lv_pmos w={0.7u*(units+6)} l=0.13u ng=1
+* last stage for P1's gate through the coupling capacitor (about 15 fF a unit) and gp's wiring, as before
+* in an MSB cell
+* The NMOS here and the PMOS of the middle stage scale nearly with units, so P1 turns on later in b1
+* and b0. Their coupled gates swing up to 50 mV lower and would otherwise turn P1 on up to 5 ps earlier
+* than in an MSB cell.
+Xgp_n2 gp gp1 vss vss sg13_lv_nmos w={1.8u*(units+1)} l=0.13u ng={units+1}
+Xgp_p2 gp gp1 vdd vdd sg13_lv_pmos w={2.24u*(units+6)} l=0.13u ng={units+6}
 
 * cascode inverter, about 120 ohm per MSB stack (7.6 ohm per side with every cell ON), so that
 * t stays near 4 at ss_hot with the 50 ohm side load
