@@ -23,39 +23,28 @@ reached only 0.79 V there, because at ss_hot N1's turn-on runs through the AOI21
 about 110 ps after its turn-off, and the stronger turn-off narrowed the pulse further. The one-cell runs
 had shown the same runt (0.77 V) without flagging it.
 
-**Fix:** each stage still scales with units plus a constant for its wiring, so b1 and b0 switch with
-the MSB cell, but the MSB cell keeps its N1 path and its AOI21s, and only P1's path is skewed, towards
-an early turn-off (circuits/pa_cell.spice). The AOI21s of b1 and b0 grow 1.75 and 3.25 times, which adds
-about 14 fF of gate to each N1 phase of pa_lodrv and 19 fF to each P1 phase. In b1 and b0, P1 turns on a
-little later than in the MSB cell, because their coupled gates swing up to 50 mV lower and would turn P1
-on early. b0's gp edges then sit 6 ps to 8 ps from the MSB cell's at tt, because aligning them would
-leave b0 no dead time at ff_cold.
+**Second fix, not kept:** each stage still scaled with units plus a constant for its wiring, the MSB
+cell kept its N1 path and its AOI21s, and only P1's path was skewed towards an early turn-off (commit
+97af5c0). The one-cell deck described below gave at least 4.8 ps of dead time at tt, 40 ps at ss_hot
+and 1.7 ps at ff_cold in every cell, and fullscale on the extracted array gave 12.60 dBm and 44.7% at
+tt and 14.03 dBm and 41.0% at ff_cold with no overlap. At ss_hot the run did not settle (the cycle
+amplitude still varied by 0.97%), and the load swung 1.63 V peak to peak against 1.84 V for commit
+0b8c1a7 on the same array, about 1.1 dB less, because P1's earlier turn-off shortens its on time
+there. The schematic with the drawn wire loads did not settle at ss_hot either (3.5%).
+
+**Fix:** every stage scales with units plus a constant for its wiring, so b1 and b0 switch with the
+MSB cell, and the MSB cell keeps all of its old drivers (circuits/pa_cell.spice). The AOI21s of b1
+and b0 grow 1.75 and 3.25 times, which adds about 14 fF of gate to each N1 phase of pa_lodrv and 19 fF
+to each P1 phase. The thin dead time at ff_cold and the loss at ss_hot come from the same trade in the
+cell, and pa_lodrv's skew is the better place to make it. With P1's path as before, the one-cell deck
+gave back the ss_hot pulse and left the MSB cell 1.8 ps of overlap (0.42% of the cycle) at ff_cold.
 
 The one-cell deck places the extracted MSB cell, b1 and b0 at its top, driven by pa_lodrv from the
 50 ohm bench LO with 30 ps edges. Each LO phase carries the drawn tree (160 fF and 180 fF to vss, 20 fF
 between the phases) and the AOI inputs of the 14 MSB cells that are not in the deck. Each summing node
 goes to vss through 800 ohm per LSB. Delays run from the LO phase at the cells' pins to gn's and gp's
-50% crossing, and a switch conducts while its drive exceeds 0.3 V, as in fullscale. With the final sizes
-(commit 97af5c0), `signoff sim` of the deck on the extracted cells gives:
-
-| Corner | Least dead time, MSB | b1 | b0 | Largest edge offset from the MSB cell | N1 gate peak, MSB |
-|---|---|---|---|---|---|
-| tt | 4.8 ps | 6.8 ps | 5.4 ps | 8.3 ps (b0, gp falling), gn within 0.4 ps | 1.24 V |
-| ss_hot | 40.1 ps | 33.8 ps | 23.3 ps | 19.6 ps (b0, gp falling) | 0.97 V |
-| ff_cold | 1.7 ps | 3.3 ps | 1.6 ps | 5.3 ps (b0, gp falling) | 1.36 V |
-
-Fullscale on the extracted array (a configuration under build/ that adds pa_array's layout to
-signoff/pauflo.toml) at tt gives 12.60 dBm and 44.7% with no overlap in MSB cell 7, against 12.27 dBm and
-41.2% on commit e2cda1e, and at ff_cold 14.03 dBm and 41.0% with no overlap. At ss_hot the run does not settle (the cycle amplitude still varies by 0.97%),
-and the load swings 1.63 V peak to peak against 1.84 V for commit 0b8c1a7, about 1.1 dB less, because P1's
-earlier turn-off shortens its on time there. The thin dead time at ff_cold and the loss at ss_hot come
-from the same trade in the cell, and pa_lodrv's skew is the better place to make it. The schematic with
-the drawn wire loads (signoff/pauflo.toml) gives 12.68 dBm and 43.2% at tt with no overlap, against
-12.74 dBm and 41.7% in the CI run on commit e4eb853. At ss_hot the schematic does not settle either
-(3.5%). Its load swings 1.70 V peak to peak at 9 ns and is still rising, against 9.76 dBm (about 1.95 V)
-on e4eb853. P1's coupled gate swings only 1.28 V to 2.12 V there. This is unmet: fullscale at ss_hot
-fails to measure until P1's skew moves into pa_lodrv or is given back in the MSB cell, which costs the
-dead time at ff_cold.
+50% crossing, and a switch conducts while its drive exceeds 0.3 V, as in fullscale. The deck is kept
+out of the product's benches, because it starts both latches in the ON state (below).
 
 **Also seen:** the `on` latch of the extracted cells stayed OFF in this deck when en rose at 0.3 ns
 through a kit buffer (0b8c1a7, tt, latches started OFF). The kick moved h and hb by about 0.3 V, and
@@ -65,5 +54,5 @@ above vdd2. The schematic cell flips in the same deck, and the extracted cells w
 h and hb carry about 30 fF and 37 fF of wiring against the 38 fF kick capacitors, hb couples 13.7 fF to
 on2 and h 13.9 fF to holdb2, and onb and on2 carry 61 fF and 55 fF from their 1 um inverters, whose edges
 take about 0.5 ns there. The extracted netlists also lose the schematic's preset of both latches, so
-the array benches on the extracted array start them midway, where the weak kick still tips them. This is
-left open, because the level shifter and its layout must change.
+the array benches on the extracted array start them midway, where the weak kick still tips them. The
+level shifter and its layout were then changed (doc/failures/level-shifter-drawn.md).
