@@ -42,8 +42,11 @@ benches of ``signoff/pauflo.toml``. A finding whose part is not built yet says s
      - The switch of P1's bias cannot be driven from the vdd domain without 2.6 V on an oxide
      - major
      - A level shifter per cell into the vdd to vdd2 domain: a latch whose NMOS sit in an isolated
-       p-well at vdd, flipped by two MIM kicks, with MIM bias so that it comes up OFF
-     - powerup bench (latch states after the ramp, device voltages); fullscale (P1 fully on)
+       p-well at vdd, flipped by two MIM kicks, with MIM bias so that it comes up OFF. On the drawn
+       cell the kicks are 96 fF with fast drivers and the latch nodes have quiet tracks, because the
+       first drawn latch never flipped back (doc/failures/level-shifter-drawn.md)
+     - powerup bench (latch states after the ramp, device voltages) and cellstates (mismatch_states),
+       both on the extracted cell; fullscale (P1 fully on)
    * - DR-5
      - The mode step does not cancel at code 32, and the trim rule picks no floating at all
      - blocker

@@ -39,6 +39,17 @@ to each P1 phase. The thin dead time at ff_cold and the loss at ss_hot come from
 cell, and pa_lodrv's skew is the better place to make it. With P1's path as before, the one-cell deck
 gave back the ss_hot pulse and left the MSB cell 1.8 ps of overlap (0.42% of the cycle) at ff_cold.
 
+**Third attempt, at pa_lodrv:** with these drivers, the taller array of the level-shifter fix (LO wiring
+209 fF and 232 fF a phase) and b1's and b0's larger AOI21s, fullscale at ss_hot on the extracted array
+collapsed to 3.8 dBm, because N1's gate pulse peaked at 0.87 V and the plate never reached ground. With
+the old drivers it did not settle. pa_lodrv's N1 phase then got a 15% stronger falling edge (XNn 46 um),
+which gave 9.26 dBm and 40.6% at ss_hot with no overlap. The same change turns N1 on earlier at the fast
+corners, and the CI run on commit 5b9e388 gives N1 and P1 of MSB cell 7 on together for 1.94% of the
+cycle at tt and 2.07% at ff_cold (0 at ss_hot and ss_cold). Drain efficiency holds (41.8% at tt, 38.8%
+at ff_cold), but the dead time no longer stays positive at every corner, so this stays open
+(signoff/pending, dead_time). The skew has to come from pa_lodrv's phases with the drawn load at each
+corner, or from a cell driver whose turn-on and turn-off paths differ, and needs a bench of its own.
+
 The one-cell deck places the extracted MSB cell, b1 and b0 at its top, driven by pa_lodrv from the
 50 ohm bench LO with 30 ps edges. Each LO phase carries the drawn tree (160 fF and 180 fF to vss, 20 fF
 between the phases) and the AOI inputs of the 14 MSB cells that are not in the deck. Each summing node
