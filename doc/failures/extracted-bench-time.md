@@ -15,10 +15,15 @@ schematic.
 
 **Cause:** the drawn array settles more slowly after a change of state than the schematic with its
 wire estimates, and each run of the extracted netlist (4488 devices, one a finger, and 16426
-capacitors) takes 1.6 to 1.7 times as long. Which node sets the slower settling (the cascode bias
-taps, kicked through the drawn coupling, are the first suspect) has not been found yet.
+capacitors) takes 1.6 to 1.7 times as long. The bias taps move with the array. In fullscale on the
+extracted array (circuits of commit 9063101, vcasn, vcasp and vpb added to a scratch copy of the
+deck), turning every cell ON lifts vcasn by 56 mV, vcasp by 80 mV and vpb by 125 mV at tt. vpb settles
+in about 1 ns, but vcasp still falls by about 1.5 mV every two LO cycles at 10 ns. At ss_hot vcasn is
+still rising at 10 ns, 58 mV above its start, and the rail current moves with them. So the taps'
+own time constants, not the cells, set the slow settling, and whether the drawn coupling or the
+array's rectified current pumps them has not been separated yet.
 
 **Fix:** not yet. The benches keep the extracted array on their branch until backoff fits its
 time-out at every corner and function settles at ss_hot; main still runs the schematic with the
-drawn wire loads. The next steps are to find the slow node and to cut backoff's states before adding
-any.
+drawn wire loads. The next steps are to stiffen or speed up the bias taps and to cut backoff's
+states before adding any.
