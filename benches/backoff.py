@@ -1,5 +1,7 @@
 """backoff: float-mode drain efficiency at 6 dB and 12 dB below the bench's own peak, at the trimmed operating point."""
 
+import sys
+
 from pauflo.bench import cpu_seconds, main, run_dir, state, table
 from pauflo.measure import backoff_value
 from pauflo.waveform import MeasurementError
@@ -39,8 +41,21 @@ def adjacent_pair(points, target):
                            f"(state C at {sorted((c, round(d, 3)) for c, d, _ in points)})")
 
 
+def budget_spent():
+    """The deck's note that its budget of LO cycles ran out, as (budget, cycles used, state), or None."""
+    path = run_dir() / "backoff_budget.txt"
+    if not path.is_file():
+        return None
+    try:
+        budget, used, index = (int(float(word)) for word in path.read_text().split())
+    except ValueError:
+        raise MeasurementError(f"backoff_budget.txt is not three numbers: {path.read_text()!r}") from None
+    return budget, used, index
+
+
 def figures():
     states = read_states()
+    spent = budget_spent()
     measured = {index: state(table(f"backoff_{index}.txt", REQUIRED), F0) for index, *_ in states}
     peaks = [index for index, mode, _, _ in states if mode == 0]
     if peaks != [0]:
@@ -53,12 +68,34 @@ def figures():
     # 6 dB: state C (every non-floated cell ON) at two adjacent counts
     state_c = [(count, measured[index]["pout_dbm"], measured[index]["de_pct"])
                for index, mode, count, code in states if mode == 1 and code >= 63 - count]
-    first, second = adjacent_pair(state_c, peak - 6)
+    try:
+        first, second = adjacent_pair(state_c, peak - 6)
+    except MeasurementError as error:
+        if spent:
+            raise MeasurementError(f"{error}; the deck's budget of {spent[0]} LO cycles ran out in state {spent[2]}") from None
+        raise
     value, *_ = backoff_value([first[1:], second[1:]], peak, 6)
     found.update({"de6_pct": value, "de6_fcount_lower": first[0], "de6_fcount_upper": second[0],
                   "de6_lower_dbm": first[1], "de6_upper_dbm": second[1]})
 
-    # 12 dB: float codes below state C at the count nearer 6 dB
+    # 12 dB: float codes below state C at the count nearer 6 dB. When the deck's cycle budget ran out
+    # before two codes bracket 12 dB, the 12 dB figures are left out, so that row fails as unmeasured
+    # while the 6 dB figures stand.
+    try:
+        found.update(twelve_db(states, measured, peak, first, second))
+    except MeasurementError as error:
+        if not spent:
+            raise
+        print(f"de12 not measured: {error}; the deck's budget of {spent[0]} LO cycles ran out in state {spent[2]}",
+              file=sys.stderr)
+
+    found["states"] = len(states)
+    found["cpu_s"] = cpu_seconds()
+    return found
+
+
+def twelve_db(states, measured, peak, first, second):
+    """de12_pct and the states that bracket 12 dB below the peak."""
     counts = {count for _, mode, count, code in states if mode == 1 and code < 63 - count}
     if len(counts) != 1:
         raise MeasurementError(f"the 12 dB states must share one floated count, not {sorted(counts)}")
@@ -70,12 +107,8 @@ def figures():
              for index, mode, floated, code in states if mode == 1 and floated == count and code < 63 - count]
     codes.append((63 - count, chosen[0][1], chosen[0][2]))
     value, _, lower, upper = backoff_value([item[1:] for item in codes], peak, 12)
-    found.update({"de12_pct": value, "de12_fcount": count, "de12_code_lower": codes[lower][0],
-                  "de12_code_upper": codes[upper][0]})
-
-    found["states"] = len(states)
-    found["cpu_s"] = cpu_seconds()
-    return found
+    return {"de12_pct": value, "de12_fcount": count, "de12_code_lower": codes[lower][0],
+            "de12_code_upper": codes[upper][0]}
 
 
 if __name__ == "__main__":

@@ -25,6 +25,16 @@ let tstop = longest/f0 + 2e-12
 * A state runs until its last 8 cycles pass the post script's settling limits, checked at every
 * cycle end, so quick states stop early and slow ones get up to 25 ns. The 1% margin covers the
 * 7 digits of the written record.
+* The whole search gets a budget of LO cycles, counted and not timed, so that the deck stays within
+* 6 runs of fullscale at its slowest corner on any machine (about 0.045 of a run a cycle). In the
+* CI run on commit 5b9e388 a state on the extracted array settled in 15 to 17 cycles at tt and
+* ff_cold but needed 20 to 42 at ss_hot and ss_cold, where the coupled P1 gates drifted, and every
+* corner reached its 6 dB pair within 124 cycles; pa_cell's wider S_vpb since then settles a float
+* state at ss_hot in 20 cycles rather than 43. The 12 dB states run while the budget lasts. A state
+* that the budget cuts short is not recorded, and the deck writes backoff_budget.txt so that the post
+* script can say why a point is missing.
+let budget = 130
+let used = 0
 let amplitude_limit = 0.99*0.005
 let current_limit = 0.99*0.01
 
@@ -61,7 +71,16 @@ while k < most
   alterparam code = $&c
   reset
 
-  * run to each cycle end in turn until the last 8 cycles have settled
+  * run to each cycle end in turn until the last 8 cycles have settled, or the budget is spent
+  let cap = longest
+  if budget - used < longest
+    let cap = budget - used
+  end
+  if cap < earliest
+    echo "state $&k not run: $&cap cycles of the budget of $&budget are left"
+    echo "$&budget $&used $&k" > backoff_budget.txt
+    break
+  end
   let last = earliest - 1
   let settled = 0
   let fresh = 1
@@ -127,13 +146,24 @@ while k < most
         set done_now = 1
       end
     end
-    if last >= longest
-      set done_now = 2
+    if $done_now = 0
+      if last >= cap
+        set done_now = 3
+        if last >= longest
+          set done_now = 2
+        end
+      end
     end
     setplot const
     let settled = $done_now
   end
 
+  let used = used + last
+  if settled = 3
+    echo "state $&k fset $&fset_now code $&c: cut short at $&last cycles, the budget of $&budget cycles is spent"
+    echo "$&budget $&used $&k" > backoff_budget.txt
+    break
+  end
   setplot $run
   rusage time
   set name = backoff_{$&k}.txt

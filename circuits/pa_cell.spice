@@ -106,8 +106,11 @@ XCcc gpp gp cap_cmim w={9.8u*sqrt(units)} l={9.8u*sqrt(units)}
 XRb gpp f vss rppd w=0.5u l=11.5u
 
 * far end of the bias resistor: vpb when ON, vdd2 otherwise, so an idle cell pulls no current from vpb
-* S_vpb is wide because its gate drive is only vpb - vdd, and it carries the bias resistor's ripple
-XSvpb f hb vpb vdd2 sg13_lv_pmos w=4u l=0.13u ng=2
+* S_vpb is wide because its gate drive is only vpb - vdd (0.63 V at ss_hot), and it carries the bias
+* resistor's ripple. At 4 um the far end swung 0.34 V at ss_hot on the drawn array, S_vpb rectified it
+* and the coupled P1 gate drifted for over 40 LO cycles; at 12 um the swing is 0.16 V and a float
+* state settles in 20 cycles (doc/failures/extracted-bench-time.md).
+XSvpb f hb vpb vdd2 sg13_lv_pmos w=12u l=0.13u ng=4
 XSvdd2 f h vdd2 vdd2 sg13_lv_pmos w=1u l=0.13u ng=1
 
 * level shifter for on, latch between vdd and vdd2 kicked through two small MIMs

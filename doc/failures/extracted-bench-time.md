@@ -15,15 +15,34 @@ schematic.
 
 **Cause:** the drawn array settles more slowly after a change of state than the schematic with its
 wire estimates, and each run of the extracted netlist (4488 devices, one a finger, and 16426
-capacitors) takes 1.6 to 1.7 times as long. The bias taps move with the array. In fullscale on the
-extracted array (circuits of commit 9063101, vcasn, vcasp and vpb added to a scratch copy of the
-deck), turning every cell ON lifts vcasn by 56 mV, vcasp by 80 mV and vpb by 125 mV at tt. vpb settles
-in about 1 ns, but vcasp still falls by about 1.5 mV every two LO cycles at 10 ns. At ss_hot vcasn is
-still rising at 10 ns, 58 mV above its start, and the rail current moves with them. So the taps'
-own time constants, not the cells, set the slow settling, and whether the drawn coupling or the
-array's rectified current pumps them has not been separated yet.
+capacitors) takes 1.6 to 1.7 times as long. First the bias taps were suspected, because they move
+with the array: in fullscale on the extracted array (circuits of commit 9063101, the taps added to a
+scratch copy of the deck) turning every cell ON lifts vcasn by 56 mV, vcasp by 80 mV and vpb by
+125 mV at tt. Scratch runs of one float state (state C at 41 floated LSBs, 60 LO cycles, ss_hot,
+circuits of commit 37149ee, the state's own settling test applied to every cycle) ruled them out:
 
-**Fix:** not yet. The benches keep the extracted array on their branch until backoff fits its
-time-out at every corner and function settles at ss_hot; main still runs the schematic with the
-drawn wire loads. The next steps are to stiffen or speed up the bias taps and to cut backoff's
-states before adding any.
+| Scratch run at ss_hot, state C at 41 | Cycles to settle |
+|---|---|
+| as committed | 43 |
+| a second divider for vpb, so that its load leaves vcasn and vcasp | over 60 |
+| ladder resistors a third as large (1.2 mW) | over 60 |
+| the three taps replaced by ideal sources (diagnosis only) | 47 |
+| keeper 50 kOhm instead of 150 kOhm | 34 |
+| keeper 75 kOhm | 37 |
+| the schematic array without wire loads | 19 |
+
+With the nodes of an ON and a floated MSB cell probed, the ON cell's plate at ss_hot never falls below
+0.70 V on the extracted array (0.23 V on the schematic), and its coupled P1 gate still drifts down
+by about 1.3 mV a cycle after 30 cycles. The far end of P1's bias resistor (f), which S_vpb should
+hold at vpb, swung 0.34 V peak to peak: S_vpb has only vpb - vdd, 0.63 V at ss_hot, of gate drive,
+so it rectifies the resistor's ripple and the coupled gate's mean level settles through S_vpb's
+resistance, tens of LO cycles. Where N1's pulse is as weak as on the extracted array at ss_hot, the
+output follows P1's gate level, so the float states settle with it.
+
+**Fix:** S_vpb three times wider (12 um, ng=4, circuits/pa_cell.spice). The same scratch run settles
+in 20 cycles, the far end swings 0.16 V, fullscale at ss_hot on the extracted array gives 9.25 dBm
+and 40.6% (9.26 dBm and 40.6% before), and cellstates on the extracted cell gives 0 wrong states in
+5 samples at ss_hot and at ff_cold. Halving P1's bias resistor as well settled in the same 20 cycles
+and was not kept. backoff now has a budget of 130 LO cycles, counted rather than timed, so that it
+ends within its time at every corner on any machine; when the budget runs out during the 12 dB
+states the 6 dB figures stand and de_float_12db goes unmeasured.
