@@ -108,8 +108,12 @@ benches of ``signoff/pauflo.toml``. A finding whose part is not built yet says s
        lost in the array)
      - blocker
      - pa_lodrv makes an N1 phase and a P1 phase a side, whose turn-on edges are slow and turn-off
-       edges fast, and the cell's two paths are sized for equal delay (doc/failures/drive-overlap.md)
-     - fullscale (overlap_pct, transition_pct, the loss split), de_peak, pout_peak
+       edges fast, and the cell's two paths are sized for equal delay (doc/failures/drive-overlap.md).
+       On the extracted array N1's phase had to be made stronger to keep N1's gate pulse whole at
+       ss_hot, and N1 and P1 overlap again for 1.78% of the cycle at tt and 2.05% at ff_cold in the
+       CI run on commit e9b22a9 (doc/failures/gate-wiring-drawn.md)
+     - fullscale (overlap_pct, transition_pct, the loss split), de_peak, pout_peak; the dead time
+       at the fast corners is open (signoff/pending, dead_time)
    * - R3-2
      - N2 and P2 of an ON cell exceed the 1.6 V rating (N2 1.93 V at tt, 2.15 V at ff_cold)
      - blocker
@@ -167,5 +171,8 @@ benches of ``signoff/pauflo.toml``. A finding whose part is not built yet says s
      - major
      - Decks are budgeted in runs of fullscale at tt timed in the same run: 6 a deck, 65 the whole run.
        function, step, band and segment were shortened to the settling that their checks need, and
-       backoff runs each state only until it settles; the whole run is not yet within 65 (pending)
-     - cpu_s of every deck, in README.md
+       backoff runs each state only until it settles, within a budget of 130 LO cycles counted
+       rather than timed. In the CI run on commit e9b22a9 every deck stays within 6 (backoff 4.89 at
+       ss_hot) but the whole run takes 69.0 with its faults, and .ci/run 110 minutes on 8 cores
+       (signoff/pending, ci_time)
+     - cpu_s of every deck, in README.md (CI run on commit e9b22a9)

@@ -25,77 +25,69 @@ is in [doc/design_review.rst](doc/design_review.rst), and each design failure me
 
 ## Results
 
-Figures are from the schematic, which carries the drawn array's wire loads (LO phases, plates and
-summing node, taken from its extraction). The array is drawn, DRC and LVS clean, but the product's
-benches do not run its extracted netlist yet (see below). They come from `signoff run
-signoff/pauflo.toml` on commit e4eb853 in a clean clone through `.ci/run` (CI's command, every corner),
-while two other simulations shared the machine for its first half hour.
+Figures are from `signoff run signoff/pauflo.toml` on commit e9b22a9 in a clean clone through `.ci/run`
+(CI's command, every corner). Every pa_core and pa_top bench runs the extracted array (Magic,
+capacitance only), and the cell benches run the extracted MSB cell. pa_lodrv, pa_bias, the balun and
+the decoder's buffers stay schematic, because they are not drawn.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench | Status |
 |---|---|---|---|---|---|---|---|
-| pout_peak | at least 10 dBm | 12.74 | 9.76 | 10.26 | 14.12 | fullscale | unmet at ss_hot |
-| de_peak | at least 30% | 41.7 | 43.2 | 46.8 | 38.4 | fullscale | met |
-| de_float_6db | at least 20% | 22.2 | 20.9 | 22.9 | 21.4 | backoff | met |
-| band_flatness (tt) | at most 1.5 dB | 0.97 | | | | band | met |
-| supply_power (tt) | at most 130 mW | 103.1 | | | | fullscale | met |
-| envelope_settling | at most 5% | 0.009 | 0.18 | 0.23 | 0.003 | step | met |
-| function_typical, function | 0 order errors | 0 | 0 | 0 | 0 | function | met |
-| float_stress | at most 1.6 V | 1.78 | 1.57 | 1.60 | 1.78 | stress | unmet at tt, ss_cold and ff_cold |
-| on_stress (project) | at most 1.6 V | 1.75 | 1.67 | 1.71 | 2.05 | stress | unmet |
-| mismatch_monotonic (5 samples at tt) | at least 0 LSB | 1.028 LSB, the least of 5 | | | | segment | met |
+| pout_peak | at least 10 dBm | 12.67 | 9.25 | 9.87 | 14.08 | fullscale | unmet at ss_hot, ss_cold |
+| de_peak | at least 30% | 41.8 | 40.6 | 45.0 | 38.8 | fullscale | met |
+| de_float_6db | at least 20% | 22.3 | 18.9 | 22.1 | 21.7 | backoff | unmet at ss_hot |
+| band_flatness (tt) | at most 1.5 dB | 0.98 |  |  |  | band | met |
+| supply_power (tt) | at most 130 mW | 111.6 |  |  |  | fullscale | met |
+| envelope_settling | at most 5% | 0.010 | 0.031 | 0.082 | 0.004 | step | met |
+| function_typical, function | 0 order errors | 0 | not measured: dwell 2 unsettled (1.37%) | 0 | 0 | function | unmet at ss_hot |
+| float_stress | at most 1.6 V | 1.72 | 1.48 | 1.66 | 1.79 | stress | unmet at tt, ss_cold, ff_cold |
+| on_stress (project) | at most 1.6 V | 1.77 | 1.62 | 1.67 | 2.00 | stress | unmet at tt, ss_hot, ss_cold, ff_cold |
+| mismatch_monotonic (5 samples at tt) | at least 0 LSB | 0.969 LSB, the least of 5 | | | | segment | met |
 | mismatch_states (project, 5 samples at tt) | 0 wrong states | 0 in every sample | | | | cellstates | met |
 | step_reset (project) | 0 cells on under reset | 0 | 0 | 0 | 0 | step | met |
 | powerup_stress (project) | at most 1.6 V | 1.50 | 1.50 | 1.50 | 1.50 | powerup | met |
-| de_float_12db (stretch) | at least 12% | 11.1 | 9.5 | 10.8 | 10.8 | backoff | unmet |
-| hd3_peak (stretch) | at most -35 dBc | -21.5 | -28.5 | -29.9 | -19.5 | fullscale | unmet |
+| de_float_12db (stretch) | at least 12% | 11.1 | 8.4 | 10.2 | 10.8 | backoff | unmet at tt, ss_hot, ss_cold, ff_cold |
+| hd3_peak (stretch) | at most -35 dBc | -21.4 | -27.2 | -28.1 | -19.5 | fullscale | unmet at tt, ss_hot, ss_cold, ff_cold |
 
-float_stress at ss_cold is 1.6003 V, just over its limit. fullscale also splits the loss. At tt the load
-takes 18.8 mW of the 45.1 mW of rail power, the series and lattice inductors 3.2 mW and 1.8 mW, and the
-array 21.3 mW (47%). N1 and P1 never conduct together at any corner (overlap_pct 0), and the plate of an
-MSB cell is in transition for 26% of the cycle at tt, 64% at ss_hot, 58% at ss_cold and 14% at
-ff_cold. The drawn loads cost 0.4 dB at tt against the first estimates (13.13 dBm in the run on commit
-6eed9eb), most of it from
-the summing node (doc/failures/peak-output-slow-corners.md).
+fullscale also splits the loss. At tt the load takes 18.5 mW of the 44.2 mW of rail power, the series
+and lattice inductors 3.2 mW and 1.8 mW, and the array 20.7 mW (47%). The plate of an MSB cell is in
+transition for 27% of the cycle at tt, 68% at ss_hot, 61% at ss_cold and 14% at ff_cold. On the
+extracted array N1 and P1 of an ON cell conduct together for 1.78% of the cycle at tt and 2.05% at
+ff_cold (0 at the slow corners), because pa_lodrv's N1 phase was made stronger to keep N1's gate
+pulse whole at ss_hot (signoff/pending, dead_time). At ss_hot the ON cells' plates stay above 0.7 V,
+which costs the peak output there and puts de_float_6db at 18.9%.
 
-The array's own configuration, `signoff run signoff/pa_array.toml`, checks DRC, LVS and extraction of the
-drawn array, catches its layout fault, and runs the stress bench on the extracted array for its row
-array_float_stress. The compact layout brought the LO wiring from 0.72 pF and 1.11 pF a phase to 193 fF
-and 218 fF and r from 0.433 to 0.398 at tt. The schematic now carries these drawn loads and the drawn
-summing node, pa_lodrv is 1.5 times larger for them, and the balun is retuned. The product's benches
-still run the schematic of pa_array, because the extracted array takes about 1.6 times as long to
-simulate and its own gate drivers need resizing first (doc/datasheet.md, Layout).
+The array's own configuration, `signoff run signoff/pa_array.toml` in the same `.ci/run`, checks DRC,
+LVS and extraction of the drawn array, catches its layout fault, and runs the stress bench on the
+extracted array for its row array_float_stress: DRC and LVS pass, the layout fault is caught, and array_float_stress is 1.70 V at tt, 1.48 V at ss_hot, 1.64 V at ss_cold and 1.79 V at ff_cold (unmet, signoff/pending). Its stress runs took 1062 s to 1345 s a corner, 1.9 to 2.4 units, and its DRC 1201 s.
 
 ### Bench time
 
 Each deck's time is ngspice's analysis time (cpu_s), which counts wall time, so it grows when runs
-share the machine. A unit is fullscale at tt in the same run, 411 s in the CI run above, where signoff
-ran eight simulations at a time on 8 cores. The whole run of signoff/pauflo.toml took 62 minutes of
-wall time, 49 for its rows and 13 for its faults.
+share the machine. A unit is fullscale at tt in the same run, 572 s in the CI run above, where signoff
+ran eight simulations at a time on 8 cores and signoff/pa_array.toml ran two more beside it.
 
 | Deck | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| fullscale | 1.00 (411 s) | 0.96 | 1.01 | 1.16 |
-| backoff (5 to 7 states, each until it settles) | 2.96 | 3.62 | 5.50 | 3.50 |
-| band (tt only, 18 ns) | 1.58 | | | |
-| step (16.4 ns) | 1.56 | 1.41 | 1.41 | 1.39 |
-| function (43 ns) | 3.27 | 3.15 | 3.29 | 3.74 |
-| stress | 1.42 | 1.36 | 1.40 | 1.54 |
-| segment (tt only, each of 5 samples, 12.3 ns) | 0.83 to 0.98 | | | |
-| cellstates (tt only, each of 5 samples) | 0.08 to 0.12 | | | |
-| idle | 0.08 | 0.08 | 0.08 | 0.09 |
-| powerup | 0.01 | 0.01 | 0.01 | 0.01 |
+| fullscale | 1.00 (572 s) | 0.99 | 0.95 | 1.28 |
+| backoff (5 or 6 states, each until it settles, 130 LO cycles at most) | 3.78 | 4.89 | 4.81 | 4.82 |
+| band (tt only) | 2.25 | | | |
+| step | 1.77 | 1.73 | 1.75 | 1.88 |
+| function | 3.95 | 3.63 (its post refused dwell 2) | 3.82 | 4.74 |
+| stress | 1.56 | 1.58 | 1.67 | 2.31 |
+| segment (tt only, each of 5 samples) | 1.27 to 1.46 | | | |
+| cellstates (tt only, each of 5 samples) | 0.14 to 0.16 | | | |
+| idle | 0.13 | 0.12 | 0.12 | 0.18 |
+| powerup | 0.02 | 0.02 | 0.03 | 0.02 |
 
-The rows sum to 51.6 units, and the faults add 3.2 (fullscale at tt for p1_driver_tied_high, five
-segment samples for b0_scaled_as_msb), so the whole run took 54.8 units and every deck stays within
-6 at its slowest corner. signoff/pa_array.toml then runs the stress bench again on the extracted
-array at every corner, four runs at a time: 870 s to 1096 s a corner, 9.4 units of the pauflo run's
-fullscale at tt, so both configurations together took 64.2. Its whole run took 22 minutes of wall
-time (DRC 66 s, LVS 33 s, extraction 33 s, the stress rows 1155 s, the layout fault 34 s).
-In CPU-minutes the slowest decks were backoff at ss_cold (37.7) and function at ff_cold (25.6), above
-the 15 a deck that a CI of 30 minutes needs, and the whole `.ci/run` took 85 minutes on 8 cores
-(13:04 to 14:28), against the 30 aimed at and the 120 at which CI stops (signoff/pending, ci_time).
-Function and step co-simulate the decoder's RTL in Verilator, and backoff ends each state as soon as
-its last 8 cycles settle, so its time varies with the corner.
+The rows sum to 63.2 units, and the faults add 5.7 (fullscale at tt for p1_driver_tied_high, five
+segment samples for b0_scaled_as_msb), so the whole run of signoff/pauflo.toml took 69.0 units,
+over the 65 budgeted, while every deck stays within 6 at its slowest corner (backoff 4.89 at ss_hot,
+function 4.74 at ff_cold). signoff/pa_array.toml ran its stress bench on the extracted array beside
+it, two runs at a time: 1062 s to 1345 s a corner, 8.2 units. The whole `.ci/run` took 110 minutes on
+8 cores (22:38 to 00:28): pytest 73 s, the rows of signoff/pauflo.toml 5257 s and its faults 1231 s,
+against the 30 minutes aimed at and the 120 at which CI stops (signoff/pending, ci_time). Function and
+step co-simulate the decoder's RTL in Verilator, and backoff ends each state as soon as its last 8
+cycles settle, within 130 LO cycles for the whole search.
 
 The envelope model, the decoder's logic bench and its OpenROAD flow are not built yet, so their rows stand
 in `signoff/pending` with every unmet row above. Their causes and the attempts so far are in doc/failures/.

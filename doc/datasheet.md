@@ -4,8 +4,9 @@ PAUFLO is a polar switched/floated-capacitor power amplifier for 2.44 GHz in IHP
 differential array of 17 cells a side: 15 thermometer-coded MSB cells of 4 LSB, and binary cells b1
 (2 LSB) and b0 (1 LSB). Each cell switches a cap_cmim unit capacitor between vss and vdd2 with the LO,
 and the two array halves sum into a lumped balun outside the core that drives 50 ohms. The LO phase
-carries the phase modulation and is not part of this IP. Every figure below is from the schematic with
-estimated wire loads. The array is not drawn yet.
+carries the phase modulation and is not part of this IP. The array is drawn (layout/pa_array.py), and
+unless a figure says otherwise it comes from the benches on the extracted array, with pa_lodrv, pa_bias,
+the balun and the decoder's buffers as schematics.
 
 ## How it works
 
@@ -92,6 +93,7 @@ An MSB cell (units = 4) is sized as below; b1 and b0 scale the switch path by 1/
 | C (cap_cmim) | 6.1 um square, 57 fF | 63 LSB make 0.9 pF a side, which the output lattice tunes |
 | Coupling capacitor | 19.6 um square cap_cmim | about 9 times P1's gate, for a 1.1 V swing |
 | P1 bias resistor | rppd, 6 kOhm | 2.5 ns with the coupling capacitor |
+| S_vpb, the bias resistor's switch to vpb | 12 um / 0.13 um PMOS | its gate drive is only vpb - vdd (0.63 V at ss_hot); narrower, it let the resistor's far end swing and the coupled gate drift for tens of LO cycles on the drawn array |
 | Keeper | rhigh, 150 kOhm to vdd | 8 uA in OFF |
 
 | Figure at tt | Value | Run |
@@ -106,40 +108,44 @@ These come from `signoff sim signoff/pauflo.toml BENCH --corner tt` on commit d5
 
 ## Performance
 
-The figures below come from `signoff run signoff/pauflo.toml` on commit e4eb853 through `.ci/run` in a
-clean clone, the command that CI runs, on the schematic with the drawn array's wire loads.
+The figures below come from `signoff run signoff/pauflo.toml` on commit e9b22a9 through `.ci/run` in a
+clean clone, the command that CI runs. Every pa_core and pa_top bench runs the extracted array
+(capacitance only) with pa_lodrv, pa_bias and the balun as schematics; stress, idle and powerup figures
+of one cell come from the extracted MSB cell.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| Peak output, dBm | 12.74 | 9.76 | 10.26 | 14.12 |
-| Drain efficiency at peak, % | 41.7 | 43.2 | 46.8 | 38.4 |
-| vdd2 power at peak, mW | 45.1 | 21.9 | 22.7 | 67.2 |
-| vdd power at peak, mW | 58.0 | 41.0 | 41.6 | 74.4 |
-| Total supply power at peak, mW | 103.1 | 62.8 | 64.3 | 141.5 |
-| HD3 at peak, dBc | -21.5 | -28.5 | -29.9 | -19.5 |
-| Load power, mW | 18.8 | 9.5 | 10.6 | 25.8 |
-| Loss in the series inductors, mW | 3.2 | 1.9 | 2.1 | 4.0 |
-| Loss in the lattice inductors, mW | 1.8 | 0.9 | 1.0 | 2.4 |
-| Loss in the array, mW (share of the rail power) | 21.3 (47%) | 9.6 (44%) | 8.9 (39%) | 34.9 (52%) |
-| N1 and P1 on together, % of the cycle | 0 | 0 | 0 | 0 |
-| Plate in transition (10% to 90%), % of the cycle | 26 | 64 | 58 | 14 |
-| Drain efficiency at 6 dB, float mode, % | 22.2 | 20.9 | 22.9 | 21.4 |
-| Float counts that bracket 6 dB | 40, 41 | 40, 41 | 42, 43 | 39, 40 |
-| Drain efficiency at 12 dB, float mode, % | 11.1 | 9.5 | 10.8 | 10.8 |
-| Envelope error 10 ns after a full-scale step, % | 0.009 | 0.18 | 0.23 | 0.003 |
-| Function order errors | 0 | 0 | 0 | 0 |
-| State C over ground code 27, dB | 2.70 | 2.86 | 2.78 | 2.24 |
-| Largest device voltage in a floated cell, V | 1.78 | 1.57 | 1.60 | 1.78 |
-| Largest device voltage in an ON cell, V | 1.75 | 1.67 | 1.71 | 2.05 |
+| Peak output, dBm | 12.67 | 9.25 | 9.87 | 14.08 |
+| Drain efficiency at peak, % | 41.8 | 40.6 | 45.0 | 38.8 |
+| vdd2 power at peak, mW | 44.2 | 20.7 | 21.6 | 65.9 |
+| vdd power at peak, mW | 67.4 | 48.3 | 49.1 | 85.2 |
+| Total supply power at peak, mW | 111.6 | 69.0 | 70.7 | 151.0 |
+| HD3 at peak, dBc | -21.4 | -27.2 | -28.1 | -19.5 |
+| Load power, mW | 18.5 | 8.4 | 9.7 | 25.6 |
+| Loss in the series inductors, mW | 3.2 | 1.7 | 2.0 | 3.9 |
+| Loss in the lattice inductors, mW | 1.8 | 0.8 | 1.0 | 2.4 |
+| Loss in the array, mW (share of the rail power) | 20.7 (47%) | 9.8 (47%) | 8.9 (41%) | 33.9 (51%) |
+| N1 and P1 on together, % of the cycle | 1.78 | 0 | 0 | 2.05 |
+| Plate in transition (10% to 90%), % of the cycle | 27 | 68 | 61 | 14 |
+| Drain efficiency at 6 dB, float mode, % | 22.3 | 18.9 | 22.1 | 21.7 |
+| Float counts that bracket 6 dB | 40, 41 | 36, 37 | 40, 41 | 39, 40 |
+| Drain efficiency at 12 dB, float mode, % | 11.1 | 8.4 | 10.2 | 10.8 |
+| Envelope error 10 ns after a full-scale step, % | 0.010 | 0.031 | 0.082 | 0.004 |
+| Function order errors | 0 | not measured (dwell 2 unsettled, 1.37%) | 0 | 0 |
+| State C over ground code 27, dB | 2.74 | | 2.81 | 2.33 |
+| Largest device voltage in a floated cell, V | 1.72 | 1.48 | 1.66 | 1.79 |
+| Largest device voltage in an ON cell, V | 1.77 | 1.62 | 1.67 | 2.00 |
 | Largest device voltage while vdd2 leads vdd, V | 1.50 | 1.50 | 1.50 | 1.50 |
-| Floated plate, lowest, V | -0.41 | -0.34 | -0.37 | -0.13 |
-| Floated plate, highest, V | 1.96 | 1.73 | 1.76 | 2.60 |
+| Floated plate, lowest, V | -0.36 | -0.26 | -0.31 | -0.29 |
+| Floated plate, highest, V | 1.92 | 1.68 | 1.74 | 2.11 |
+| Current of an OFF cell, uA | 4.0 | 6.9 | 5.5 | 4.0 |
 
 The 6 dB efficiency is interpolated between state C at the two adjacent float counts whose output
 brackets 6 dB below the bench's own peak, which is where the trim puts the part, and the 12 dB figure
-goes down the codes from the nearer of the two counts. Segment gives a rise of at least 1.028 LSB
-from code 3 to code 4 over five mismatch samples at tt, and the one-cell state run (cellstates) gives
-no wrong latch or clamp state in any of its five samples.
+goes down the codes from the nearer of the two counts; the search stops at a budget of 130 LO cycles,
+which every corner met in this run. Segment gives a rise of at least 0.969 LSB from code 3 to code 4
+over five mismatch samples at tt, and the one-cell state run (cellstates) gives no wrong latch or
+clamp state in any of its five samples.
 
 ### The pa_top benches
 
@@ -162,7 +168,9 @@ keeps the rated 5 ns for the PRE period and the first FLOAT period, where the sm
 and 4 rings for about 3 ns after nine cells change state, and loads its other seven dwells 4.5 ns
 apart. It measures each dwell over its last three LO cycles, whose amplitudes must agree to 1%.
 The PRE dwell is the exception: its floated plates are still being pulled into the clamp window, so
-its small output droops by up to 1.3% over the window (ss_hot), which is printed as pre_spread_pct.
+its small output droops over the window, by up to 2.8% at ss_cold in the run on commit e9b22a9, which is
+printed as pre_spread_pct. At ss_hot on the extracted array dwell 2 (float code 16) still falls by
+1.37% over its last three cycles, so its post script refuses the run (signoff/pending).
 
 The time of every deck in the run above, in units of fullscale at tt, is in README.md (Bench time).
 
@@ -205,44 +213,46 @@ equal length, 3 um from the vpb spine and from the other phase.
 
 | Figure | Value | Run |
 |---|---|---|
-| Array size | 595.7 um x 1022.1 um | `make layout` |
-| MSB cell area | 13677 um2 | signoff/pa_array.toml |
-| DRC, every cell and the array | no violation | signoff/pa_array.toml |
-| LVS, pa_array | match | signoff/pa_array.toml |
-| Extracted wiring, whole array | 25.4 pF | signoff/pa_array.toml |
-| Wiring on each LO phase | 193 fF (N phases), 218 fF (P phases) | extraction on 4c4940f |
-| Capacitance on an MSB cell's plate | 10.0 fF (8.5 fF to vss gives the same r on the schematic) | extraction and cellchar on 4c4940f |
-| r = C_par / C of an MSB cell | 0.398 at tt, 0.380 at ss_hot, 0.423 at ff_cold | cellchar on the extracted cell, 4c4940f |
-| Summing node, each side | about 100 fF | extraction on 4c4940f |
+| Array size | 623.3 um x 1119.3 um | `make layout` on commit e9b22a9 |
+| Cell areas | MSB 15880 um2, b1 12601 um2, b0 11010 um2 | signoff/pa_array.toml, CI run on commit e9b22a9 |
+| DRC, every cell and the array | no violation | signoff/pa_array.toml, CI run on commit e9b22a9 |
+| LVS, every cell and the array | match | signoff/pa_array.toml, CI run on commit e9b22a9 |
+| Extracted netlist of the array | 4488 devices (a finger each) and 16426 capacitors | extraction on commit 5b9e388 |
+| Wiring on each LO phase | 208.6 fF (N phases), 232.3 fF (P phases) | extraction on commit 5b9e388 |
+| Summing node, each side | 113.5 fF | extraction on commit 5b9e388 |
 
-The signoff/pa_array.toml figures are from `signoff run signoff/pa_array.toml` on commit 4b3786d.
-circuits/pa_array_wires.spice carries the drawn LO wiring, plates and summing node, and pa_lodrv and
-the balun are sized for them. The transistors alone hold r at 0.389, because P2 has 4.1 fF and N2 1.6 fF
-between their drain and source fingers in the extraction, which the device models leave out, so the
-plan's r of 0.35 is out of reach with these switches (doc/failures/plate-wiring-drawn.md).
-
-With the array's extracted netlist in place of its schematic (a configuration under build/ that gives
-pa_array its layout key, `signoff sim ... fullscale --corner tt` on the circuits of commit e2cda1e
-before the balun's retune), fullscale gives 12.27 dBm and 41.2% against 12.45 dBm and 40.9% for the
-schematic with the drawn loads. N1 and P1 overlap for 0.44% of the cycle there, because the gate
-wiring of N1 (33 fF) and P1's coupling node (49 fF) slows the cell's own drivers, which were sized for
-the gates alone. The product's benches still run the schematic (signoff/pending, extracted_benches).
+Each latch node of a level shifter keeps an empty track on either side in the routing channel, because
+the first drawn latches, packed beside the kick drivers' tracks, never flipped back
+(doc/failures/level-shifter-drawn.md); this made the MSB cell 58.1 um high rather than 52.7 um. The gate
+drivers of every cell scale with their units plus a constant for the drawn gn and gp wiring
+(doc/failures/gate-wiring-drawn.md). Every pa_core and pa_top bench runs the extracted array, and the
+cell benches the extracted MSB cell; each run of the extracted array takes about 1.6 to 1.7 times as
+long as the schematic with wire estimates did. The transistors alone hold r near 0.39, because P2
+and N2 have drain-source capacitance between their fingers in the extraction that the device models
+leave out, so the plan's r of 0.35 is out of reach with these switches (doc/failures/plate-wiring-drawn.md).
 
 ![pa_cell](pa_cell.png)
 
 ## Limitations and open items
 
+Figures here are from the CI run on commit e9b22a9 unless named otherwise.
+
 - The drain and source junctions of N2 and P2 see up to vdd2 in every state of every cell, because
   the specified stacked rail puts vdd2 on them. The float_stress row covers gate-source, gate-drain,
   gate-bulk and drain-source voltages only.
-- While a cell is ON, N2's drain-source voltage still peaks above the 1.6 V rating at ff_cold, 1.92 V at
-  full scale and 2.03 V at state C with F_MIN (on_vmax_v of the stress bench, row on_stress), because
-  the tank current leads the plate in float mode and drives it past the rail during the dead time.
-- A floated cell's devices reach 1.78 V at tt and ff_cold (row float_stress), because both cascode
-  midpoints float once PRE ends and follow the plate's peaks.
-- An OFF cell draws 3.5 uA from vdd at tt and up to 7.0 uA at ss_hot (idle bench, averaged from 5 ns
-  to 10 ns), against a budget of 10 uA.
-- Peak output falls short at ss_hot (9.76 dBm). signoff/pending lists each unmet row with its best
-  figure.
+- While a cell is ON, N2's drain-source voltage peaks above the 1.6 V rating: 1.77 V at tt and 2.00 V at
+  ff_cold (on_vmax_v of the stress bench, row on_stress), at full scale where N1 and P1 overlap, and at
+  state C with F_MIN, where the tank current leads the plate (1.99 V at ff_cold).
+- N1 and P1 of an ON cell conduct together for 1.78% of the cycle at tt and 2.05% at ff_cold on the
+  extracted array, because pa_lodrv's N1 phase was made stronger for N1's gate pulse at ss_hot.
+- A floated cell's devices reach 1.72 V at tt and 1.79 V at ff_cold (row float_stress), because both
+  cascode midpoints float once PRE ends and follow the plate's peaks.
+- Peak output falls short at ss_hot (9.25 dBm) and ss_cold (9.87 dBm), and float-mode efficiency at
+  6 dB at ss_hot (18.9%), where the ON cells' plates stay above 0.7 V on the extracted array.
+- At ss_hot the function bench refuses its run, because the output of float code 16 still falls by
+  1.37% over the last three cycles of its 4.5 ns dwell.
+- An OFF cell draws 4.0 uA from vdd at tt and up to 6.9 uA at ss_hot (idle bench), against a budget of
+  10 uA.
+- signoff/pending lists each unmet row with its best figure.
 - ngspice has no periodic noise analysis and its devices make no noise in a transient, so no noise
   figure is given.

@@ -46,3 +46,9 @@ and 40.6% (9.26 dBm and 40.6% before), and cellstates on the extracted cell give
 and was not kept. backoff now has a budget of 130 LO cycles, counted rather than timed, so that it
 ends within its time at every corner on any machine; when the budget runs out during the 12 dB
 states the 6 dB figures stand and de_float_12db goes unmeasured.
+
+**Result:** in the CI run on commit e9b22a9 every corner's backoff finished inside its budget, with 5
+or 6 states and both the 6 dB and 12 dB points measured (4.89 runs of fullscale at ss_hot, the
+slowest), and de_float_6db was measured at ss_hot for the first time on the extracted array: 18.9%,
+unmet. function at ss_hot still refuses dwell 2 (1.37% over its last three cycles, against 1%), so
+that settling is not yet mended.
