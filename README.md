@@ -53,8 +53,12 @@ and lattice inductors 3.2 mW and 1.8 mW, and the array 20.7 mW (47%). The plate 
 transition for 27% of the cycle at tt, 68% at ss_hot, 61% at ss_cold and 14% at ff_cold. On the
 extracted array N1 and P1 of an ON cell conduct together for 1.78% of the cycle at tt and 2.05% at
 ff_cold (0 at the slow corners), because pa_lodrv's N1 phase was made stronger to keep N1's gate
-pulse whole at ss_hot (signoff/pending, dead_time). At ss_hot the ON cells' plates stay above 0.7 V,
-which costs the peak output there and puts de_float_6db at 18.9%.
+pulse whole at ss_hot (signoff/pending, dead_time). At ss_hot the plate of MSB cell 7 falls only to
+0.15 V over fullscale's last 8 cycles, and in state C at 41 floated LSBs the ON cells' plates stay above
+0.70 V (a scratch run with probes, doc/failures/extracted-bench-time.md); N1's weak gate pulse there
+costs the peak output and puts de_float_6db at 18.9%. The ON cell's plate stays inside the rails in
+fullscale at every corner (0.012 V to 2.627 V at ff_cold, vdd2 2.64 V), but a floated plate falls to
+-0.36 V at tt in the stress bench, which forward-biases N2's drain junction.
 
 The array's own configuration, `signoff run signoff/pa_array.toml` in the same `.ci/run`, checks DRC,
 LVS and extraction of the drawn array, catches its layout fault, and runs the stress bench on the
@@ -79,7 +83,8 @@ ran eight simulations at a time on 8 cores and signoff/pa_array.toml ran two mor
 | idle | 0.13 | 0.12 | 0.12 | 0.18 |
 | powerup | 0.02 | 0.02 | 0.03 | 0.02 |
 
-The rows sum to 63.2 units, and the faults add 5.7 (fullscale at tt for p1_driver_tied_high, five
+In CPU-minutes the slowest decks were backoff at ss_hot (46.6) and function at ff_cold (45.2), three
+times the 15 a deck that a CI of 30 minutes needs. The rows sum to 63.2 units, and the faults add 5.7 (fullscale at tt for p1_driver_tied_high, five
 segment samples for b0_scaled_as_msb), so the whole run of signoff/pauflo.toml took 69.0 units,
 over the 65 budgeted, while every deck stays within 6 at its slowest corner (backoff 4.89 at ss_hot,
 function 4.74 at ff_cold). signoff/pa_array.toml ran its stress bench on the extracted array beside

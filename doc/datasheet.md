@@ -248,7 +248,11 @@ Figures here are from the CI run on commit e9b22a9 unless named otherwise.
 - A floated cell's devices reach 1.72 V at tt and 1.79 V at ff_cold (row float_stress), because both
   cascode midpoints float once PRE ends and follow the plate's peaks.
 - Peak output falls short at ss_hot (9.25 dBm) and ss_cold (9.87 dBm), and float-mode efficiency at
-  6 dB at ss_hot (18.9%), where the ON cells' plates stay above 0.7 V on the extracted array.
+  6 dB at ss_hot (18.9%), where N1's gate pulse is weak on the extracted array: the plate of an ON
+  MSB cell falls only to 0.15 V at full scale, and in state C to 0.70 V (scratch run with probes,
+  doc/failures/extracted-bench-time.md).
+- A floated plate swings below vss, to -0.36 V at tt and -0.31 V at ss_cold (stress bench), which
+  forward-biases N2's drain junction for part of the cycle; no row holds this.
 - At ss_hot the function bench refuses its run, because the output of float code 16 still falls by
   1.37% over the last three cycles of its 4.5 ns dwell.
 - An OFF cell draws 4.0 uA from vdd at tt and up to 6.9 uA at ss_hot (idle bench), against a budget of

@@ -31,7 +31,7 @@ circuits of commit 37149ee, the state's own settling test applied to every cycle
 | keeper 75 kOhm | 37 |
 | the schematic array without wire loads | 19 |
 
-With the nodes of an ON and a floated MSB cell probed, the ON cell's plate at ss_hot never falls below
+With the nodes of an ON and a floated MSB cell probed, the ON cell's plate in this state at ss_hot never falls below
 0.70 V on the extracted array (0.23 V on the schematic), and its coupled P1 gate still drifts down
 by about 1.3 mV a cycle after 30 cycles. The far end of P1's bias resistor (f), which S_vpb should
 hold at vpb, swung 0.34 V peak to peak: S_vpb has only vpb - vdd, 0.63 V at ss_hot, of gate drive,
@@ -39,7 +39,8 @@ so it rectifies the resistor's ripple and the coupled gate's mean level settles 
 resistance, tens of LO cycles. Where N1's pulse is as weak as on the extracted array at ss_hot, the
 output follows P1's gate level, so the float states settle with it.
 
-**Fix:** S_vpb three times wider (12 um, ng=4, circuits/pa_cell.spice). The same scratch run settles
+**Fix:** S_vpb three times wider (12 um, ng=4, circuits/pa_cell.spice). The same scratch run, on a copy of
+commit 37149ee with only S_vpb changed, settles
 in 20 cycles, the far end swings 0.16 V, fullscale at ss_hot on the extracted array gives 9.25 dBm
 and 40.6% (9.26 dBm and 40.6% before), and cellstates on the extracted cell gives 0 wrong states in
 5 samples at ss_hot and at ff_cold. Halving P1's bias resistor as well settled in the same 20 cycles
