@@ -30,10 +30,13 @@ Xcell rf plate lo_an lo_ap en fl vcasn vcasp vpb vdd vdd2 0 pa_cell
 .tran 5p 45n
 .control
 run
+let f0 = 2.44e9
 rusage time
 
 * expected latch and clamp levels at the end of each state, as 1 (high rail) or 0 (low rail):
-* on latch h (vdd2 in ON, vdd otherwise), hold latch q (vdd2 in OFF and PRE), PRE clamp a (vdd in PRE)
+* on latch h (vdd2 in ON, vdd otherwise), hold latch q (vdd2 in OFF and PRE), PRE clamp a (vdd in PRE).
+* In ON both switch gates must also follow the LO: N1's gate (gn) and P1's coupled gate (gpp) each
+* swing by at least half of vdd over the state's last LO cycle.
 compose on_expected values 0 1 0 0 1 0 0 0 0
 compose hold_expected values 1 0 1 0 0 1 1 0 1
 compose pre_expected values 0 0 1 0 0 0 1 0 0
@@ -71,7 +74,20 @@ while k < 9
       let bad = 1
     end
   end
-  echo "state $&k on latch $&on_level hold latch $&hold_level clamp $&a_now wrong $&bad"
+  let n_swing = 0
+  let p_swing = 0
+  if on_expected[k] = 1
+    let from = at - 1/f0
+    meas tran n_swing pp v(xcell.gn) from=$&from to=$&at
+    meas tran p_swing pp v(xcell.gpp) from=$&from to=$&at
+    if n_swing < 0.5*mid
+      let bad = 1
+    end
+    if p_swing < 0.5*mid
+      let bad = 1
+    end
+  end
+  echo "state $&k on latch $&on_level hold latch $&hold_level clamp $&a_now gate swings $&n_swing $&p_swing wrong $&bad"
   let wrong = wrong + bad
   let k = k + 1
 end

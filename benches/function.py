@@ -8,8 +8,12 @@ from pauflo.waveform import MeasurementError, Window, cycle_coefficients
 F0 = 2.44e9
 RESET_RELEASE = 1e-9
 FIRST_EDGE = 1.5e-9
-# clk periods of the dwells; PRE and the first FLOAT period keep the rated 5 ns
-PERIODS = [5e-9, 5e-9] + [4.5e-9] * 7
+# clk periods of the dwells. PRE and the first FLOAT period keep the rated 5 ns. Float code 16 rings
+# for about 15 LO cycles after its load at ss_hot on the drawn array, so it is held for 7 ns. The
+# others last 4.5 ns, a clk faster than the datasheet's 200 MHz, since the RTL decoder has no timing.
+PERIODS = [5e-9, 5e-9, 7e-9] + [4.5e-9] * 6
+# float count of the float dwells (F_NOM)
+FCOUNT = 36
 CYCLES = 3
 # Cycle amplitudes of a window must agree to 1%, under the 1.6% rise from code 62 to 63.
 SETTLED = 0.01

@@ -4,6 +4,7 @@ import re
 from pathlib import Path
 
 from benches.gen_decks import powerup_deck, stress_deck
+from benches.gen_function import deck as function_deck
 
 
 def test_stress_deck_is_current():
@@ -12,6 +13,10 @@ def test_stress_deck_is_current():
 
 def test_powerup_deck_is_current():
     assert Path("benches/powerup.sp").read_text() == powerup_deck()
+
+
+def test_function_deck_is_current():
+    assert Path("benches/function.sp").read_text() == function_deck()
 
 
 def test_backoff_uses_the_decoder_floor():
@@ -28,7 +33,7 @@ def rising_edges(deck):
     fields = text.replace("\n+", " ").split()
     points = [(float(fields[i].rstrip("n")), fields[i + 1]) for i in range(0, len(fields), 2)]
     return [(start + end) / 2 for (start, low), (end, high) in zip(points, points[1:])
-            if low == "0" and high == "{vdd}"]
+            if low in ("0", "{vdd*0}") and high in ("{vdd}", "{vdd*1}")]
 
 
 def test_function_loads_match_its_post():
@@ -42,7 +47,7 @@ def test_function_loads_match_its_post():
     assert abs(release * 1e-9 - function.RESET_RELEASE) < 1e-12
     assert edges[0] < release < edges[1]
     assert all(abs(edge * 1e-9 - load) < 1e-12 for edge, load in zip(edges[1:], loads))
-    assert re.search(r"^\.tran 5p ([0-9.]+)n$", deck, re.MULTILINE).group(1) == f"{(loads[-1] + function.PERIODS[-1]) * 1e9:g}"
+    assert re.search(r"^\.tran \d+p ([0-9.]+)n$", deck, re.MULTILINE).group(1) == f"{(loads[-1] + function.PERIODS[-1]) * 1e9:g}"
 
 
 def test_step_edges_match_its_post():
