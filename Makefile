@@ -57,12 +57,16 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Both configurations run at once, the array's on two cores beside the product's decks, and either
-# verdict fails the target. The array's report is printed after the product's.
+# verdict fails the target. The array's report is printed after the product's, then the user CPU of
+# every simulator run, which pauflo.benchtime samples meanwhile.
 signoff: decoder cosim layout
 	mkdir -p build; status=0; \
+	$(PYTHON) -m pauflo.benchtime record build/benchtime.csv & recorder=$$!; \
 	signoff run $(ARRAY) -j 2 > build/pa_array.signoff.log 2>&1 & array=$$!; \
 	signoff run $(CONFIG) || status=1; \
-	wait $$array || status=1; cat build/pa_array.signoff.log; \
+	wait $$array || status=1; kill $$recorder; wait $$recorder; cat build/pa_array.signoff.log; \
+	echo "Bench time (user CPU of each simulator run):"; \
+	$(PYTHON) -m pauflo.benchtime summary build/benchtime.csv || echo "bench time not summarised"; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 clean:

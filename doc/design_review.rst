@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work by working concrete cases through it, and the first cut and
-the second plan were reviewed the same way (R3 and R4). Each finding below names its failing case,
+the second plan were reviewed the same way (R3 and R4), then the drawn array (R5) and the plan as it
+changed after it (R6). Each finding below names its failing case,
 the fix that is now in the design, and the run that covers it. Runs are the
 benches of ``signoff/pauflo.toml``. A finding whose part is not built yet says so.
 
@@ -176,3 +177,92 @@ benches of ``signoff/pauflo.toml``. A finding whose part is not built yet says s
        ss_hot) but the whole run takes 69.0 with its faults, and .ci/run 110 minutes on 8 cores
        (signoff/pending, ci_time)
      - cpu_s of every deck, in README.md (CI run on commit e9b22a9)
+   * - R5-1
+     - fullscale at ss_hot on the extracted array gives 9.25 dBm against 12.67 dBm at tt. The plate
+       swings only from 0.15 V to 2.04 V and is in transition for 68% of the cycle, because N1's gate
+       is above 0.9 vdd for only 11.7% of the cycle; the dead time comes from edge-rate skew through
+       seven gate stages and grows about three times from ff_cold to ss_hot
+     - blocker
+     - None in this cell: sizing trades the ss_hot pulse against the overlap at the fast corners.
+       The cell's next version makes its dead time once a side, with gate paths of inverters only
+     - not yet covered: waits for the cell's next version (pout_peak, de_float_6db and dead_time in
+       signoff/pending)
+   * - R5-2
+     - stress at ff_cold: an ON cell's N2 holds 1.93 V to 2.00 V in every cycle, because N1 turns on
+       while P1 still conducts (overlap 2.05% of the cycle). At tt and ss_hot the on_stress figures are
+       the transient of cells turning on from OFF, and steady ON cells stay lower
+     - major
+     - The stress bench prints the turn-on transient and the steady state apart beside on_vmax_v, and
+       the pending reasons and failure notes name the overlap. The remedy is the dead time of R5-1
+     - stress (on_vmax_v, on_turnon_vmax_v, on_steady_vmax_v); on_stress stays pending
+   * - R5-3
+     - OFF cells are never measured: at ff_cold N2's gate-drain voltage in an OFF cell reaches 1.76 V
+       with the plate at -0.255 V, and the float_stress figure of 1.79 V is the same dip early in PRE
+     - blocker
+     - The stress bench measures OFF cells in ground mode at the code with the largest swing over
+       whole settled cycles, held by the project row off_stress at 1.6 V; the cell's next version
+       keeps the OFF plate above vcasn - 1.6 V
+     - stress (off_stress, every corner; pending where missed)
+   * - R5-4
+     - The pending reasons and failure notes named floating cascode midpoints after PRE and a leading
+       tank current at state C, which the runs do not show
+     - major
+     - The reasons of float_stress, array_float_stress, on_stress and dead_time and their failure
+       notes are rewritten from the stress runs, each naming its run. No circuit was changed
+     - signoff/pending, doc/failures/float-entry-overstress.md, on-cell-overstress.md,
+       off-cell-overstress.md
+   * - R5-5
+     - fullscale at tt draws 67.4 mW from vdd against 44.2 mW from vdd2 (pa_lodrv 19.7 mW, P1 paths
+       28.9 mW, N1 paths 18.8 mW); no row fails
+     - major
+     - None in this cell: the AOI21 and the middle stage leave the LO path in the cell's next
+       version, pa_lodrv's oversize is trimmed and gp's wiring shortened
+     - not yet covered: waits for the cell's next version (supply_power, fullscale's vdd power)
+   * - R5-6
+     - function at ss_hot refuses dwell 2 (float code 16), which rings after its load and changes by
+       1.37% over its last three cycles, so a row that was met is unmeasured
+     - major
+     - Float code 16 is held for 7 ns, and every later dwell must still settle to 1% over its last
+       three cycles; the PRE dwell's droop is printed on its own (doc/failures/function-pre-dwell.md)
+     - function (order_errors, window_spread_pct, every corner)
+   * - R5-7
+     - step's settling figure starts at the first whole cycle after the 10 ns point, so an envelope
+       with 0.539% error at 10 ns reads 0.410%
+     - minor
+     - The figure includes the cycle that holds the 10 ns point
+     - step (settle_pct), a known-answer test that fails under the old rule
+   * - R5-8
+     - No test runs the post scripts of fullscale, step, function, stress, segment, powerup and band,
+       nor the bench module's clk-edge, state and reset helpers
+     - minor
+     - Known-answer tests for each post script and helper: a factor of 2, a swapped edge, sign or
+       column, a missing or garbled input, and unequal values in both orders where a worst is picked
+     - pytest (tests/)
+   * - R5-9
+     - In a fresh clone pytest is missing and README.md names no install step, and `make` runs its
+       benches one after another for hours
+     - minor
+     - One set-up command in README.md, and `make` runs the typical benches in parallel on the
+       machine's cores, each in its own run folder
+     - README.md, Makefile
+   * - R6-1
+     - Units shrink with a faster simulator setting but their count does not, so with about 45
+       extracted runs a 2-core machine would need more than 150 minutes
+     - major
+     - The budget is given in CPU-minutes as well as units (doc/bench-time.md); the cell's next
+       version must settle within 8 LO cycles of a change of state so that the whole run fits 240
+       CPU-minutes
+     - not yet covered: the 240 CPU-minutes wait for the cell's next version (doc/bench-time.md)
+   * - R6-2
+     - The trap comparison looked only at cycle averages, which hide ringing and short peaks
+     - major
+     - A setting is adopted bench by bench, only where every figure of the bench, peaks and time
+       fractions included, agrees at every corner with the gear settings (doc/simulator-settings.md)
+     - doc/simulator-settings.md, with its runs
+   * - R6-4
+     - The stress bench left out the exits from FLOAT, ON to OFF, and ON cells at the largest
+       fcount that the trim picks
+     - major
+     - The stress bench runs every change of state that the decoder makes, each counted in the row of
+       the cell's state after it
+     - stress (vmax_v, on_vmax_v, off_vmax_v)
