@@ -156,7 +156,7 @@ class Settling(NamedTuple):
 
 def envelope_settling(starts, amplitudes, edge, delay=10e-9, final_cycles=10, min_cycles=20,
                       tolerance=0.005):
-    """Largest envelope error in percent of its final value, over cycles from edge + delay on.
+    """Largest envelope error in percent of its final value, from the cycle that holds edge + delay on.
 
     The final value is the mean of the last `final_cycles` amplitudes, which must
     agree to within `tolerance` of it.
@@ -172,13 +172,17 @@ def envelope_settling(starts, amplitudes, edge, delay=10e-9, final_cycles=10, mi
     if min_cycles < final_cycles or final_cycles < 1:
         raise MeasurementError("min_cycles must cover final_cycles")
 
-    # Allow a cycle that starts at edge + delay up to rounding.
-    slack = 1e-6 * (starts[1] - starts[0]) if starts.size > 1 else 0.0
-    after = starts >= edge + delay - slack
+    if starts.size < 2:
+        raise MeasurementError("settling needs at least two cycles")
+
+    # A cycle that ends at edge + delay up to rounding is left out, and the one it leads to is kept.
+    period = starts[1] - starts[0]
+    ends = np.append(starts[1:], starts[-1] + period)
+    after = ends > edge + delay + 1e-6 * period
     count = int(np.count_nonzero(after))
     if count < min_cycles:
         raise MeasurementError(
-            f"{count} cycles start after {edge + delay:.6g} s, {min_cycles} needed")
+            f"{count} cycles end after {edge + delay:.6g} s, {min_cycles} needed")
 
     tail = amplitudes[-final_cycles:]
     final = float(np.mean(tail))

@@ -140,7 +140,7 @@ def settling_record(edge=10e-9, overshoot=0.3, tau=3e-9, stop=80e-9):
 
 
 def expected_percent(edge_given, edge=10e-9, tau=3e-9):
-    first = math.ceil((edge_given + 10e-9) / PERIOD) * PERIOD
+    first = math.floor((edge_given + 10e-9) / PERIOD) * PERIOD
     return 30 * math.exp(-(first - edge) / tau)
 
 
@@ -165,7 +165,7 @@ def test_envelope_settling_edge_direction():
 def test_envelope_settling_picks_worst(first, second, worst):
     starts = np.arange(40) * PERIOD
     amplitudes = np.ones(40)
-    after = math.ceil(10e-9 / PERIOD)
+    after = math.floor(10e-9 / PERIOD)
     amplitudes[:after] = 0.1
     amplitudes[after:after + 2] = (first, second)
 
@@ -182,15 +182,43 @@ def test_envelope_settling_from_waveform():
     result = envelope_settling(starts, amplitudes, edge)
 
     # Each cycle reads the mean of the envelope over its own period
-    first = math.ceil((edge + 10e-9) / PERIOD) * PERIOD
+    first = math.floor((edge + 10e-9) / PERIOD) * PERIOD
     expected = 50 * tau / PERIOD * (1 - math.exp(-PERIOD / tau)) * math.exp(-(first - edge) / tau)
     assert result.percent == pytest.approx(expected, rel=1e-2)
     assert result.cycle_start == pytest.approx(first)
 
 
+def test_envelope_settling_takes_the_cycle_that_holds_the_delay():
+    # 80% step error with a 2 ns time constant leaves 0.539% at 10 ns. The edge puts that point
+    # 90% of the way into its cycle, so the cycle's mean error lies above it and the next cycle's below.
+    tau, delay = 2e-9, 10e-9
+    index = math.ceil((delay + 1.5e-9) / PERIOD)
+    edge = (index + 0.9) * PERIOD - delay
+    time = uneven_grid(45e-9)
+    envelope = np.where(time < edge, 0.2, 1 - 0.8 * np.exp(-(time - edge) / tau))
+    starts, amplitudes = cycle_envelope(time, envelope * np.sin(2 * math.pi * F0 * time), F0)
+    result = envelope_settling(starts, amplitudes, edge, delay=delay)
+
+    at_delay = 80 * math.exp(-delay / tau)
+    assert at_delay == pytest.approx(0.539, abs=5e-4)
+    first = index * PERIOD
+    expected = 80 * tau / PERIOD * (1 - math.exp(-PERIOD / tau)) * math.exp(-(first - edge) / tau)
+    assert result.cycle_start == pytest.approx(first)
+    assert result.percent == pytest.approx(expected, rel=1e-2)
+    assert result.percent > at_delay
+
+
+def test_envelope_settling_leaves_out_a_cycle_that_ends_at_the_delay():
+    starts = np.arange(60) * PERIOD
+    amplitudes = np.ones(60)
+    amplitudes[24:27] = (1.2, 1.05, 1.02)
+    assert envelope_settling(starts, amplitudes, 0.0, delay=25 * PERIOD).percent == pytest.approx(5.0)
+    assert envelope_settling(starts, amplitudes, 0.0, delay=24.999 * PERIOD).percent == pytest.approx(20.0)
+
+
 def test_envelope_settling_raises():
     starts, amplitudes = settling_record(stop=40e-9)
-    with pytest.raises(MeasurementError, match="cycles start after"):
+    with pytest.raises(MeasurementError, match="cycles end after"):
         envelope_settling(starts, amplitudes, 10e-9, min_cycles=60)
 
     starts, amplitudes = settling_record(tau=10e-9, stop=40e-9)
