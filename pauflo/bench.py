@@ -43,6 +43,11 @@ def state(data, f0, cycles=WINDOW_CYCLES, earliest=EARLIEST, load=50.0):
     }
 
 
+# The decks' clk edges are 1 ns apart at their closest and high for 0.45 ns, so a falling edge lies at
+# least 0.45 ns from the rising edge that a post script expects.
+EDGE_TOLERANCE = 0.1e-9
+
+
 def clock_edge(time, clock, near, level):
     """Time of the rising clk crossing of level nearest to near, from the simulated clock."""
     above = clock >= level
@@ -52,7 +57,7 @@ def clock_edge(time, clock, near, level):
     times = [time[i - 1] + (level - clock[i - 1]) * (time[i] - time[i - 1]) / (clock[i] - clock[i - 1])
              for i in rising]
     best = min(times, key=lambda t: abs(t - near))
-    if abs(best - near) > 0.5e-9:
+    if abs(best - near) > EDGE_TOLERANCE:
         raise MeasurementError(f"no clk edge near {near:.3g} s")
     return best
 
@@ -81,12 +86,20 @@ def cells_on_under_reset(name, level, release=RESET_RELEASE):
     return found
 
 
+def run_log():
+    path = run_dir() / "run.log"
+    try:
+        return path.read_text(errors="replace")
+    except OSError as error:
+        raise MeasurementError(f"{path}: cannot read ({error.strerror or error})") from None
+
+
 def check_cosim():
     """Fails the run if ngspice could not load or match a co-simulated block.
 
     ngspice only prints a message for these and then runs on with the outputs held at zero.
     """
-    text = (run_dir() / "run.log").read_text(errors="replace")
+    text = run_log()
     for message in ("failed to load simulation binary", "Cannot open shared library",
                     "mismatched XSPICE/co-simulator", "no entry function"):
         if message in text:
@@ -95,11 +108,13 @@ def check_cosim():
 
 def cpu_seconds():
     """ngspice's analysis time for the deck: the sum of rusage time after each analysis."""
-    text = (run_dir() / "run.log").read_text(errors="replace")
-    found = re.findall(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", text)
+    found = re.findall(r"Total analysis time \(seconds\)\s*=\s*(\S+)", run_log())
     if not found:
         raise MeasurementError("run.log has no 'Total analysis time' line; the deck must run rusage time after each analysis")
-    return sum(float(value) for value in found)
+    try:
+        return sum(float(value) for value in found)
+    except ValueError:
+        raise MeasurementError(f"run.log: cannot read the analysis times {found}") from None
 
 
 def report(figures):
