@@ -2,11 +2,20 @@
 PYTHON ?= python3
 CONFIG := signoff/pauflo.toml
 ARRAY := signoff/pa_array.toml
-TYPICAL := fullscale backoff band step function stress segment idle powerup cellchar cellstates
+# the slow decks (backoff, function, step, stress) first, so that short ones fill the cores at the end
+TYPICAL := backoff function step stress fullscale band segment cellchar cellstates powerup idle
+CORNERS := tt ss_hot ss_cold ff_cold
 CROSSED := cellstates idle fullscale stress
 CROSSINGS := ff_hot_low ss_hot_bcs ff_cold_wcs
+# benches run at once by typical, corners and crossed; ngspice runs one thread
+JOBS ?= $(shell nproc)
+
+TYPICAL_RUNS := $(TYPICAL:%=typical/%)
+CORNER_RUNS := $(foreach corner,$(CORNERS),$(TYPICAL:%=corners/%-$(corner)))
+CROSSED_RUNS := $(foreach corner,$(CROSSINGS),$(CROSSED:%=crossed/%-$(corner)))
 
 .PHONY: all decoder cosim layout typical corners crossed test pytest signoff clean
+.PHONY: $(TYPICAL_RUNS) $(CORNER_RUNS) $(CROSSED_RUNS)
 
 all: decoder cosim layout typical
 
@@ -35,21 +44,42 @@ build/decoder_%.so: benches/cosim/decoder_%.v rtl/pa_decoder.sv
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/pa_array.py
 
-# a missed row or a failed run makes the target fail, after every bench has run
+# Every bench runs in its own folder under build/, JOBS at a time. A missed row or a failed run fails
+# its bench, and the sub-make's -k lets every other bench run before the target fails. Each run's
+# output goes to a log beside its folder and is printed whole when the run ends, because the runs'
+# lines would otherwise interleave.
 typical: decoder cosim
-	status=0; for bench in $(TYPICAL); do signoff sim $(CONFIG) $$bench --corner tt || status=1; done; exit $$status
+	$(MAKE) -k -j $(JOBS) $(TYPICAL_RUNS)
+
+$(TYPICAL_RUNS): typical/%:
+	@mkdir -p build/typical
+	@echo "signoff sim $(CONFIG) $* --corner tt --out build/typical/$*"
+	@signoff sim $(CONFIG) $* --corner tt --out build/typical/$* > build/typical/$*.log 2>&1; \
+	status=$$?; cat build/typical/$*.log; exit $$status
 
 # every bench at every corner, one run folder each; signoff run only simulates a bench where a row needs it
 corners: decoder cosim
-	status=0; for bench in $(TYPICAL); do for corner in tt ss_hot ss_cold ff_cold; do \
-		signoff sim $(CONFIG) $$bench --corner $$corner --out build/corners/$$bench-$$corner || status=1; done; done; \
-	exit $$status
+	$(MAKE) -k -j $(JOBS) $(CORNER_RUNS)
 
 # the short benches of every block at the crossed corners of benches/crossed.toml, outside CI
 crossed: decoder cosim
-	status=0; for bench in $(CROSSED); do for corner in $(CROSSINGS); do \
-		signoff sim benches/crossed.toml $$bench --corner $$corner --out build/crossed/$$bench-$$corner || status=1; done; done; \
-	exit $$status
+	$(MAKE) -k -j $(JOBS) $(CROSSED_RUNS)
+
+# BENCH-CORNER names a run of corners and crossed
+bench = $(firstword $(subst -, ,$*))
+corner = $(lastword $(subst -, ,$*))
+
+$(CORNER_RUNS): corners/%:
+	@mkdir -p build/corners
+	@echo "signoff sim $(CONFIG) $(bench) --corner $(corner) --out build/corners/$*"
+	@signoff sim $(CONFIG) $(bench) --corner $(corner) --out build/corners/$* > build/corners/$*.log 2>&1; \
+	status=$$?; cat build/corners/$*.log; exit $$status
+
+$(CROSSED_RUNS): crossed/%:
+	@mkdir -p build/crossed
+	@echo "signoff sim benches/crossed.toml $(bench) --corner $(corner) --out build/crossed/$*"
+	@signoff sim benches/crossed.toml $(bench) --corner $(corner) --out build/crossed/$* > build/crossed/$*.log 2>&1; \
+	status=$$?; cat build/crossed/$*.log; exit $$status
 
 test: decoder cosim layout pytest signoff
 
