@@ -1,18 +1,20 @@
 """backoff: float-mode drain efficiency at 6 dB and 12 dB below the bench's own peak, at the trimmed operating point."""
 
+import os
+import resource
 import sys
+import time
 
+from benches.backoff_search import F0, F_MIN, RECORD, Search, nearer_count
 from pauflo.bench import cpu_seconds, main, run_dir, state, table
 from pauflo.measure import backoff_value
 from pauflo.waveform import MeasurementError
 
-F0 = 2.44e9
-F_MIN = 30
-REQUIRED = ["v(out)", "v(vdd2)", "i(vvdd2)", "v(vdd)", "i(vvdd)"]
+REQUIRED = RECORD
 
 
 def read_states():
-    """(index, mode, floated count, code) of every state the deck ran, in run order."""
+    """(index, mode, floated count, code) of every state the search ran, in run order."""
     path = run_dir() / "backoff_states.txt"
     if not path.is_file():
         raise MeasurementError("backoff_states.txt is missing")
@@ -42,7 +44,7 @@ def adjacent_pair(points, target):
 
 
 def budget_spent():
-    """The deck's note that its budget of LO cycles ran out, as (budget, cycles used, state), or None."""
+    """The search's note that its budget of LO cycles ran out, as (budget, cycles used, state), or None."""
     path = run_dir() / "backoff_budget.txt"
     if not path.is_file():
         return None
@@ -68,25 +70,31 @@ def figures():
     # 6 dB: state C (every non-floated cell ON) at two adjacent counts
     state_c = [(count, measured[index]["pout_dbm"], measured[index]["de_pct"])
                for index, mode, count, code in states if mode == 1 and code >= 63 - count]
+    floor = [dbm for count, dbm, _ in state_c if count == F_MIN]
+    if floor and floor[0] < peak - 6:
+        raise MeasurementError(f"state C at F_MIN = {F_MIN} lies below 6 dB back-off "
+                               f"({floor[0]:.3f} dBm against {peak - 6:.3f} dBm)")
     try:
         first, second = adjacent_pair(state_c, peak - 6)
     except MeasurementError as error:
         if spent:
-            raise MeasurementError(f"{error}; the deck's budget of {spent[0]} LO cycles ran out in state {spent[2]}") from None
+            raise MeasurementError(f"{error}; the search's budget of {spent[0]} LO cycles ran out in state {spent[2]}") from None
         raise
     value, *_ = backoff_value([first[1:], second[1:]], peak, 6)
     found.update({"de6_pct": value, "de6_fcount_lower": first[0], "de6_fcount_upper": second[0],
                   "de6_lower_dbm": first[1], "de6_upper_dbm": second[1]})
 
-    # 12 dB: float codes below state C at the count nearer 6 dB. When the deck's cycle budget ran out
-    # before two codes bracket 12 dB, the 12 dB figures are left out, so that row fails as unmeasured
-    # while the 6 dB figures stand.
+    # 12 dB: at most two float codes at the count nearer 6 dB, with state C there. When they do not
+    # bracket 12 dB, or the budget ran out first, the 12 dB figures are left out, so that row fails
+    # as unmeasured while the 6 dB figures stand.
     try:
         found.update(twelve_db(states, measured, peak, first, second))
+    except Unbracketed as error:
+        print(f"de12 not measured: {error}", file=sys.stderr)
     except MeasurementError as error:
         if not spent:
             raise
-        print(f"de12 not measured: {error}; the deck's budget of {spent[0]} LO cycles ran out in state {spent[2]}",
+        print(f"de12 not measured: {error}; the search's budget of {spent[0]} LO cycles ran out in state {spent[2]}",
               file=sys.stderr)
 
     found["states"] = len(states)
@@ -94,22 +102,56 @@ def figures():
     return found
 
 
+class Unbracketed(MeasurementError):
+    """Two 12 dB states were run and neither they nor state C bracket 12 dB."""
+
+
 def twelve_db(states, measured, peak, first, second):
     """de12_pct and the states that bracket 12 dB below the peak."""
-    counts = {count for _, mode, count, code in states if mode == 1 and code < 63 - count}
+    extra = [(index, count, code) for index, mode, count, code in states if mode == 1 and code < 63 - count]
+    counts = {count for _, count, _ in extra}
     if len(counts) != 1:
         raise MeasurementError(f"the 12 dB states must share one floated count, not {sorted(counts)}")
+    if len(extra) > 2:
+        raise MeasurementError(f"{len(extra)} states were run for 12 dB, where two at most are allowed")
     count = counts.pop()
-    chosen = [item for item in (first, second) if item[0] == count]
-    if not chosen:
-        raise MeasurementError(f"the 12 dB states float {count} LSBs, neither count of the 6 dB pair")
-    codes = [(code, measured[index]["pout_dbm"], measured[index]["de_pct"])
-             for index, mode, floated, code in states if mode == 1 and floated == count and code < 63 - count]
-    codes.append((63 - count, chosen[0][1], chosen[0][2]))
-    value, _, lower, upper = backoff_value([item[1:] for item in codes], peak, 12)
+    nearer = nearer_count([first[:2], second[:2]], peak)
+    if count != nearer:
+        raise MeasurementError(f"the 12 dB states float {count} LSBs, not {nearer}, the count of the 6 dB pair nearer 6 dB")
+    chosen = first if first[0] == count else second
+    codes = [(code, measured[index]["pout_dbm"], measured[index]["de_pct"]) for index, _, code in extra]
+    codes.append((63 - count, chosen[1], chosen[2]))
+    try:
+        value, _, lower, upper = backoff_value([item[1:] for item in codes], peak, 12)
+    except MeasurementError as error:
+        if len(extra) == 2:
+            raise Unbracketed(f"codes {extra[0][2]} and {extra[1][2]} at {count} floated LSBs and state C there "
+                              f"do not bracket 12 dB: {error}") from None
+        raise
     return {"de12_pct": value, "de12_fcount": count, "de12_code_lower": codes[lower][0],
             "de12_code_upper": codes[upper][0]}
 
 
+def command():
+    """Run the search in one ngspice process, then judge the states it wrote."""
+    started = time.monotonic()
+    folder = run_dir()
+    for name in ("backoff_states.txt", "backoff_budget.txt"):
+        (folder / name).unlink(missing_ok=True)
+    search = Search(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+    try:
+        search.run()
+    finally:
+        code = search.close()
+    if code != 0:
+        raise MeasurementError(f"ngspice exited with {code}")
+    found = figures()
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    found["cycles_used"] = search.used
+    found["user_cpu_s"] = os.times().user + children.ru_utime
+    found["wall_s"] = time.monotonic() - started
+    return found
+
+
 if __name__ == "__main__":
-    main(figures)
+    main(command)

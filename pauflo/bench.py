@@ -25,11 +25,16 @@ def table(name, required):
     return read_table(run_dir() / name, required=required)
 
 
+def settled(data, f0, cycles=WINDOW_CYCLES, earliest=EARLIEST):
+    """The last whole cycles of a state, which must have settled in output amplitude and rail current."""
+    return settled_window(data["time"], data["v(out)"], f0, cycles, earliest=earliest,
+                          current=data["i(vvdd2)"], current_tolerance=0.01)
+
+
 def state(data, f0, cycles=WINDOW_CYCLES, earliest=EARLIEST, load=50.0):
     """Output power, supply powers and HD3 of one settled state."""
     time = data["time"]
-    window = settled_window(time, data["v(out)"], f0, cycles, earliest=earliest,
-                            current=data["i(vvdd2)"], current_tolerance=0.01)
+    window = settled(data, f0, cycles, earliest)
     pout = output_power(time, data["v(out)"], window, load)
     rail = supply_power(time, data["v(vdd2)"], data["i(vvdd2)"], window)
     core = supply_power(time, data["v(vdd)"], data["i(vvdd)"], window)

@@ -1,5 +1,5 @@
 """The backoff post script with its states' measurements stubbed: which figures it gives when the
-deck's budget of LO cycles runs out, and that it fails when the budget did not end the search."""
+search's budget of LO cycles runs out, and that it fails when the budget did not end the search."""
 
 import pytest
 

@@ -15,11 +15,11 @@ def test_powerup_deck_is_current():
 
 
 def test_backoff_uses_the_decoder_floor():
+    from benches import backoff, backoff_search
+
     rtl = re.search(r"parameter int unsigned F_MIN = (\d+)", Path("rtl/pa_decoder.sv").read_text())
-    deck = re.search(r"^let fmin = (\d+)$", Path("benches/backoff.sp").read_text(), re.MULTILINE)
-    post = re.search(r"^F_MIN = (\d+)$", Path("benches/backoff.py").read_text(), re.MULTILINE)
-    assert rtl and deck and post
-    assert rtl.group(1) == deck.group(1) == post.group(1)
+    assert rtl
+    assert int(rtl.group(1)) == backoff_search.F_MIN == backoff.F_MIN
 
 
 def rising_edges(deck):

@@ -1,0 +1,299 @@
+"""backoff search: the peak, state C around 6 dB back-off and at most two float codes for 12 dB."""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+from pauflo.bench import settled, state
+from pauflo.ngspice import Session, text_of
+from pauflo.waveform import MeasurementError, flattened, read_table
+
+# Simulator settings of every state. The method overrides signoff's [spice] options, which come
+# first in the deck.
+METHOD = "gear"
+STEP_CAP = "5p"
+
+# decoder constants
+F_MIN = 30
+F_NOM = 36
+
+F0 = 2.44e9
+RECORD = ["v(out)", "v(vdd2)", "i(vvdd2)", "v(vdd)", "i(vvdd)"]
+
+# A state runs until the post script's settling test passes on its last 8 cycles, tried at each
+# cycle end from cycle 13 (the window must start after 2 ns) up to 60 cycles.
+EARLIEST = 13
+LONGEST = 60
+
+# The whole search gets 130 LO cycles, counted rather than timed, so that it ends within the bench's
+# time at its slowest corner on any machine. In the CI run on commit e9b22a9 the old search took 3.78
+# runs of fullscale at tt and 4.89 at ss_hot with 5 or 6 states.
+BUDGET = 130
+
+# State C starts inside the pairs seen at every corner (36 to 42 on the drawn array).
+START_COUNT = 41
+TOP_COUNT = 62
+
+
+def log(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+# Decoder
+
+def switched_lsbs(code, count):
+    """LSBs that switch at code in float mode with count floated, as core_fixture.inc sets the enables."""
+    floated_msbs = count // 4
+    high_bit, low_bit = count // 2 % 2, count % 2
+    if code >= 63 - count:
+        return 4 * (15 - floated_msbs) + 2 * (1 - high_bit) + (1 - low_bit)
+    on_b1 = (code // 2 % 2 == 1 and high_bit == 0) or (code % 2 == 1 and low_bit == 1 and high_bit == 0)
+    on_b0 = (code % 2 == 1 and low_bit == 0) or (code // 2 % 2 == 1 and high_bit == 1 and low_bit == 0)
+    return 4 * (code // 4) + 2 * int(on_b1) + int(on_b0)
+
+
+# 6 dB search
+
+def six_db_step(runs, peak_dbm):
+    """The next count of state C, or the lower count of the adjacent pair around 6 dB.
+
+    runs holds (count, dBm) of state C in run order. Returns ("pair", count) or ("run", count).
+    """
+    target = peak_dbm - 6
+    levels = dict(runs)
+    above = [count for count, level in levels.items() if level >= target]
+    below = [count for count, level in levels.items() if level < target]
+    if above and below and max(above) > min(below):
+        raise MeasurementError(f"state C does not fall with the floated count: {sorted(levels.items())}")
+    if above and below and max(above) + 1 == min(below):
+        return "pair", max(above)
+    if below and min(below) <= F_MIN:
+        raise MeasurementError(f"state C at F_MIN = {F_MIN} lies below 6 dB back-off "
+                               f"({levels[min(below)]:.3f} dBm against {target:.3f} dBm)")
+    if above and max(above) >= TOP_COUNT:
+        raise MeasurementError(f"state C at {TOP_COUNT} floated LSBs lies above 6 dB back-off")
+
+    count, level = runs[-1]
+    crossing = None
+    if len(runs) == 1:
+        # A floated cell loads the summing node like a fraction of an ON cell, so state C gives
+        # (63 - F)/(63 - F + a F) of the peak. Fit a here and solve for 6 dB.
+        ratio = 10 ** ((level - peak_dbm) / 20)
+        load = (63 - count) * (1 / ratio - 1) / count
+        share = 10 ** (-6 / 20)
+        crossing = 63 * (1 - share) / (1 - share + share * load)
+    else:
+        previous, previous_level = runs[-2]
+        slope = (level - previous_level) / (count - previous)
+        if slope < 0:
+            crossing = count + (target - level) / slope
+
+    if level >= target:
+        guess = math.floor(crossing) if crossing is not None else count + 1
+    else:
+        guess = math.floor(crossing) + 1 if crossing is not None else count - 1
+    lowest = max(above) + 1 if above else F_MIN
+    highest = min(below) - 1 if below else TOP_COUNT
+    return "run", min(max(guess, lowest), highest)
+
+
+def nearer_count(pair_levels, peak_dbm):
+    """The count of the 6 dB pair, given as ((count, dBm), (count, dBm)), that lies nearer 6 dB in dB."""
+    target = peak_dbm - 6
+    return min(pair_levels, key=lambda item: (abs(item[1] - target), item[0]))[0]
+
+
+# 12 dB codes
+
+def codes_below_state_c(count):
+    """The lowest code for each number of switched LSBs below state C, by that number."""
+    codes = {}
+    for code in range(1, 63 - count):
+        codes.setdefault(switched_lsbs(code, count), code)
+    return codes
+
+
+def twelve_db_first(count, state_c_dbm, peak_dbm):
+    """First 12 dB code: output taken as proportional to the switched LSBs, nearest 12 dB in dB."""
+    target = peak_dbm - 12
+    full = switched_lsbs(63, count)
+    codes = codes_below_state_c(count)
+    best = min(codes, key=lambda lsbs: (abs(state_c_dbm + 20 * math.log10(lsbs / full) - target), lsbs))
+    return codes[best]
+
+
+def twelve_db_second(count, code, level_dbm, peak_dbm):
+    """Second 12 dB code, on the other side of 12 dB from the first by the same proportion, or None."""
+    target = peak_dbm - 12
+    lsbs = switched_lsbs(code, count)
+    codes = codes_below_state_c(count)
+
+    def estimate(other):
+        return level_dbm + 20 * math.log10(other / lsbs)
+
+    if level_dbm >= target:
+        fewer = [other for other in codes if other < lsbs]
+        under = [other for other in fewer if estimate(other) < target]
+        if under:
+            return codes[max(under)]
+        return codes[min(fewer)] if fewer else None
+    more = [other for other in codes if other > lsbs and estimate(other) >= target]
+    return codes[min(more)] if more else None
+
+
+# Deck
+
+def deck_text(header, netlist, fixture):
+    """The bench's deck: signoff's header and cells, then the core fixture without its own cells."""
+    cells = text_of(netlist)
+    defined = {name.lower() for name in re.findall(r"^\.subckt\s+(\S+)", cells, re.MULTILINE | re.IGNORECASE)}
+    extracted = re.search(r"\bxmp0_h\b", cells, re.IGNORECASE) is not None
+
+    lines = ["PAUFLO backoff: peak, state C around 6 dB and float codes for 12 dB, driven from benches/backoff_search.py",
+             f".include {header}",
+             f".option method={METHOD}",
+             f".include {netlist}",
+             ".param f0=2.44e9 code=63 fset=0"]
+    for line in text_of(fixture).splitlines():
+        include = re.match(r"\.include\s+\$ROOT/(\S+)", line)
+        if include and include.group(1).startswith("circuits/"):
+            name = Path(include.group(1)).stem.lower()
+            if name not in defined:
+                raise MeasurementError(f"{name} is not among the bench's cells in {netlist}")
+        elif include:
+            lines.extend(presets(Path(include.group(1)), extracted))
+        else:
+            lines.append(line)
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def presets(path, extracted):
+    """The .ic lines of an included file, on the flat net names when the array is extracted."""
+    text = text_of(Path.cwd() / path)
+    if not extracted:
+        return text.splitlines()
+    return [re.sub(r"v\([^)]*\)", lambda match: flattened(match.group(0)), line) for line in text.splitlines()]
+
+
+def preset_nodes(lines):
+    found = []
+    for line in lines:
+        if line.lower().startswith(".ic"):
+            found += re.findall(r"(v\([^)]*\))=\{(\w+)\}", line)
+    return found
+
+
+# Running states
+
+class Search:
+    def __init__(self, folder, header, netlist):
+        self.folder = Path(folder)
+        self.deck = self.folder / "backoff.sp"
+        self.deck.write_text(deck_text(header, netlist, "benches/core_fixture.inc"))
+        self.session = Session(self.deck, self.folder / "run.log", self.folder)
+        self.session.run("set wr_singlescale", "set wr_vecnames")
+        self.used = 0
+        self.states = []
+        self.cycles = []
+
+    def close(self):
+        return self.session.close()
+
+    def spend(self, index):
+        (self.folder / "backoff_budget.txt").write_text(f"{BUDGET} {self.used} {index}\n")
+
+    def simulate(self, mode, count, code):
+        """Run one state until it settles. Returns its figures, or None when the budget ends it."""
+        index = len(self.states)
+        fset = max(count, F_MIN) if mode == 1 else 0
+        cap = min(LONGEST, BUDGET - self.used)
+        if cap < EARLIEST:
+            log(f"state {index} not run: {cap} cycles of the budget of {BUDGET} are left")
+            self.spend(index)
+            return None
+
+        record = self.folder / f"backoff_{index}.txt"
+        stop = LONGEST / F0 + 2e-12
+        self.session.run(f"alterparam fset = {fset}", f"alterparam code = {code}", "reset")
+        for cycle in range(EARLIEST, cap + 1):
+            pause = ["delete all", f"stop when time > {cycle / F0 + 1e-12:.6e}"]
+            go = f"tran {STEP_CAP} {stop:.6e}" if cycle == EARLIEST else "resume"
+            self.session.run(*pause, go)
+            self.session.run(f"wrdata {record.name} {' '.join(RECORD)}")
+            data = read_table(record, RECORD)
+            if data["time"][-1] < cycle / F0:
+                raise MeasurementError(f"state {index}: the transient ended at {data['time'][-1]:.6g} s, "
+                                       f"short of cycle {cycle}; see run.log")
+            if index == 0 and cycle == EARLIEST:
+                self.check_presets()
+            try:
+                settled(data, F0)
+            except MeasurementError as error:
+                last_error = error
+                continue
+            break
+        else:
+            self.used += cap
+            self.session.run("rusage time", "destroy all")
+            if cap < LONGEST:
+                log(f"state {index} fset {fset} code {code}: cut short at {cap} cycles, "
+                    f"the budget of {BUDGET} cycles is spent ({last_error})")
+                self.spend(index)
+                return None
+            raise MeasurementError(f"state {index} fset {fset} code {code} did not settle in {LONGEST} cycles: {last_error}")
+
+        self.used += cycle
+        self.session.run("rusage time", "destroy all")
+        figures = state(data, F0)
+        self.states.append((index, mode, fset, code))
+        self.cycles.append(cycle)
+        with open(self.folder / "backoff_states.txt", "a") as states:
+            states.write(f"{index} {mode} {fset} {code}\n")
+        log(f"state {index} fset {fset} code {code}: {cycle} cycles, {figures['pout_dbm']:.4f} dBm, "
+            f"{figures['de_pct']:.2f}%, {self.used} of {BUDGET} cycles used")
+        return figures
+
+    def check_presets(self):
+        """The latch presets must reach the nets at time zero, on the names the netlist has."""
+        nodes = preset_nodes(text_of(self.deck).splitlines())
+        if not nodes:
+            raise MeasurementError("the deck sets no latch presets")
+        self.session.run("wrdata backoff_presets.txt " + " ".join(name for name, _ in nodes))
+        data = read_table(self.folder / "backoff_presets.txt", [name for name, _ in nodes])
+        rails = {"vdd": float(os.environ["SIGNOFF_VDD"]), "vdd2": float(os.environ["SIGNOFF_VDD2"])}
+        wrong = [name for name, rail in nodes if abs(data[name][0] - rails[rail]) > 0.01]
+        if wrong:
+            raise MeasurementError(f"latch presets not met at time zero: {wrong[:4]}")
+        log(f"{len(nodes)} latch presets hold at time zero")
+
+    def run(self):
+        peak = self.simulate(0, 0, 63)
+        if peak is None:
+            return
+        peak_dbm = peak["pout_dbm"]
+
+        # state C toward the adjacent pair around 6 dB
+        runs = []
+        count = START_COUNT
+        while True:
+            found = self.simulate(1, count, 63)
+            if found is None:
+                return
+            runs.append((count, found["pout_dbm"]))
+            verdict, count = six_db_step(runs, peak_dbm)
+            if verdict == "pair":
+                break
+        levels = dict(runs)
+        chosen = nearer_count([(count, levels[count]), (count + 1, levels[count + 1])], peak_dbm)
+
+        # at most two codes for 12 dB at the count nearer 6 dB
+        code = twelve_db_first(chosen, levels[chosen], peak_dbm)
+        found = self.simulate(1, chosen, code)
+        if found is None:
+            return
+        second = twelve_db_second(chosen, code, found["pout_dbm"], peak_dbm)
+        if second is not None:
+            self.simulate(1, chosen, second)
