@@ -15,9 +15,8 @@ from pauflo.waveform import MeasurementError, flattened, read_table
 METHOD = "gear"
 STEP_CAP = "5p"
 
-# decoder constants
+# decoder floor on the floated count
 F_MIN = 30
-F_NOM = 36
 
 F0 = 2.44e9
 RECORD = ["v(out)", "v(vdd2)", "i(vvdd2)", "v(vdd)", "i(vvdd)"]
@@ -28,11 +27,10 @@ EARLIEST = 13
 LONGEST = 60
 
 # The whole search gets 130 LO cycles, counted rather than timed, so that it ends within the bench's
-# time at its slowest corner on any machine. In the CI run on commit e9b22a9 the old search took 3.78
-# runs of fullscale at tt and 4.89 at ss_hot with 5 or 6 states.
+# time at its slowest corner on any machine.
 BUDGET = 130
 
-# State C starts inside the pairs seen at every corner (36 to 42 on the drawn array).
+# first count of state C
 START_COUNT = 41
 TOP_COUNT = 62
 
@@ -197,7 +195,6 @@ class Search:
         self.session.run("set wr_singlescale", "set wr_vecnames")
         self.used = 0
         self.states = []
-        self.cycles = []
 
     def close(self):
         return self.session.close()
@@ -249,7 +246,6 @@ class Search:
         self.session.run("rusage time", "destroy all")
         figures = state(data, F0)
         self.states.append((index, mode, fset, code))
-        self.cycles.append(cycle)
         with open(self.folder / "backoff_states.txt", "a") as states:
             states.write(f"{index} {mode} {fset} {code}\n")
         log(f"state {index} fset {fset} code {code}: {cycle} cycles, {figures['pout_dbm']:.4f} dBm, "

@@ -22,21 +22,31 @@ took 8 to 9.5 runs of fullscale at tt.
   The last 8 cycles first vary by less than 0.5% at cycle 39 (16 ns). State C drifts less
   because its rail current, not its amplitude, is the slower of the two checks there.
 
-**Fix (benches/backoff.sp):**
+**Fix (first in benches/backoff.sp, since commit eef5f40 in benches/backoff_search.py):**
 
-- After each stretch of transient the control script integrates v(out) against the fundamental
-  exactly over each linear segment, on the same whole cycles that the post script measures (the last
-  8 counted from time zero). Both searches compare that amplitude with the peak's at exactly 6 dB and
-  12 dB. A run of the deck against a stand-in circuit matched the post script to 6 digits.
+- The search runs in Python and drives one ngspice process through its pipe mode. At each cycle end
+  it writes the state's record and applies the post script's own settling test to it (the last 8
+  cycles counted from time zero), and it steers by the post script's own output power from that
+  record, at exactly 6 dB and 12 dB below the peak. The deck's control script used to integrate
+  v(out) against the fundamental itself, which matched the post script to 6 digits.
 - A state stops at the first cycle end, from cycle 13 on, at which its last 8 cycles pass the post
-  script's limits with 1% to spare (`stop when` and `resume`, so no state is run twice). The longest
-  is 60 cycles (24.6 ns); a state that has not settled by then ends the search and the bench gives no
-  figure. The post script's limits are unchanged.
-- State C starts at fcount 41, inside the pairs seen at every corner. The second count comes from
-  state C's divider: the output of state C is taken as (63 - F)/(63 - F + a F) of the peak, a is fitted
-  to the first count, and the deck goes to the count where that crosses 6 dB. Later steps use the secant
-  of the log amplitude. In a first ss_hot run it put the crossing at 40.06 from fcount 40, and the pair
-  there is 40 and 41.
+  script's limits (`stop when` and `resume`, so no state is run twice). The record that passed is the
+  one the post script reads, so the 1% margin that the deck kept for its 7-digit record is gone. The
+  longest state is 60 cycles (24.6 ns); a state that has not settled by then ends the search and the
+  bench gives no figure. The post script's limits are unchanged.
+- State C starts at fcount 41. The second count comes from state C's divider: the output of state C
+  is taken as (63 - F)/(63 - F + a F) of the peak, a is fitted to the first count, and the search goes
+  to the count where that crosses 6 dB. Later steps use the secant in dB, and a step never goes back
+  to a count already run. In a first ss_hot run the deck put the crossing at 40.06 from fcount 40,
+  and the pair there is 40 and 41.
+- The 12 dB point comes from at most two states beside the 6 dB pair, at the count of the pair
+  nearer 6 dB. The first code is the one whose switched LSBs, in proportion to state C's, come
+  nearest 12 dB in dB. The second lies on the other side of 12 dB by the same proportion from the
+  first. When the two codes and state C at that count do not bracket 12 dB, the 12 dB figures are
+  left out with a printed reason while the 6 dB figures stand, as when the budget runs out.
+- The integration method and the step cap are set in one place at the top of
+  benches/backoff_search.py (`method=gear` and 5 ps). The deck's own `.option` line follows signoff's
+  header, so it overrides the [spice] options for this bench.
 
 **Tried and dropped:**
 
@@ -96,7 +106,46 @@ The first 12 dB code assumes an output proportional to the code, but a code bit 
 binary cell turns on the other binary cell, so at fcount 42 codes 9 to 11 all switch 9 LSBs and code
 12 switches 12. At ss_cold the deck started at code 11, 1.26 dB below 12 dB, and needed a third code.
 Taking the first code from the LSBs the decoder actually switches would have started at code 12 and
-saved that state (about 290 s). The deck does not do this yet.
+saved that state (about 290 s). The search has counted the switched LSBs since it moved to Python,
+and it never runs two codes that switch the same cells.
+
+**Runs of the search in Python:** `signoff sim signoff/pauflo.toml backoff --corner CORNER` on commit
+eef5f40 (the circuits of e9b22a9, the extracted array), tt and ss_hot side by side with other work on
+the machine, and fullscale at tt right after the tt run, beside the ss_hot run, at 529.6 s. The
+136 latch presets of benches/presets.inc reached the extracted nets at time zero in both runs, which
+the search checks in its first state. Times are ngspice's analysis time of each state.
+
+| Corner | State | Count, code | Cycles | Output, dBm | Time, s |
+|---|---|---|---|---|---|
+| tt | peak | 0, 63 | 16 | 12.673 | 362 |
+| tt | state C | 41, 63 | 17 | 6.665 | 370 |
+| tt | state C | 40, 63 | 17 | 6.983 | 350 |
+| tt | 12 dB | 41, 12 | 16 | 1.805 | 379 |
+| tt | 12 dB | 41, 9 | 16 | 0.336 | 369 |
+| ss_hot | peak | 0, 63 | 20 | 9.247 | 368 |
+| ss_hot | state C | 41, 63 | 20 | 1.780 | 416 |
+| ss_hot | state C | 37, 63 | 20 | 3.176 | 439 |
+| ss_hot | state C | 36, 63 | 20 | 3.471 | 437 |
+| ss_hot | 12 dB | 37, 13 | 21 | -2.682 | 480 |
+| ss_hot | 12 dB | 37, 12 | 22 | -4.176 | 466 |
+
+| Corner | de6_pct | de12_pct | States | LO cycles | cpu_s | User CPU, s | Wall, s | Units of 529.6 s |
+|---|---|---|---|---|---|---|---|---|
+| tt | 22.26 | 11.11 | 5 | 82 | 1831 | 1911 | 1933 | 3.46 |
+| ss_hot | 18.94 | 8.45 | 6 | 123 | 2605 | 2707 | 2726 | 4.92 |
+
+The figures agree with those of the deck in the CI run on commit e9b22a9 (22.3% and 11.1% at tt,
+18.9% and 8.4% at ss_hot), where the deck took 3.78 and 4.89 units of analysis time. In those units
+the search in Python is no faster at these two corners, though units from different runs and loads
+differ by a few percent. The overhead beside the analysis is smaller. The tool notes (ngspice and
+the kit) record that a deck with a control loop and resets used 2192 s of user CPU against 1750 s of
+analysis, 25% more, while the whole command here, the Python process included, used 4% more than
+ngspice's analysis time at both corners. At ss_hot the search used 123 of its 130 cycles, so a state
+that settles more slowly there would leave de_float_12db unmeasured. At tt the first 12 dB code (12)
+lay 1.1 dB above 12 dB, because the output at 12 of 22 switched LSBs is 4.9 dB below state C, not
+5.3 dB, and the second code (9, the lowest that switches 10 LSBs) bracketed it. Each state still
+restarts from the operating point, and chaining the 12 dB states onto state C within one transient
+was not tried.
 
 **Status:** the bench gives both figures at every corner and de_float_6db holds at every corner. It
 takes 4 to 5 units except at ss_cold (6.0 to 7.3). The slow P1 bias mode
