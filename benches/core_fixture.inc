@@ -17,116 +17,50 @@ Rlop lop_s lo_p 50
 Vlon lon_s 0 pulse({vdd} 0 0 {tedge} {tedge} {0.5/f0-tedge} {1/f0})
 Rlon lon_s lo_n 50
 
+* one cell's enable drivers: 200 ohm from the source into a kit buffer, for en and for fl
+.subckt cell_enables en fl en_source fl_source vdd_bench vss
+Ren en_source en_in 200
+Rfl fl_source fl_in 200
+Xen en en_in vdd_bench vss sg13g2_buf_2
+Xfl fl fl_in vdd_bench vss sg13g2_buf_2
+.ends cell_enables
+
+* static enables of one cell; ON cells turn on at ton
+.subckt static_enables en fl vdd_bench vss on=0 float=0
+Ven en_source vss pwl(0 0 {ton} 0 {ton+50p} {vdd*on})
+Vfl fl_source vss {vdd*float}
+Xdrive en fl en_source fl_source vdd_bench vss cell_enables
+.ends static_enables
+
 * enables as the decoder sets them for code and fset; floated cells float from the start, with
-* the plate at vdd from the keeper, and ON cells turn on at ton through kit buffers
+* the plate at vdd from the keeper
 .func flm(i) {i >= 15-floor(fset/4) ? 1 : 0}
 .func onm(i) {code >= 63-fset ? (i >= 15-floor(fset/4) ? 0 : 1) : (i < floor(code/4) ? 1 : 0)}
 .param flb1={floor(fset/2)%2} flb0={fset%2}
 .param onb1={code >= 63-fset ? 1-floor(fset/2)%2 : ((floor(code/2)%2 == 1 && floor(fset/2)%2 == 0) || (code%2 == 1 && fset%2 == 1 && floor(fset/2)%2 == 0) ? 1 : 0)}
 .param onb0={code >= 63-fset ? 1-fset%2 : ((code%2 == 1 && fset%2 == 0) || (floor(code/2)%2 == 1 && floor(fset/2)%2 == 1 && fset%2 == 0) ? 1 : 0)}
 .param tedge=30p ton=0.3n
-Ven_m_14 en_m_14_s 0 pwl(0 0 {ton} 0 {ton+50p} {vdd*onm(14)})
-Vfl_m_14 fl_m_14_s 0 {vdd*flm(14)}
-Ven_m_13 en_m_13_s 0 pwl(0 0 {ton} 0 {ton+50p} {vdd*onm(13)})
-Vfl_m_13 fl_m_13_s 0 {vdd*flm(13)}
-Ven_m_12 en_m_12_s 0 pwl(0 0 {ton} 0 {ton+50p} {vdd*onm(12)})
-Vfl_m_12 fl_m_12_s 0 {vdd*flm(12)}
-Ven_m_11 en_m_11_s 0 pwl(0 0 {ton} 0 {ton+50p} {vdd*onm(11)})
-Vfl_m_11 fl_m_11_s 0 {vdd*flm(11)}
-Ven_m_10 en_m_10_s 0 pwl(0 0 {ton} 0 {ton+50p} {vdd*onm(10)})
-Vfl_m_10 fl_m_10_s 0 {vdd*flm(10)}
-Ven_m_9 en_m_9_s 0 pwl(0 0 {ton} 0 {ton+50p} {vdd*onm(9)})
-Vfl_m_9 fl_m_9_s 0 {vdd*flm(9)}
-Ven_m_8 en_m_8_s 0 pwl(0 0 {ton} 0 {ton+50p} {vdd*onm(8)})
-Vfl_m_8 fl_m_8_s 0 {vdd*flm(8)}
-Ven_m_7 en_m_7_s 0 pwl(0 0 {ton} 0 {ton+50p} {vdd*onm(7)})
-Vfl_m_7 fl_m_7_s 0 {vdd*flm(7)}
-Ven_m_6 en_m_6_s 0 pwl(0 0 {ton} 0 {ton+50p} {vdd*onm(6)})
-Vfl_m_6 fl_m_6_s 0 {vdd*flm(6)}
-Ven_m_5 en_m_5_s 0 pwl(0 0 {ton} 0 {ton+50p} {vdd*onm(5)})
-Vfl_m_5 fl_m_5_s 0 {vdd*flm(5)}
-Ven_m_4 en_m_4_s 0 pwl(0 0 {ton} 0 {ton+50p} {vdd*onm(4)})
-Vfl_m_4 fl_m_4_s 0 {vdd*flm(4)}
-Ven_m_3 en_m_3_s 0 pwl(0 0 {ton} 0 {ton+50p} {vdd*onm(3)})
-Vfl_m_3 fl_m_3_s 0 {vdd*flm(3)}
-Ven_m_2 en_m_2_s 0 pwl(0 0 {ton} 0 {ton+50p} {vdd*onm(2)})
-Vfl_m_2 fl_m_2_s 0 {vdd*flm(2)}
-Ven_m_1 en_m_1_s 0 pwl(0 0 {ton} 0 {ton+50p} {vdd*onm(1)})
-Vfl_m_1 fl_m_1_s 0 {vdd*flm(1)}
-Ven_m_0 en_m_0_s 0 pwl(0 0 {ton} 0 {ton+50p} {vdd*onm(0)})
-Vfl_m_0 fl_m_0_s 0 {vdd*flm(0)}
-Ven_b_1 en_b_1_s 0 pwl(0 0 {ton} 0 {ton+50p} {vdd*onb1})
-Vfl_b_1 fl_b_1_s 0 {vdd*flb1}
-Ven_b_0 en_b_0_s 0 pwl(0 0 {ton} 0 {ton+50p} {vdd*onb0})
-Vfl_b_0 fl_b_0_s 0 {vdd*flb0}
-Ren_m_14 en_m_14_s en_m_14_i 200
-Xd_en_m_14 en_m_14 en_m_14_i vdd_bench 0 sg13g2_buf_2
-Ren_m_13 en_m_13_s en_m_13_i 200
-Xd_en_m_13 en_m_13 en_m_13_i vdd_bench 0 sg13g2_buf_2
-Ren_m_12 en_m_12_s en_m_12_i 200
-Xd_en_m_12 en_m_12 en_m_12_i vdd_bench 0 sg13g2_buf_2
-Ren_m_11 en_m_11_s en_m_11_i 200
-Xd_en_m_11 en_m_11 en_m_11_i vdd_bench 0 sg13g2_buf_2
-Ren_m_10 en_m_10_s en_m_10_i 200
-Xd_en_m_10 en_m_10 en_m_10_i vdd_bench 0 sg13g2_buf_2
-Ren_m_9 en_m_9_s en_m_9_i 200
-Xd_en_m_9 en_m_9 en_m_9_i vdd_bench 0 sg13g2_buf_2
-Ren_m_8 en_m_8_s en_m_8_i 200
-Xd_en_m_8 en_m_8 en_m_8_i vdd_bench 0 sg13g2_buf_2
-Ren_m_7 en_m_7_s en_m_7_i 200
-Xd_en_m_7 en_m_7 en_m_7_i vdd_bench 0 sg13g2_buf_2
-Ren_m_6 en_m_6_s en_m_6_i 200
-Xd_en_m_6 en_m_6 en_m_6_i vdd_bench 0 sg13g2_buf_2
-Ren_m_5 en_m_5_s en_m_5_i 200
-Xd_en_m_5 en_m_5 en_m_5_i vdd_bench 0 sg13g2_buf_2
-Ren_m_4 en_m_4_s en_m_4_i 200
-Xd_en_m_4 en_m_4 en_m_4_i vdd_bench 0 sg13g2_buf_2
-Ren_m_3 en_m_3_s en_m_3_i 200
-Xd_en_m_3 en_m_3 en_m_3_i vdd_bench 0 sg13g2_buf_2
-Ren_m_2 en_m_2_s en_m_2_i 200
-Xd_en_m_2 en_m_2 en_m_2_i vdd_bench 0 sg13g2_buf_2
-Ren_m_1 en_m_1_s en_m_1_i 200
-Xd_en_m_1 en_m_1 en_m_1_i vdd_bench 0 sg13g2_buf_2
-Ren_m_0 en_m_0_s en_m_0_i 200
-Xd_en_m_0 en_m_0 en_m_0_i vdd_bench 0 sg13g2_buf_2
-Rfl_m_14 fl_m_14_s fl_m_14_i 200
-Xd_fl_m_14 fl_m_14 fl_m_14_i vdd_bench 0 sg13g2_buf_2
-Rfl_m_13 fl_m_13_s fl_m_13_i 200
-Xd_fl_m_13 fl_m_13 fl_m_13_i vdd_bench 0 sg13g2_buf_2
-Rfl_m_12 fl_m_12_s fl_m_12_i 200
-Xd_fl_m_12 fl_m_12 fl_m_12_i vdd_bench 0 sg13g2_buf_2
-Rfl_m_11 fl_m_11_s fl_m_11_i 200
-Xd_fl_m_11 fl_m_11 fl_m_11_i vdd_bench 0 sg13g2_buf_2
-Rfl_m_10 fl_m_10_s fl_m_10_i 200
-Xd_fl_m_10 fl_m_10 fl_m_10_i vdd_bench 0 sg13g2_buf_2
-Rfl_m_9 fl_m_9_s fl_m_9_i 200
-Xd_fl_m_9 fl_m_9 fl_m_9_i vdd_bench 0 sg13g2_buf_2
-Rfl_m_8 fl_m_8_s fl_m_8_i 200
-Xd_fl_m_8 fl_m_8 fl_m_8_i vdd_bench 0 sg13g2_buf_2
-Rfl_m_7 fl_m_7_s fl_m_7_i 200
-Xd_fl_m_7 fl_m_7 fl_m_7_i vdd_bench 0 sg13g2_buf_2
-Rfl_m_6 fl_m_6_s fl_m_6_i 200
-Xd_fl_m_6 fl_m_6 fl_m_6_i vdd_bench 0 sg13g2_buf_2
-Rfl_m_5 fl_m_5_s fl_m_5_i 200
-Xd_fl_m_5 fl_m_5 fl_m_5_i vdd_bench 0 sg13g2_buf_2
-Rfl_m_4 fl_m_4_s fl_m_4_i 200
-Xd_fl_m_4 fl_m_4 fl_m_4_i vdd_bench 0 sg13g2_buf_2
-Rfl_m_3 fl_m_3_s fl_m_3_i 200
-Xd_fl_m_3 fl_m_3 fl_m_3_i vdd_bench 0 sg13g2_buf_2
-Rfl_m_2 fl_m_2_s fl_m_2_i 200
-Xd_fl_m_2 fl_m_2 fl_m_2_i vdd_bench 0 sg13g2_buf_2
-Rfl_m_1 fl_m_1_s fl_m_1_i 200
-Xd_fl_m_1 fl_m_1 fl_m_1_i vdd_bench 0 sg13g2_buf_2
-Rfl_m_0 fl_m_0_s fl_m_0_i 200
-Xd_fl_m_0 fl_m_0 fl_m_0_i vdd_bench 0 sg13g2_buf_2
-Ren_b_1 en_b_1_s en_b_1_i 200
-Xd_en_b_1 en_b_1 en_b_1_i vdd_bench 0 sg13g2_buf_2
-Rfl_b_1 fl_b_1_s fl_b_1_i 200
-Xd_fl_b_1 fl_b_1 fl_b_1_i vdd_bench 0 sg13g2_buf_2
-Ren_b_0 en_b_0_s en_b_0_i 200
-Xd_en_b_0 en_b_0 en_b_0_i vdd_bench 0 sg13g2_buf_2
-Rfl_b_0 fl_b_0_s fl_b_0_i 200
-Xd_fl_b_0 fl_b_0 fl_b_0_i vdd_bench 0 sg13g2_buf_2
+
+* A deck that sets code to -1 drives every cell's cell_enables itself, with its own schedules.
+.if (code >= 0)
+Xe_m_14 en_m_14 fl_m_14 vdd_bench 0 static_enables on={onm(14)} float={flm(14)}
+Xe_m_13 en_m_13 fl_m_13 vdd_bench 0 static_enables on={onm(13)} float={flm(13)}
+Xe_m_12 en_m_12 fl_m_12 vdd_bench 0 static_enables on={onm(12)} float={flm(12)}
+Xe_m_11 en_m_11 fl_m_11 vdd_bench 0 static_enables on={onm(11)} float={flm(11)}
+Xe_m_10 en_m_10 fl_m_10 vdd_bench 0 static_enables on={onm(10)} float={flm(10)}
+Xe_m_9 en_m_9 fl_m_9 vdd_bench 0 static_enables on={onm(9)} float={flm(9)}
+Xe_m_8 en_m_8 fl_m_8 vdd_bench 0 static_enables on={onm(8)} float={flm(8)}
+Xe_m_7 en_m_7 fl_m_7 vdd_bench 0 static_enables on={onm(7)} float={flm(7)}
+Xe_m_6 en_m_6 fl_m_6 vdd_bench 0 static_enables on={onm(6)} float={flm(6)}
+Xe_m_5 en_m_5 fl_m_5 vdd_bench 0 static_enables on={onm(5)} float={flm(5)}
+Xe_m_4 en_m_4 fl_m_4 vdd_bench 0 static_enables on={onm(4)} float={flm(4)}
+Xe_m_3 en_m_3 fl_m_3 vdd_bench 0 static_enables on={onm(3)} float={flm(3)}
+Xe_m_2 en_m_2 fl_m_2 vdd_bench 0 static_enables on={onm(2)} float={flm(2)}
+Xe_m_1 en_m_1 fl_m_1 vdd_bench 0 static_enables on={onm(1)} float={flm(1)}
+Xe_m_0 en_m_0 fl_m_0 vdd_bench 0 static_enables on={onm(0)} float={flm(0)}
+Xe_b_1 en_b_1 fl_b_1 vdd_bench 0 static_enables on={onb1} float={flb1}
+Xe_b_0 en_b_0 fl_b_0 vdd_bench 0 static_enables on={onb0} float={flb0}
+.endif
 
 * pa_core's blocks, with the array at the top as xdut so that probes reach its cells in the extracted netlist too
 Xlodrv lo_p lo_n lo_an lo_ap lo_bn lo_bp vdd 0 pa_lodrv
