@@ -241,12 +241,17 @@ Figures here are from the CI run on commit e9b22a9 unless named otherwise.
   the specified stacked rail puts vdd2 on them. The float_stress row covers gate-source, gate-drain,
   gate-bulk and drain-source voltages only.
 - While a cell is ON, N2's drain-source voltage peaks above the 1.6 V rating: 1.77 V at tt and 2.00 V at
-  ff_cold (on_vmax_v of the stress bench, row on_stress), at full scale where N1 and P1 overlap, and at
-  state C with F_MIN, where the tank current leads the plate (1.99 V at ff_cold).
+  ff_cold (on_vmax_v of the stress bench, row on_stress). N1 turns on while the plate is still at vdd2,
+  so the peak is largest with few cells ON. The stress deck that runs every change of state gives
+  1.95 V at tt and 2.13 V at ff_cold, with other cells in PRE (scratch runs on branch stress).
 - N1 and P1 of an ON cell conduct together for 1.78% of the cycle at tt and 2.05% at ff_cold on the
   extracted array, because pa_lodrv's N1 phase was made stronger for N1's gate pulse at ss_hot.
-- A floated cell's devices reach 1.72 V at tt and 1.79 V at ff_cold (row float_stress), because both
-  cascode midpoints float once PRE ends and follow the plate's peaks.
+- A floated cell's devices reach 1.72 V at tt and 1.79 V at ff_cold (row float_stress), 1.69 V and
+  1.86 V in the deck of every change of state. The worst is a cell entering PRE from OFF, whose plate
+  still dips below ground, and after PRE P2's midpoint stays at the plate's peaks.
+- An OFF cell in ground mode pulls its plate below ground, by 0.35 V at ff_cold at code 62, and N2's
+  gate-drain voltage reaches 1.86 V there. A cell turning OFF from ON reaches 2.06 V (row off_stress,
+  stress at ff_cold, scratch run on branch stress).
 - Peak output falls short at ss_hot (9.25 dBm) and ss_cold (9.87 dBm), and float-mode efficiency at
   6 dB at ss_hot (18.9%), where N1's gate pulse is weak on the extracted array: the plate of an ON
   MSB cell falls only to 0.15 V at full scale, and in state C to 0.70 V (scratch run with probes,

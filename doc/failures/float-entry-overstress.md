@@ -31,10 +31,9 @@ of the plate. It is outside the float_stress row but is a reliability item for t
 drain-source 1.2 ns after PRE ends), in `signoff sim signoff/pauflo.toml stress` on the circuits of
 commit 7de9a80 with the LO driver at 1.5 times its size.
 
-**Cause:** at state C the summing node swings so far that a floated plate runs from -0.2 V to 1.9 V at tt.
-Once PRE ends, both cascode midpoints float. Each cascode conducts whenever the plate passes its gate
-less a threshold, so P2's midpoint charges to the plate's peak (1.89 V) and N2's midpoint discharges to
-its trough (-0.22 V), and each cascode then holds nearly the whole swing on the opposite half-cycle.
+**Cause:** this was first read as both cascode midpoints floating once PRE ends and each cascode then
+holding nearly the whole swing. The runs on the drawn array below show that only P2's midpoint is left
+high, and that the largest figure comes from cells entering from OFF.
 
 **Attempts on the floated cells (stress, schematic):**
 
@@ -44,15 +43,37 @@ its trough (-0.22 V), and each cascode then holds nearly the whole swing on the 
 | 2 | cascode taps 0.55 and 0.45 of vdd2 (for the ON cells) | 1.90 V | 2.04 V | doc/failures/on-cell-overstress.md |
 | 3 | PRE clamps 8 um (Sa, Sb) | 1.77 V (P2's drain-source after PRE, plate from -0.22 V) | 2.00 V (P2's drain-source after PRE) | commit 7de9a80's circuits with both clamps at 8 um, uncommitted copy |
 
-A wider clamp stops the plate's dip below ground while a cell enters from OFF, but the floating
-midpoints after PRE then set the figure, and it stays above the rating. Attempt 3 is not kept. Holding
-the midpoints at vdd in FLOAT would clamp the plate and lose the float, so the remedy is a cell whose
-cascode gates move to a float bias that keeps both cascodes off over the plate's whole swing, with the
-midpoints held. That changes the cell's plan and comes with the next design review; float_stress stays
-in signoff/pending until then.
+A wider clamp stops the plate's dip below ground while a cell enters from OFF, but the figure after PRE
+then sets the row, and it stays above the rating. Attempt 3 is not kept.
 
 On the extracted array (stress through `signoff sim signoff/pa_array.toml` at tt, commit 992ba2c) the
-floated-cell figure is 2.03 V, on P2's drain-source in a cell entering PRE from ON, and the ON-cell
-figure 1.93 V at full scale. The extracted gate wiring slows the cells' own drivers of N1 and P1
-(fullscale overlaps them for 0.44% of the cycle there), so they are resized before these figures are
-taken as the design's.
+floated-cell figure was 2.03 V, on P2's drain-source in a cell entering PRE from ON, and the ON-cell
+figure 1.93 V at full scale, before the cells' drivers of N1 and P1 were resized for the drawn wiring.
+
+## Mechanisms on the drawn array
+
+**Seen:** with the deck that runs every change of state the decoder makes (entries from ON at both LO
+phases and from OFF at code 62 and at code 32, exits to ON and to OFF, scratch runs on branch stress on
+the extracted array), vmax_v is 1.69 V at tt and 1.86 V at ff_cold. The CI run on commit e9b22a9,
+whose deck entered cells 8 to 10 from OFF at a lower swing and ran no exits, gave 1.72 V and 1.79 V.
+
+**Causes:**
+- Entry from OFF. N1's gate stays high for about 0.9 ns after the enables move to PRE at tt, while the
+  level shifters flip, so the cell is still OFF and its plate keeps the OFF dip (doc/failures/off-cell-overstress.md).
+  Cell b0 entering at code 62 reaches 1.69 V on N2's gate-drain 0.43 ns into PRE at tt, with the plate at
+  -0.33 V (1.86 V 0.12 ns into PRE at ff_cold, plate at -0.35 V). Once N1 is off, no device of a cell in PRE exceeds 1.50 V at tt or 1.53 V at ff_cold.
+- After PRE. In PRE the clamps hold both midpoints at vdd and the plate swings from 0.47 V to 1.90 V at tt
+  (cell 14 of side n). Within a nanosecond of PRE's end the plate's swing moves down to -0.10 V to 1.79 V.
+  P2 conducts on the plate's peaks and charges its midpoint b to 1.5 V to 1.7 V, and b cannot follow the
+  plate back down, so P2's drain-source reaches 1.59 V at tt 1.8 ns after PRE (1.79 V at ff_cold, with b at 1.59 V and the plate at -0.20 V).
+  N2's midpoint follows the trough and N2 holds only 0.95 V. The keeper re-centres the plate only slowly
+  (a time constant of about 35 ns, review of the drawn array R5-4).
+- Exits. A cell that leaves FLOAT for OFF keeps b near 1.5 V for about a nanosecond, and one that leaves
+  for ON meets the ON cells' turn-on edge. Both count in the row of the new state (off_vmax_v and
+  on_vmax_v), at 1.57 V and 1.82 V at tt.
+
+A float bias on the cascode gates, the remedy named before, would leave one gate-drain voltage near
+1.6 V and does nothing for the entry from OFF. The candidates for the cell's next version are the keeper
+switched low for one clk period as PRE ends, cascode gates that follow the plate's swing through a
+capacitor, and a third device in each stack (Next version of the cell, in the plan). float_stress and
+array_float_stress stay in signoff/pending until then.

@@ -32,6 +32,35 @@ gate-drain voltage when the plate dips below ground.
 Attempt 3 did not help the floated cells either (2.17 V at ff_cold, again P2's drain-source just after
 PRE), so the higher vcasn, not the lower vcasp, is what raises float_stress; it is not committed.
 
-**Status:** on_stress is unmet at ff_cold and stays pending with 2.09 V. The next steps are a network
-whose current lags at state C as well, or a clamp that holds the off stack's midpoint during the dead
-time.
+**Mechanism on the drawn array:** the stress bench now runs every change of state and tells the
+turn-on transient from the steady state (scratch runs on branch stress, stress at tt and ff_cold).
+
+| ON figure | tt | ff_cold |
+|---|---|---|
+| on_vmax_v | 1.95 V | 2.13 V |
+| steady, full scale and code 62 (cell 0) | 1.58 V, P2's drain-source | 1.86 V, N2's drain-source |
+| steady, state C with F_MIN / fcount 41 | 1.73 V / 1.79 V | 2.02 V / 2.09 V |
+| steady, code 32 (state B) | 1.81 V | 2.06 V |
+| steady, while other cells are in PRE | 1.95 V | 2.13 V |
+| turning on from OFF or FLOAT | 1.82 V | 2.05 V |
+
+Every steady peak above full scale's is N2's drain-source at the instant N1 turns on. At tt N1's gate
+passes 0.9 V while P1's gate (gpp) reaches vdd2 in the same 20 ps, so there is no dead time in which
+the plate can fall. With fewer cells ON (state B, state C, other cells in PRE) the plate is still at
+vdd2 or above it then (2.39 V against vdd2 = 2.40 V at tt, cell 0 at 15.7 ns), N1 pulls midpoint a to
+0.4 V and N2 holds the rest. At full scale the plate has begun to fall by then, and the worst device is
+P2 instead, whose midpoint b stays at 1.63 V while the plate sits at ground (1.58 V). The peak therefore
+comes with the dead time of R5-1 in every state below full scale, in ground mode as much as in float
+mode, and not only from a leading tank current at state C. At ff_cold N1 turns on while P1 still
+conducts (the overlap of 2.05% in fullscale, review of the drawn array R5-2), and the peak holds every
+cycle.
+
+In the first cycles after a cell turns on from OFF, P1 lifts P2's midpoint b to 1.8 V while N1 still
+holds the plate at ground, so P2's drain-source reaches 1.77 V at tt (cell 14 of side p at 1.17 ns). A
+cell turning on from FLOAT shows the ON cells' edge from its first cycles (1.82 V at tt, cell 7 of side
+p, 1.2 ns after the exit).
+
+**Status:** on_stress is unmet at every corner run and stays in signoff/pending. The fix is the dead
+time of the cell's next version (Next version of the cell, in the plan), made once a side and positive
+at every corner, so that the plate leaves vdd2 before N1 turns on, or a clamp from vdd to midpoint a
+that holds while N1 is off.
