@@ -3,11 +3,27 @@
 import re
 from pathlib import Path
 
-from benches.gen_decks import powerup_deck, stress_deck
+from benches.gen_decks import EDGES, F_MIN, powerup_deck, states, stress_deck
+from test_decoder import Reference
 
 
 def test_stress_deck_is_current():
     assert Path("benches/stress.sp").read_text() == stress_deck()
+
+
+def test_stress_schedules_follow_the_decoder():
+    rtl = re.search(r"parameter int unsigned F_MIN = (\d+)", Path("rtl/pa_decoder.sv").read_text())
+    assert rtl and int(rtl.group(1)) == F_MIN
+    reference = Reference(F_MIN)
+    expected = {}
+    for time, mode, code, fcount in EDGES:
+        for cell, state in reference.apply(True, 1, code, mode, fcount).items():
+            expected.setdefault(cell, [(0.0, "OFF")])
+            if state != expected[cell][-1][1]:
+                expected[cell].append((time, state))
+    for cell, changes in states().items():
+        assert [state for _, state in changes] == [state for _, state in expected[cell]], cell
+        assert all(abs(time - when) < 0.25 for (time, _), (when, _) in zip(changes, expected[cell])), cell
 
 
 def test_powerup_deck_is_current():
