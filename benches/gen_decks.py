@@ -37,7 +37,7 @@ EDGES = (
 FULL_SCALE = (0.3, 4.0)
 STATE_C_LARGEST = (11.5, 14.5)
 STATE_C_MIN = (22.0, 25.0)
-OFF_SETTLED = ("b0", 4.9, 3)
+OFF_SETTLED = ("b0", 5.25, 3)
 
 CELLS = [f"m{index}" for index in range(14, -1, -1)] + ["b1", "b0"]
 

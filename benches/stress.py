@@ -167,8 +167,9 @@ def figures():
         raise MeasurementError("no recorded cell floated")
     floated_plates = np.concatenate(floated_plates)
 
-    output = data["v(out)"][settled]
-    print(f"# output over the settled OFF window: {output.min():.3f} V to {output.max():.3f} V")
+    starts = [settled_from + cycle * PERIOD_NS for cycle in range(settled_cycles)]
+    peaks = [data["v(out)"][span(time, (start, start + PERIOD_NS))].max() for start in starts]
+    print(f"# output peaks over the settled OFF cycles: {', '.join(f'{peak:.3f}' for peak in peaks)} V")
     return {"vmax_v": worst["float"].volts, "off_vmax_v": worst["off"].volts,
             "off_settled_vmax_v": worst["OFF settled"].volts, "on_vmax_v": on_any.volts,
             "on_turnon_vmax_v": worst["turn-on"].volts, "on_steady_vmax_v": worst["steady"].volts,
