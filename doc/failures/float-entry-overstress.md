@@ -54,7 +54,7 @@ figure 1.93 V at full scale, before the cells' drivers of N1 and P1 were resized
 
 **Seen:** with the deck that runs every change of state the decoder makes (entries from ON at both LO
 phases and from OFF at code 62 and at code 32, exits to ON and to OFF, scratch runs on branch stress on
-the extracted array), vmax_v is 1.69 V at tt and 1.86 V at ff_cold. The CI run on commit e9b22a9,
+the extracted array), vmax_v is 1.69 V at tt, 1.46 V at ss_hot and 1.86 V at ff_cold. The CI run on commit e9b22a9,
 whose deck entered cells 8 to 10 from OFF at a lower swing and ran no exits, gave 1.72 V and 1.79 V.
 
 **Causes:**

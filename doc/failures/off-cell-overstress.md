@@ -9,7 +9,8 @@
 | MSB cells at code 32 (state B) after an exit from FLOAT | 1.47 V, plate at -0.13 V | 1.62 V, plate at -0.15 V | N2's gate-drain |
 | b1 just after it turns OFF from ON (state C to state B) | 1.79 V | 2.06 V | N2's drain-source |
 
-off_vmax_v is 1.79 V at tt and 2.06 V at ff_cold against the 1.6 V rating.
+off_vmax_v is 1.79 V at tt and 2.06 V at ff_cold against the 1.6 V rating. At ss_hot it is 1.57 V, with b0
+at 1.46 V at code 62 (plate at -0.22 V).
 
 **Cause:** an OFF cell holds N1's gate at vdd, so N1 and N2 tie the bottom plate to vss through their
 on-resistance while the summing node keeps swinging. The current through C pulls the plate below

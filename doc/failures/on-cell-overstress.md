@@ -34,6 +34,7 @@ PRE), so the higher vcasn, not the lower vcasp, is what raises float_stress; it 
 
 **Mechanism on the drawn array:** the stress bench now runs every change of state and tells the
 turn-on transient from the steady state (scratch runs on branch stress, stress at tt and ff_cold).
+At ss_hot on_vmax_v is 1.63 V, with 1.62 V for cells turning on.
 
 | ON figure | tt | ff_cold |
 |---|---|---|
