@@ -19,8 +19,8 @@ CYCLES = 3
 # Cycle amplitudes of a window must agree to 1%, under the 1.6% rise from code 62 to 63.
 SETTLED = 0.01
 # Dwell 0 is the PRE period, in which the floated plates are still being pulled into the clamp
-# window, so its small output droops by about 0.5% a cycle (1.3% over its window at ss_hot). It lies
-# 2.9 dB under dwell 1, so its spread is printed on its own and only the later dwells must settle.
+# window, so its small output droops (4.4% over its window at ss_hot on the drawn array). It lies
+# about 2.5 dB under dwell 1, so its spread is printed on its own and only the later dwells must settle.
 PRE_DWELL = 0
 # (mode, code) in bench order; state C is float code 63
 DWELLS = [(1, 3), (1, 4), (1, 16), (1, 63), (0, 27), (0, 32), (0, 33), (0, 62), (0, 63)]

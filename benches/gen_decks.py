@@ -12,7 +12,7 @@ PERIOD_NS = 1 / 2.44
 F_MIN = 30
 K_SW = 32
 EDGE_NS = 0.05
-STOP_NS = 27.5
+STOP_NS = 30.0
 
 # Largest fcount the trim can pick, until the model's trim search exists: the highest upper count of
 # the 6 dB pairs that backoff found, 41 at tt and ss_cold (datasheet, Performance, from the CI run on
@@ -20,23 +20,26 @@ STOP_NS = 27.5
 F_LARGEST = 41
 
 # Decoder inputs at each clk edge (ns, mode, code, fcount). PRE ends on the edge after an entry,
-# one clk period of 5 ns later; every other state lasts only as long as its figures need.
+# one clk period of 5 ns later; every other state lasts only as long as its figures need. Ground code
+# 56 ahead of the F_MIN entry turns m8 to m13 on, so that they enter FLOAT from ON at both LO phases
+# while m14 and b1 enter from OFF at a large swing.
 EDGES = (
     (0.3, 0, 63, 0),
     (4.0, 0, 62, 0),
     (6.5, 1, 63, F_LARGEST),
     (11.5, 1, 63, F_LARGEST),
     (14.5, 0, K_SW, 0),
-    (17.0, 1, 63, F_MIN),
-    (22.0, 1, 63, F_MIN),
-    (25.0, 0, K_SW, 0),
+    (17.0, 0, 56, 0),
+    (19.5, 1, 63, F_MIN),
+    (24.5, 1, 63, F_MIN),
+    (27.5, 0, K_SW, 0),
 )
 
 # Spans of the figures taken on ON cells, and the whole LO cycles over which the OFF cell b0 is
 # taken at code 62
 FULL_SCALE = (0.3, 4.0)
 STATE_C_LARGEST = (11.5, 14.5)
-STATE_C_MIN = (22.0, 25.0)
+STATE_C_MIN = (24.5, 27.5)
 OFF_SETTLED = ("b0", 5.25, 3)
 
 CELLS = [f"m{index}" for index in range(14, -1, -1)] + ["b1", "b0"]

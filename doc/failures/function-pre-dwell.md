@@ -10,6 +10,11 @@ pulled into the clamp window through the whole period, so its small output (floa
 settled by design, and a longer PRE is not what the decoder does at its rated clk.
 
 **Fix:** the PRE dwell's spread is printed on its own (pre_spread_pct) and every later dwell must
-still settle to 1%. Dwell 0 lies 2.9 dB under dwell 1, so the droop cannot change the order that the
-row judges. In the CI run on commit e4eb853 pre_spread_pct was 0.45% at tt, 1.29% at ss_hot, 0.93% at
-ss_cold and 0.18% at ff_cold, and window_spread_pct at most 0.30%.
+still settle to 1%. Dwell 0 lies 2.5 dB to 2.6 dB under dwell 1 at every corner, so the droop cannot
+change the order that the row judges.
+
+**On the drawn array** the droop is larger at ss_hot: pre_spread_pct was 4.38% there in the scratch
+runs of function on this branch (45.5 ns deck, gear with a 5 ps cap and trap with a 10 ps cap alike),
+against 0.43% at ff_cold. The same runs showed float code 16 (dwell 2) ringing after its load and
+settling to 1% over three cycles only 12 LO cycles after it, which had failed the run at ss_hot with
+the 4.5 ns dwell (1.37% in the CI run on commit e9b22a9). It is now held for 6 ns.
