@@ -26,3 +26,32 @@ Each pair below is `signoff sim` of the same bench and commit at one corner, onc
 and once with `.option method=trap` and a 10 ps cap added, on the extracted array. The two runs of a
 pair ran side by side on a loaded machine, so their CPU times compare with each other but not across
 pairs.
+
+### step
+
+step stays with gear and a 5 ps cap. At ff_cold its settling figure moved by more than a tenth.
+
+| Corner | settle_pct, gear / trap | final_v, gear / trap | reset_cells_on | cpu_s, gear / trap |
+|---|---|---|---|---|
+| tt | 0.01148 / 0.01176 | 1.3600 / 1.3586 | 0 / 0 | 1170 / 797 |
+| ss_hot | 0.03699 / 0.03853 | 0.9181 / 0.9171 | 0 / 0 | 1122 / 848 |
+| ff_cold | 0.00461 / 0.00629 (36% apart) | 1.5997 / 1.5997 | 0 / 0 | 1334 / 1071 |
+
+ss_cold was not run, since ff_cold already decided.
+
+### function
+
+function moves to trap with a 10 ps cap. Every dwell's output agreed within 0.011 dB, the spreads
+within a tenth of themselves and the order errors exactly, at every corner. The pairs at ss_hot and
+ff_cold ran an earlier form of the deck, in which float code 16 was held 7 ns and every ground dwell
+4.5 ns (45.5 ns in all); the pairs at tt and ss_cold ran the committed deck (43.5 ns).
+
+| Corner | Largest dwell difference, dB | pre_spread_pct, gear / trap | window_spread_pct, gear / trap | float_gain_db, gear / trap | order_errors | cpu_s, gear / trap |
+|---|---|---|---|---|---|---|
+| tt | 0.010 | 0.242 / 0.254 | 0.093 / 0.086 | 2.748 / 2.748 | 0 / 0 | 2317 / 1415 |
+| ss_hot | 0.010 | 4.383 / 4.386 | 0.691 / 0.659 | 2.985 / 2.981 | 0 / 0 | 3011 / 1964 |
+| ss_cold | 0.007 | 2.811 / 2.821 | 0.834 / 0.826 | 2.849 / 2.846 | 0 / 0 | 2857 / 1596 |
+| ff_cold | 0.010 | 0.431 / 0.441 | 0.060 / 0.060 | 2.326 / 2.325 | 0 / 0 | 3611 / 2764 |
+
+The ff_cold gear run's post script was rerun by hand with that earlier deck's clk periods, because
+benches/function.py had moved to the committed periods while it ran.
