@@ -9,10 +9,11 @@ F0 = 2.44e9
 RESET_RELEASE = 1e-9
 FIRST_EDGE = 1.5e-9
 # clk periods of the dwells. PRE and the first FLOAT period keep the rated 5 ns. Float code 16 rings
-# after its load on the drawn array at ss_hot and needs 12 LO cycles to settle to 1%, so it is held for
-# 6 ns. The others last 4.5 ns, or 4 ns for the one-LSB steps to ground codes 33 and 63, a clk faster
-# than the datasheet's 200 MHz, since the RTL decoder has no timing.
-PERIODS = [5e-9, 5e-9, 6e-9, 4.5e-9, 4.5e-9, 4.5e-9, 4e-9, 4.5e-9, 4e-9]
+# after its load on the drawn array at ss_hot and needs 12 LO cycles to settle to 1%, and held for only
+# 6 ns it leaves state C unsettled at the mode switch, so that ground code 27 still rings by 1.4% at
+# its end; it is held for 7 ns. The others last 4.5 ns, a clk faster than the datasheet's 200 MHz,
+# since the RTL decoder has no timing.
+PERIODS = [5e-9, 5e-9, 7e-9] + [4.5e-9] * 6
 # float count of the float dwells (F_NOM)
 FCOUNT = 36
 CYCLES = 3

@@ -43,8 +43,9 @@ ss_cold was not run, since ff_cold already decided.
 
 function moves to trap with a 10 ps cap. Every dwell's output agreed within 0.011 dB, the spreads
 within a tenth of themselves and the order errors exactly, at every corner. The pairs at ss_hot and
-ff_cold ran an earlier form of the deck, in which float code 16 was held 7 ns and every ground dwell
-4.5 ns (45.5 ns in all); the pairs at tt and ss_cold ran the committed deck (43.5 ns).
+ff_cold ran the committed deck (45.5 ns). The pairs at tt and ss_cold ran a shorter form of it, with
+float code 16 held 6 ns and ground codes 33 and 63 held 4 ns (43.5 ns), which was not kept: with
+trap at ss_hot it left ground code 27 ringing by 1.41% at its end (doc/failures/function-pre-dwell.md).
 
 | Corner | Largest dwell difference, dB | pre_spread_pct, gear / trap | window_spread_pct, gear / trap | float_gain_db, gear / trap | order_errors | cpu_s, gear / trap |
 |---|---|---|---|---|---|---|
@@ -53,5 +54,5 @@ ff_cold ran an earlier form of the deck, in which float code 16 was held 7 ns an
 | ss_cold | 0.007 | 2.811 / 2.821 | 0.834 / 0.826 | 2.849 / 2.846 | 0 / 0 | 2857 / 1596 |
 | ff_cold | 0.010 | 0.431 / 0.441 | 0.060 / 0.060 | 2.326 / 2.325 | 0 / 0 | 3611 / 2764 |
 
-The ff_cold gear run's post script was rerun by hand with that earlier deck's clk periods, because
-benches/function.py had moved to the committed periods while it ran.
+The ff_cold gear run's post script was rerun by hand with the deck's own clk periods, because
+benches/function.py held the shorter form's periods when that run ended.
