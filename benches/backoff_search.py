@@ -11,9 +11,10 @@ from pauflo.ngspice import Session, text_of
 from pauflo.waveform import MeasurementError, flattened, read_table
 
 # Simulator settings of every state. The method overrides signoff's [spice] options, which come
-# first in the deck.
-METHOD = "gear"
-STEP_CAP = "5p"
+# first in the deck. Trapezoidal integration with a 10 ps cap picked the same states and gave the same
+# figures as gear with a 5 ps cap at every corner for about 0.7 of the CPU (doc/simulator-settings.md).
+METHOD = "trap"
+STEP_CAP = "10p"
 
 # decoder floor on the floated count
 F_MIN = 30
