@@ -81,17 +81,17 @@ def summary(path):
     totals = defaultdict(float)
     with open(path, newline="") as handle:
         for row in csv.DictReader(handle):
-            totals[run_name(row["folder"])] += float(row["user_cpu_s"])
-    units = [cpu for name, cpu in totals.items() if is_unit(name)]
+            totals[row["folder"]] += float(row["user_cpu_s"])
+    units = [cpu for folder, cpu in totals.items() if is_unit(run_name(folder))]
     if len(units) != 1:
         print(f"benchtime: {len(units)} runs of fullscale at tt found, so no unit", file=sys.stderr)
         unit = None
     else:
         unit = units[0]
     print(f"{'run':60s} {'user CPU s':>10s} {'CPU min':>8s} {'units':>6s}")
-    for name, cpu in sorted(totals.items()):
+    for folder, cpu in sorted(totals.items(), key=lambda item: run_name(item[0])):
         share = f"{cpu / unit:6.2f}" if unit else "     -"
-        print(f"{name[-60:]:60s} {cpu:10.0f} {cpu / 60:8.1f} {share}")
+        print(f"{run_name(folder)[-60:]:60s} {cpu:10.0f} {cpu / 60:8.1f} {share}")
     whole = sum(totals.values())
     print(f"all simulator runs: {whole:.0f} s, {whole / 60:.1f} CPU-minutes"
           + (f", {whole / unit:.1f} units of fullscale at tt ({unit:.0f} s)" if unit else ""))

@@ -56,3 +56,20 @@ trap at ss_hot it left ground code 27 ringing by 1.41% at its end (doc/failures/
 
 The ff_cold gear run's post script was rerun by hand with the deck's own clk periods, because
 benches/function.py held the shorter form's periods when that run ended.
+
+### backoff
+
+backoff moves to trap with a 10 ps cap. At every corner the search ran the same states and picked
+the same pair of float counts and the same 12 dB codes, and every figure agreed within the bounds above.
+Its count of LO cycles moved by up to 4 of about 120, because a state's settling test passed a cycle
+earlier or later. The gear runs at tt and ss_hot are from commit eef5f40 (branch backoff), the rest
+from this comparison; user CPU includes the Python search.
+
+| Corner | Peak, dBm, gear / trap | de6_pct, gear / trap | 6 dB pair | de12_pct, gear / trap | 12 dB codes | LO cycles, gear / trap | user CPU s, gear / trap |
+|---|---|---|---|---|---|---|---|
+| tt | 12.673 / 12.664 | 22.26 / 22.22 | 40, 41 | 11.11 / 11.09 | 9, 12 | 82 / 82 | 1911 / 1285 |
+| ss_hot | 9.247 / 9.245 | 18.94 / 18.96 | 36, 37 | 8.45 / 8.46 | 12, 13 | 123 / 119 | 2707 / 1694 |
+| ss_cold | 9.864 / 9.865 | 22.08 / 22.09 | 40, 41 | 10.13 / 10.16 | 9, 12 | 116 / 114 | 2233 / 1592 |
+| ff_cold | 14.075 / 14.075 | 21.66 / 21.68 | 39, 40 | 10.84 / 10.85 | 11, 12 | 93 / 93 | 2333 / 1691 |
+
+The two states of each 6 dB pair agreed within 0.02 dB between the settings.
