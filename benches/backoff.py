@@ -22,7 +22,7 @@ def read_states():
     for number, line in enumerate(path.read_text().splitlines(), start=1):
         words = line.split()
         try:
-            index, mode, count, code = (int(float(word)) for word in words)
+            index, mode, count, code = (int(word) for word in words)
         except ValueError:
             raise MeasurementError(f"backoff_states.txt line {number} is not four integers: {line!r}") from None
         states.append((index, mode, count, code))
@@ -49,7 +49,7 @@ def budget_spent():
     if not path.is_file():
         return None
     try:
-        budget, used, index = (int(float(word)) for word in path.read_text().split())
+        budget, used, index = (int(word) for word in path.read_text().split())
     except ValueError:
         raise MeasurementError(f"backoff_budget.txt is not three numbers: {path.read_text()!r}") from None
     return budget, used, index

@@ -59,3 +59,9 @@ def test_garbled_budget_note_fails(run):
     run(STATES[:4], budget="130 cycles\n")
     with pytest.raises(MeasurementError):
         backoff.figures()
+
+
+def test_fractional_state_line_fails(run):
+    run(STATES[:4] + [(4, 1, 41, 12.7)])
+    with pytest.raises(MeasurementError, match="line 5"):
+        backoff.figures()
