@@ -170,13 +170,14 @@ benches of ``signoff/pauflo.toml``. A finding whose part is not built yet says s
    * - R4-5
      - The CPU budget has no room on a slower machine or with 2 cores
      - major
-     - Decks are budgeted in runs of fullscale at tt timed in the same run: 6 a deck, 65 the whole run.
-       function, step, band and segment were shortened to the settling that their checks need, and
-       backoff runs each state only until it settles, within a budget of 130 LO cycles counted
-       rather than timed. In the CI run on commit e9b22a9 every deck stays within 6 (backoff 4.89 at
-       ss_hot) but the whole run takes 69.0 with its faults, and .ci/run 110 minutes on 8 cores
-       (signoff/pending, ci_time)
-     - cpu_s of every deck, in README.md (CI run on commit e9b22a9)
+     - Decks are budgeted by user CPU in runs of fullscale at tt timed in the same run, 4 a deck at
+       its slowest corner, and the whole .ci/run at 60 minutes on 8 cores. function, step, band and
+       segment were shortened to the settling that their checks need, backoff runs each state only
+       until it settles, within a budget of 130 LO cycles counted rather than timed, and no state for
+       a stretch row alone, function and backoff run with trap and a 10 ps cap, and the planted faults
+       rerun short benches (cellstates, cellchar)
+     - user CPU of every simulator run, sampled by make signoff (doc/bench-time.md); signoff/pending,
+       ci_time
    * - R5-1
      - fullscale at ss_hot on the extracted array gives 9.25 dBm against 12.67 dBm at tt. The plate
        swings only from 0.15 V to 2.04 V and is in transition for 68% of the cycle, because N1's gate
@@ -193,7 +194,9 @@ benches of ``signoff/pauflo.toml``. A finding whose part is not built yet says s
        the transient of cells turning on from OFF, and steady ON cells stay lower
      - major
      - The stress bench prints the turn-on transient and the steady state apart beside on_vmax_v, and
-       the pending reasons and failure notes name the overlap. The remedy is the dead time of R5-1
+       the pending reasons and failure notes name the overlap. The stress runs that cover every change
+       of state show steady ON cells above 1.6 V at tt too when few cells are ON (state B, state C,
+       other cells in PRE), not only at full scale. The remedy is the dead time of R5-1
      - stress (on_vmax_v, on_turnon_vmax_v, on_steady_vmax_v); on_stress stays pending
    * - R5-3
      - OFF cells are never measured: at ff_cold N2's gate-drain voltage in an OFF cell reaches 1.76 V

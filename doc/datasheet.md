@@ -164,15 +164,16 @@ fixture's decoder section.
 
 To keep CI short, both decks run clk edges closer than the rated 200 MHz where the clk rate checks
 nothing, since the RTL decoder has no timing. Step loads code 63 at 1.5 ns and stops the clk. Function
-keeps the rated 5 ns for the PRE period and the first FLOAT period, where the small output of codes 3
-and 4 rings for about 3 ns after nine cells change state, and loads its other seven dwells 4.5 ns
-apart. It measures each dwell over its last three LO cycles, whose amplitudes must agree to 1%.
-The PRE dwell is the exception: its floated plates are still being pulled into the clamp window, so
-its small output droops over the window, by up to 2.8% at ss_cold in the run on commit e9b22a9, which is
-printed as pre_spread_pct. At ss_hot on the extracted array dwell 2 (float code 16) still falls by
-1.37% over its last three cycles, so its post script refuses the run (signoff/pending).
+keeps the rated 5 ns for the PRE period and the first FLOAT period, holds float code 16 for 7 ns
+because its output rings after the load on the drawn array at ss_hot, and loads its other six dwells
+4.5 ns apart. It measures each dwell over its last three LO cycles, whose amplitudes must agree to 1%.
+The PRE dwell is the exception: its floated plates are still being pulled into the clamp window, so its
+small output droops over the window, by 4.4% at ss_hot, which is printed as pre_spread_pct
+(doc/failures/function-pre-dwell.md). Function and backoff run with trapezoidal integration and a
+10 ps cap on the time step, which gave the same figures as gear with a 5 ps cap at every corner
+(doc/simulator-settings.md).
 
-The time of every deck in the run above, in units of fullscale at tt, is in README.md (Bench time).
+The time of every deck in units of fullscale at tt and in CPU-minutes is in doc/bench-time.md.
 
 ### Crossed corners
 
