@@ -108,10 +108,11 @@ These come from `signoff sim signoff/pauflo.toml BENCH --corner tt` on commit d5
 
 ## Performance
 
-The figures below come from `signoff run signoff/pauflo.toml` on commit e9b22a9 through `.ci/run` in a
-clean clone, the command that CI runs. Every pa_core and pa_top bench runs the extracted array
-(capacitance only) with pa_lodrv, pa_bias and the balun as schematics; stress, idle and powerup figures
-of one cell come from the extracted MSB cell.
+The figures below come from `signoff run signoff/pauflo.toml` on commit 94596e6 through `.ci/run` in a
+clean clone, the command that CI runs (the array_float_stress line from `signoff run
+signoff/pa_array.toml` in the same run). Every pa_core and pa_top bench runs the extracted array
+(capacitance only) with pa_lodrv, pa_bias, the balun and the decoder's buffers as schematics. The
+powerup, idle, cellchar and cellstates figures come from the extracted cells.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -124,28 +125,44 @@ of one cell come from the extracted MSB cell.
 | Load power, mW | 18.5 | 8.4 | 9.7 | 25.6 |
 | Loss in the series inductors, mW | 3.2 | 1.7 | 2.0 | 3.9 |
 | Loss in the lattice inductors, mW | 1.8 | 0.8 | 1.0 | 2.4 |
-| Loss in the array, mW (share of the rail power) | 20.7 (47%) | 9.8 (47%) | 8.9 (41%) | 33.9 (51%) |
-| N1 and P1 on together, % of the cycle | 1.78 | 0 | 0 | 2.05 |
+| Loss in the array, % of the rail power | 47 | 47 | 41 | 51 |
+| N1 and P1 on together, % of the cycle | 1.78 | 0.00 | 0.00 | 2.05 |
 | Plate in transition (10% to 90%), % of the cycle | 27 | 68 | 61 | 14 |
-| Drain efficiency at 6 dB, float mode, % | 22.3 | 18.9 | 22.1 | 21.7 |
-| Float counts that bracket 6 dB | 40, 41 | 36, 37 | 40, 41 | 39, 40 |
-| Drain efficiency at 12 dB, float mode, % | 11.1 | 8.4 | 10.2 | 10.8 |
-| Envelope error 10 ns after a full-scale step, % | 0.010 | 0.031 | 0.082 | 0.004 |
-| Function order errors | 0 | not measured (dwell 2 unsettled, 1.37%) | 0 | 0 |
-| State C over ground code 27, dB | 2.74 | | 2.81 | 2.33 |
-| Largest device voltage in a floated cell, V | 1.72 | 1.48 | 1.66 | 1.79 |
-| Largest device voltage in an ON cell, V | 1.77 | 1.62 | 1.67 | 2.00 |
+| Drain efficiency at 6 dB, float mode, % | 22.22 | 18.96 | 22.09 | 21.68 |
+| Lower float count of the pair that brackets 6 dB | 40 | 36 | 40 | 39 |
+| Drain efficiency at 12 dB, float mode, % | 11.1 | 8.5 | 10.2 | 10.8 |
+| Envelope error from 10 ns after a full-scale step, % | 0.011 | 0.037 | 0.095 | 0.005 |
+| Function order errors | 0 | 0 | 0 | 0 |
+| State C over ground code 27, dB | 2.74 | 2.98 | 2.79 | 2.33 |
+| Function, largest window spread after PRE, % | 0.22 | 0.66 | 0.71 | 0.06 |
+| Function, PRE dwell spread, % | 0.25 | 4.39 | 2.82 | 0.44 |
+| Largest device voltage in a floated cell, V | 1.84 | 1.48 | 1.64 | 1.86 |
+| Largest device voltage in an ON cell, V | 1.95 | 1.63 | 1.70 | 2.13 |
+|   of which turning on, V | 1.82 | 1.62 | 1.70 | 2.05 |
+|   of which steady, V | 1.95 | 1.63 | 1.68 | 2.13 |
+|   at full scale, turn-on included, V | 1.77 | 1.62 | 1.70 | 2.05 |
+| Largest device voltage in an OFF cell, V | 1.79 | 1.57 | 1.68 | 2.06 |
+|   OFF at code 62, settled cycles, V | 1.69 | 1.46 | 1.46 | 1.86 |
+| Cell plates, lowest, V | -0.50 | -0.25 | -0.31 | -0.35 |
+| Cell plates, highest, V | 1.95 | 1.68 | 1.75 | 2.06 |
+| array_float_stress (pa_array.toml), V | 1.84 | 1.48 | 1.64 | 1.86 |
 | Largest device voltage while vdd2 leads vdd, V | 1.50 | 1.50 | 1.50 | 1.50 |
-| Floated plate, lowest, V | -0.36 | -0.26 | -0.31 | -0.29 |
-| Floated plate, highest, V | 1.92 | 1.68 | 1.74 | 2.11 |
 | Current of an OFF cell, uA | 4.0 | 6.9 | 5.5 | 4.0 |
+| b1 weight, LSB | 2.03 | 2.03 | 2.03 | 2.04 |
+| b0 weight, LSB | 1.03 | 1.03 | 1.03 | 1.04 |
 
 The 6 dB efficiency is interpolated between state C at the two adjacent float counts whose output
 brackets 6 dB below the bench's own peak, which is where the trim puts the part, and the 12 dB figure
-goes down the codes from the nearer of the two counts; the search stops at a budget of 130 LO cycles,
-which every corner met in this run. Segment gives a rise of at least 0.969 LSB from code 3 to code 4
-over five mismatch samples at tt, and the one-cell state run (cellstates) gives no wrong latch or
-clamp state in any of its five samples.
+comes from at most two float codes at the nearer of the two counts; the search stops at a budget of
+130 LO cycles, which every corner met in this run. Segment gives a rise of at least 0.969 LSB from code 3 to code 4 over five mismatch samples at tt, and the one-cell state run (cellstates) gives no wrong latch, clamp or gate-swing state in any of its five samples.
+
+The stress bench runs every change of state that the decoder makes, as one sequence of clk edges:
+full scale, ground code 62 (b0 OFF at the largest swing that leaves a cell OFF), float mode at fcount
+41 (the largest that the trim picked at any corner) with its PRE period, state B, ground code 56,
+float mode at F_MIN with its PRE period, and state B again. Three cells of each side take every edge
+half an LO period late, so entries into FLOAT from ON and from OFF, and exits to ON and to OFF, come at
+both LO phases. Each cell's figure counts in the row of its state: ON cells (turning on and steady
+apart), OFF cells, and floated cells from their entry into PRE until they leave FLOAT.
 
 ### The pa_top benches
 
@@ -236,33 +253,30 @@ leave out, so the plan's r of 0.35 is out of reach with these switches (doc/fail
 
 ## Limitations and open items
 
-Figures here are from the CI run on commit e9b22a9 unless named otherwise.
+Figures here are from the CI run on commit 94596e6 unless named otherwise.
 
 - The drain and source junctions of N2 and P2 see up to vdd2 in every state of every cell, because
-  the specified stacked rail puts vdd2 on them. The float_stress row covers gate-source, gate-drain,
+  the specified stacked rail puts vdd2 on them. The stress rows cover gate-source, gate-drain,
   gate-bulk and drain-source voltages only.
-- While a cell is ON, N2's drain-source voltage peaks above the 1.6 V rating: 1.77 V at tt and 2.00 V at
-  ff_cold (on_vmax_v of the stress bench, row on_stress). N1 turns on while the plate is still at vdd2,
-  so the peak is largest with few cells ON. The stress deck that runs every change of state gives
-  1.95 V at tt and 2.13 V at ff_cold, with other cells in PRE (scratch runs on branch stress).
+- While a cell is ON, N2's drain-source voltage peaks above the 1.6 V rating: 1.95 V at tt and 2.13 V at
+  ff_cold (row on_stress). N1 turns on while the plate is still at vdd2, so the peak is largest with few
+  cells ON (state B, state C, other cells in PRE); at full scale it is 1.77 V at tt.
 - N1 and P1 of an ON cell conduct together for 1.78% of the cycle at tt and 2.05% at ff_cold on the
   extracted array, because pa_lodrv's N1 phase was made stronger for N1's gate pulse at ss_hot.
-- A floated cell's devices reach 1.72 V at tt and 1.79 V at ff_cold (row float_stress), 1.69 V and
-  1.86 V in the deck of every change of state. The worst is a cell entering PRE from OFF, whose plate
-  still dips below ground, and after PRE P2's midpoint stays at the plate's peaks.
+- A floated cell's devices reach 1.84 V at tt and 1.86 V at ff_cold (rows float_stress and
+  array_float_stress). The worst is a cell entering PRE from OFF at a large swing, whose plate still
+  dips below ground, and after PRE P2's midpoint stays at the plate's peaks.
 - An OFF cell in ground mode pulls its plate below ground, by 0.35 V at ff_cold at code 62, and N2's
-  gate-drain voltage reaches 1.86 V there. A cell turning OFF from ON reaches 2.06 V (row off_stress,
-  stress at ff_cold, scratch run on branch stress).
+  gate-drain voltage reaches 1.86 V there. A cell turning OFF from ON reaches 2.06 V (row off_stress).
+- Cell plates swing below vss, to -0.50 V at tt and -0.35 V at ff_cold in the stress bench, which
+  forward-biases N2's drain junction for part of the cycle; no row holds this.
 - Peak output falls short at ss_hot (9.25 dBm) and ss_cold (9.87 dBm), and float-mode efficiency at
-  6 dB at ss_hot (18.9%), where N1's gate pulse is weak on the extracted array: the plate of an ON
+  6 dB at ss_hot (18.96%), where N1's gate pulse is weak on the extracted array: the plate of an ON
   MSB cell falls only to 0.15 V at full scale, and in state C to 0.70 V (scratch run with probes,
   doc/failures/extracted-bench-time.md).
-- A floated plate swings below vss, to -0.36 V at tt and -0.31 V at ss_cold (stress bench), which
-  forward-biases N2's drain junction for part of the cycle; no row holds this.
-- At ss_hot the function bench refuses its run, because the output of float code 16 still falls by
-  1.37% over the last three cycles of its 4.5 ns dwell.
 - An OFF cell draws 4.0 uA from vdd at tt and up to 6.9 uA at ss_hot (idle bench), against a budget of
   10 uA.
+- The whole CI run takes 98 minutes on 8 cores, over the 60 asked (doc/bench-time.md).
 - signoff/pending lists each unmet row with its best figure.
 - ngspice has no periodic noise analysis and its devices make no noise in a transient, so no noise
   figure is given.

@@ -77,3 +77,9 @@ A float bias on the cascode gates, the remedy named before, would leave one gate
 switched low for one clk period as PRE ends, cascode gates that follow the plate's swing through a
 capacitor, and a third device in each stack (Next version of the cell, in the plan). float_stress and
 array_float_stress stay in signoff/pending until then.
+
+**CI run on commit 94596e6:** with ground code 56 added ahead of the F_MIN entry, so that cells enter
+FLOAT from ON at both LO phases there as well and m14 enters from OFF after a large swing, vmax_v is
+1.84 V at tt, 1.48 V at ss_hot, 1.64 V at ss_cold and 1.86 V at ff_cold (the same in
+signoff/pa_array.toml). At tt the worst is N2's gate-drain in m14 of side n 0.97 ns after its entry
+from OFF, the same mechanism as the entry from OFF above.

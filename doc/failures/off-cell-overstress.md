@@ -33,3 +33,7 @@ keep the OFF plate above vcasn - 1.6 V, which is -0.11 V at ff_cold, and give N1
 the plate has left vdd2. A cascode gate that moves down in OFF or follows the cell's state, or a third
 device in each stack, would do that. A smaller OFF-stack resistance alone would need N1 and N2 about
 three times wider to bring the 0.35 V dip to 0.11 V. off_stress stays in signoff/pending until then.
+
+**CI run on commit 94596e6:** off_vmax_v is 1.79 V at tt, 1.57 V at ss_hot, 1.68 V at ss_cold and
+2.06 V at ff_cold, and b0 over its settled cycles at code 62 reaches 1.69 V, 1.46 V, 1.46 V and
+1.86 V.

@@ -65,3 +65,7 @@ p, 1.2 ns after the exit).
 time of the cell's next version (Next version of the cell, in the plan), made once a side and positive
 at every corner, so that the plate leaves vdd2 before N1 turns on, or a clamp from vdd to midpoint a
 that holds while N1 is off.
+
+**CI run on commit 94596e6:** on_vmax_v is 1.95 V at tt, 1.63 V at ss_hot, 1.70 V at ss_cold and
+2.13 V at ff_cold. Steady ON cells reach 1.95 V and 2.13 V and cells turning on 1.82 V and 2.05 V at
+tt and ff_cold, and the ON cells at full scale 1.77 V and 2.05 V with their turn-on included.
