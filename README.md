@@ -54,7 +54,9 @@ design reviews, and rows marked (stretch) gate nothing.
 | de_float_12db (stretch) | at least 12 | % | 11.1 | 8.5 | 10.2 | 10.8 | extracted array | backoff, CI 94596e6 | unmet at tt, ss_hot, ss_cold, ff_cold |
 | hd3_peak (stretch) | at most -35 | dBc | -21.4 | -27.2 | -28.1 | -19.5 | extracted array | fullscale, CI 94596e6 | unmet at tt, ss_hot, ss_cold, ff_cold |
 
-The envelope model and its agreement rows, the decoder's logic bench and reset test, and its OpenROAD
+Both configurations end SIGNOFF OPEN in that run: DRC, LVS and extraction of the drawn array pass,
+the three planted faults (p1_driver_tied_high, b0_scaled_as_msb, plate_via_left_out) are caught, and
+every failure is on the pending list. The envelope model and its agreement rows, the decoder's logic bench and reset test, and its OpenROAD
 flow are not built yet, so their rows stand in `signoff/pending` with every unmet row above and the
 reason for each. The causes of the misses and the attempts so far are in doc/failures/.
 
