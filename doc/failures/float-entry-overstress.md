@@ -82,4 +82,5 @@ array_float_stress stay in signoff/pending until then.
 FLOAT from ON at both LO phases there as well and m14 enters from OFF after a large swing, vmax_v is
 1.84 V at tt, 1.48 V at ss_hot, 1.64 V at ss_cold and 1.86 V at ff_cold (the same in
 signoff/pa_array.toml). At tt the worst is N2's gate-drain in m14 of side n 0.97 ns after its entry
-from OFF, the same mechanism as the entry from OFF above.
+from OFF, the same mechanism as the entry from OFF above. At ss_cold the worst is P2's drain-source in
+m8 of side n 1.6 ns after it entered PRE from ON after code 56 (1.64 V).

@@ -36,4 +36,5 @@ three times wider to bring the 0.35 V dip to 0.11 V. off_stress stays in signoff
 
 **CI run on commit 94596e6:** off_vmax_v is 1.79 V at tt, 1.57 V at ss_hot, 1.68 V at ss_cold and
 2.06 V at ff_cold, and b0 over its settled cycles at code 62 reaches 1.69 V, 1.46 V, 1.46 V and
-1.86 V.
+1.86 V. At ss_hot and ss_cold the worst OFF figure is P2's drain-source in b0 about 1 ns after it turns
+OFF at code 62, while its turn-off is still under way.
