@@ -1,11 +1,10 @@
-"""backoff: float-mode drain efficiency at 6 dB and 12 dB below the bench's own peak, at the trimmed operating point."""
+"""backoff: float-mode drain efficiency at 6 dB below the bench's own peak, at the trimmed operating point."""
 
 import os
 import resource
-import sys
 import time
 
-from benches.backoff_search import F0, F_MIN, RECORD, Search, nearer_count
+from benches.backoff_search import F0, F_MIN, RECORD, Search
 from pauflo.bench import cpu_seconds, main, run_dir, state, table
 from pauflo.measure import backoff_value
 from pauflo.waveform import MeasurementError
@@ -58,18 +57,26 @@ def budget_spent():
 def figures():
     states = read_states()
     spent = budget_spent()
-    measured = {index: state(table(f"backoff_{index}.txt", REQUIRED), F0) for index, *_ in states}
+
+    # only the peak and state C
     peaks = [index for index, mode, _, _ in states if mode == 0]
     if peaks != [0]:
         raise MeasurementError("the first state, and only it, must be the ground-mode peak")
     if any(mode == 1 and count < F_MIN for _, mode, count, _ in states):
         raise MeasurementError(f"a float state floats fewer than F_MIN = {F_MIN} LSBs, which the decoder never does")
+    below = [(index, count, code) for index, mode, count, code in states if mode == 1 and code < 63 - count]
+    if below:
+        index, count, code = below[0]
+        raise MeasurementError(f"state {index} runs code {code} at {count} floated LSBs, below state C, "
+                               f"which the search never does")
+
+    measured = {index: state(table(f"backoff_{index}.txt", REQUIRED), F0) for index, *_ in states}
     peak = measured[0]["pout_dbm"]
     found = {"peak_dbm": peak}
 
     # 6 dB: state C (every non-floated cell ON) at two adjacent counts
     state_c = [(count, measured[index]["pout_dbm"], measured[index]["de_pct"])
-               for index, mode, count, code in states if mode == 1 and code >= 63 - count]
+               for index, mode, count, _ in states if mode == 1]
     floor = [dbm for count, dbm, _ in state_c if count == F_MIN]
     if floor and floor[0] < peak - 6:
         raise MeasurementError(f"state C at F_MIN = {F_MIN} lies below 6 dB back-off "
@@ -84,52 +91,9 @@ def figures():
     found.update({"de6_pct": value, "de6_fcount_lower": first[0], "de6_fcount_upper": second[0],
                   "de6_lower_dbm": first[1], "de6_upper_dbm": second[1]})
 
-    # 12 dB: at most two float codes at the count nearer 6 dB, with state C there. When they do not
-    # bracket 12 dB, or the budget ran out first, the 12 dB figures are left out, so that row fails
-    # as unmeasured while the 6 dB figures stand.
-    try:
-        found.update(twelve_db(states, measured, peak, first, second))
-    except Unbracketed as error:
-        print(f"de12 not measured: {error}", file=sys.stderr)
-    except MeasurementError as error:
-        if not spent:
-            raise
-        print(f"de12 not measured: {error}; the search's budget of {spent[0]} LO cycles ran out in state {spent[2]}",
-              file=sys.stderr)
-
     found["states"] = len(states)
     found["cpu_s"] = cpu_seconds()
     return found
-
-
-class Unbracketed(MeasurementError):
-    """Two 12 dB states were run and neither they nor state C bracket 12 dB."""
-
-
-def twelve_db(states, measured, peak, first, second):
-    """de12_pct and the states that bracket 12 dB below the peak."""
-    extra = [(index, count, code) for index, mode, count, code in states if mode == 1 and code < 63 - count]
-    counts = {count for _, count, _ in extra}
-    if len(counts) != 1:
-        raise MeasurementError(f"the 12 dB states must share one floated count, not {sorted(counts)}")
-    if len(extra) > 2:
-        raise MeasurementError(f"{len(extra)} states were run for 12 dB, where two at most are allowed")
-    count = counts.pop()
-    nearer = nearer_count([first[:2], second[:2]], peak)
-    if count != nearer:
-        raise MeasurementError(f"the 12 dB states float {count} LSBs, not {nearer}, the count of the 6 dB pair nearer 6 dB")
-    chosen = first if first[0] == count else second
-    codes = [(code, measured[index]["pout_dbm"], measured[index]["de_pct"]) for index, _, code in extra]
-    codes.append((63 - count, chosen[1], chosen[2]))
-    try:
-        value, _, lower, upper = backoff_value([item[1:] for item in codes], peak, 12)
-    except MeasurementError as error:
-        if len(extra) == 2:
-            raise Unbracketed(f"codes {extra[0][2]} and {extra[1][2]} at {count} floated LSBs and state C there "
-                              f"do not bracket 12 dB: {error}") from None
-        raise
-    return {"de12_pct": value, "de12_fcount": count, "de12_code_lower": codes[lower][0],
-            "de12_code_upper": codes[upper][0]}
 
 
 def command():

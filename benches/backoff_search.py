@@ -1,4 +1,4 @@
-"""backoff search: the peak, state C around 6 dB back-off and at most two float codes for 12 dB."""
+"""backoff search: the peak, then state C at floated counts up to the adjacent pair around 6 dB back-off."""
 
 import math
 import os
@@ -31,26 +31,15 @@ LONGEST = 60
 # time at its slowest corner on any machine.
 BUDGET = 130
 
-# first count of state C
-START_COUNT = 41
+# First count of state C. The 6 dB pairs of the CI run on commit 94596e6 lay between 36 and 41
+# floated LSBs at the four corners, so a start at 40 reaches the pair in fewer states. The pair
+# found does not depend on the start.
+START_COUNT = 40
 TOP_COUNT = 62
 
 
 def log(message):
     print(message, file=sys.stderr, flush=True)
-
-
-# Decoder
-
-def switched_lsbs(code, count):
-    """LSBs that switch at code in float mode with count floated, as core_fixture.inc sets the enables."""
-    floated_msbs = count // 4
-    high_bit, low_bit = count // 2 % 2, count % 2
-    if code >= 63 - count:
-        return 4 * (15 - floated_msbs) + 2 * (1 - high_bit) + (1 - low_bit)
-    on_b1 = (code // 2 % 2 == 1 and high_bit == 0) or (code % 2 == 1 and low_bit == 1 and high_bit == 0)
-    on_b0 = (code % 2 == 1 and low_bit == 0) or (code // 2 % 2 == 1 and high_bit == 1 and low_bit == 0)
-    return 4 * (code // 4) + 2 * int(on_b1) + int(on_b0)
 
 
 # 6 dB search
@@ -98,50 +87,6 @@ def six_db_step(runs, peak_dbm):
     return "run", min(max(guess, lowest), highest)
 
 
-def nearer_count(pair_levels, peak_dbm):
-    """The count of the 6 dB pair, given as ((count, dBm), (count, dBm)), that lies nearer 6 dB in dB."""
-    target = peak_dbm - 6
-    return min(pair_levels, key=lambda item: (abs(item[1] - target), item[0]))[0]
-
-
-# 12 dB codes
-
-def codes_below_state_c(count):
-    """The lowest code for each number of switched LSBs below state C, by that number."""
-    codes = {}
-    for code in range(1, 63 - count):
-        codes.setdefault(switched_lsbs(code, count), code)
-    return codes
-
-
-def twelve_db_first(count, state_c_dbm, peak_dbm):
-    """First 12 dB code: output taken as proportional to the switched LSBs, nearest 12 dB in dB."""
-    target = peak_dbm - 12
-    full = switched_lsbs(63, count)
-    codes = codes_below_state_c(count)
-    best = min(codes, key=lambda lsbs: (abs(state_c_dbm + 20 * math.log10(lsbs / full) - target), lsbs))
-    return codes[best]
-
-
-def twelve_db_second(count, code, level_dbm, peak_dbm):
-    """Second 12 dB code, on the other side of 12 dB from the first by the same proportion, or None."""
-    target = peak_dbm - 12
-    lsbs = switched_lsbs(code, count)
-    codes = codes_below_state_c(count)
-
-    def estimate(other):
-        return level_dbm + 20 * math.log10(other / lsbs)
-
-    if level_dbm >= target:
-        fewer = [other for other in codes if other < lsbs]
-        under = [other for other in fewer if estimate(other) < target]
-        if under:
-            return codes[max(under)]
-        return codes[min(fewer)] if fewer else None
-    more = [other for other in codes if other > lsbs and estimate(other) >= target]
-    return codes[min(more)] if more else None
-
-
 # Deck
 
 def deck_text(header, netlist, fixture):
@@ -150,7 +95,7 @@ def deck_text(header, netlist, fixture):
     defined = {name.lower() for name in re.findall(r"^\.subckt\s+(\S+)", cells, re.MULTILINE | re.IGNORECASE)}
     extracted = re.search(r"\bxmp0_h\b", cells, re.IGNORECASE) is not None
 
-    lines = ["PAUFLO backoff: peak, state C around 6 dB and float codes for 12 dB, driven from benches/backoff_search.py",
+    lines = ["PAUFLO backoff: peak and state C around 6 dB, driven from benches/backoff_search.py",
              f".include {header}",
              f".option method={METHOD}",
              f".include {netlist}",
@@ -282,15 +227,4 @@ class Search:
             runs.append((count, found["pout_dbm"]))
             verdict, count = six_db_step(runs, peak_dbm)
             if verdict == "pair":
-                break
-        levels = dict(runs)
-        chosen = nearer_count([(count, levels[count]), (count + 1, levels[count + 1])], peak_dbm)
-
-        # at most two codes for 12 dB at the count nearer 6 dB
-        code = twelve_db_first(chosen, levels[chosen], peak_dbm)
-        found = self.simulate(1, chosen, code)
-        if found is None:
-            return
-        second = twelve_db_second(chosen, code, found["pout_dbm"], peak_dbm)
-        if second is not None:
-            self.simulate(1, chosen, second)
+                return

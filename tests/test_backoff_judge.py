@@ -13,7 +13,6 @@ F0 = 2.44e9
 VDD2 = 2.4
 VDD = 1.2
 DE6 = 22.0 + 1 / 3
-DE12 = 10.0 + 0.6 * 2
 
 
 def case():
@@ -64,22 +63,31 @@ def run(tmp_path, monkeypatch):
 def test_known_answers(run):
     run()
     found = backoff.figures()
+    assert sorted(found) == ["cpu_s", "de6_fcount_lower", "de6_fcount_upper", "de6_lower_dbm", "de6_pct",
+                             "de6_upper_dbm", "peak_dbm", "states"]
     assert found["peak_dbm"] == pytest.approx(12.7, abs=1e-3)
     assert found["de6_pct"] == pytest.approx(DE6, abs=0.01)
     assert (found["de6_fcount_lower"], found["de6_fcount_upper"]) == (40, 41)
-    assert found["de12_pct"] == pytest.approx(DE12, abs=0.01)
-    assert (found["de12_fcount"], found["de12_code_lower"], found["de12_code_upper"]) == (41, 11, 12)
+    assert (found["de6_lower_dbm"], found["de6_upper_dbm"]) == pytest.approx((6.9, 6.6), abs=1e-3)
+    assert found["states"] == 3
     assert found["cpu_s"] == 12.5
+
+
+def test_target_nearer_the_lower_count(run):
+    # 6.7 dBm lies three quarters of the way from 41 at 6.4 dBm to 40 at 6.8 dBm
+    run([case()[0], ((1, 1, 40, 63), 6.8, 23.0), ((2, 1, 41, 63), 6.4, 22.0)])
+    found = backoff.figures()
+    assert "de12_pct" not in found
+    assert found["de6_pct"] == pytest.approx(22.75, abs=0.01)
 
 
 def test_states_in_another_order_give_the_same_figures(run):
     rows = case()
-    shuffled = [rows[0], rows[2], rows[1], rows[4], rows[3]]
+    shuffled = [rows[0], rows[2], rows[1]]
     renumbered = [((index, *state[1:]), dbm, de) for index, (state, dbm, de) in enumerate(shuffled)]
     run(renumbered)
     found = backoff.figures()
     assert found["de6_pct"] == pytest.approx(DE6, abs=0.01)
-    assert found["de12_pct"] == pytest.approx(DE12, abs=0.01)
 
 
 def scaled(name, factor):
@@ -121,8 +129,8 @@ def test_swapped_supply_columns_fail(run):
 
 def test_missing_record_fails(run):
     folder = run()
-    (folder / "backoff_3.txt").unlink()
-    with pytest.raises(MeasurementError, match="backoff_3.txt"):
+    (folder / "backoff_2.txt").unlink()
+    with pytest.raises(MeasurementError, match="backoff_2.txt"):
         backoff.figures()
 
 
@@ -176,51 +184,26 @@ def test_state_c_at_f_min_below_6db_fails(run):
         backoff.figures()
 
 
-# 12 dB rule
+# Float states below state C
 
-def test_three_states_for_12db_fail(run):
-    rows = case() + [((5, 1, 41, 13), 1.6, 13.0)]
-    run(rows)
-    with pytest.raises(MeasurementError, match="two at most"):
+@pytest.mark.parametrize("count, code", [(41, 12), (41, 21), (40, 22)])
+def test_float_state_below_state_c_is_refused(run, count, code):
+    # 63 - count is the lowest code of state C, so 21 at 41 and 22 at 40 fall one short
+    run(case() + [((3, 1, count, code), 0.9, 12.0)])
+    with pytest.raises(MeasurementError, match="below state C"):
         backoff.figures()
 
 
-def test_two_states_above_12db_leave_it_out(run, capsys):
-    rows = case()[:3] + [((3, 1, 41, 14), 1.9, 14.0), ((4, 1, 41, 13), 1.4, 13.0)]
-    run(rows)
+def test_float_state_below_state_c_is_refused_before_the_pair(run):
+    run([case()[0], ((1, 1, 40, 12), 0.9, 12.0), ((2, 1, 40, 63), 6.9, 23.0), ((3, 1, 41, 63), 6.6, 22.0)])
+    with pytest.raises(MeasurementError, match="state 1 runs code 12"):
+        backoff.figures()
+
+
+def test_lowest_code_of_state_c_counts_as_state_c(run):
+    # at 41 floated LSBs, code 22 already switches every cell that is not floated
+    rows = case()
+    run(rows[:2] + [((2, 1, 41, 22), *rows[2][1:])])
     found = backoff.figures()
     assert found["de6_pct"] == pytest.approx(DE6, abs=0.01)
-    assert "de12_pct" not in found
-    assert "do not bracket 12 dB" in capsys.readouterr().err
-
-
-def test_one_state_below_12db_brackets_with_state_c(run):
-    rows = case()[:3] + [((3, 1, 41, 10), 0.1, 9.0)]
-    run(rows)
-    found = backoff.figures()
-    # 0.6 dB of the 6.5 dB between code 10 and state C at 41
-    assert found["de12_pct"] == pytest.approx(9.0 + 0.6 / 6.5 * 13.0, abs=0.01)
-    assert (found["de12_code_lower"], found["de12_code_upper"]) == (10, 22)
-
-
-def test_one_state_above_12db_without_the_budget_fails(run):
-    run(case()[:4])
-    with pytest.raises(MeasurementError, match="bracket"):
-        backoff.figures()
-
-
-def test_12db_states_at_the_count_farther_from_6db_fail(run):
-    rows = case()[:3] + [((3, 1, 40, 12), 0.9, 12.0), ((4, 1, 40, 11), 0.4, 10.0)]
-    run(rows)
-    with pytest.raises(MeasurementError, match="nearer 6 dB"):
-        backoff.figures()
-
-
-def test_nearer_count_in_the_other_order(run):
-    # 40 now lies nearer 6 dB than 41, so the same codes at 40 are accepted
-    rows = [case()[0], ((1, 1, 41, 63), 6.4, 22.0), ((2, 1, 40, 63), 6.8, 23.0),
-            ((3, 1, 40, 12), 0.9, 12.0), ((4, 1, 40, 11), 0.4, 10.0)]
-    run(rows)
-    found = backoff.figures()
-    assert found["de12_fcount"] == 40
-    assert found["de6_pct"] == pytest.approx(22.0 + 0.3 / 0.4, abs=0.01)
+    assert (found["de6_fcount_lower"], found["de6_fcount_upper"]) == (40, 41)

@@ -1,12 +1,11 @@
-"""Known answers for the backoff search's decisions: switched LSBs, the 6 dB steps and the 12 dB codes."""
+"""Known answers for the backoff search's decisions: the 6 dB steps, and the whole search on a model."""
 
 import math
 
 import pytest
 
 from benches import backoff_search as search
-from benches.backoff_search import (F_MIN, nearer_count, six_db_step, switched_lsbs, twelve_db_first,
-                                    twelve_db_second)
+from benches.backoff_search import F_MIN, six_db_step
 from pauflo.waveform import MeasurementError
 
 PEAK = 12.7
@@ -22,26 +21,26 @@ def load_for_crossing(crossing):
     return (63 * (1 - SHARE) / crossing - (1 - SHARE)) / SHARE
 
 
-# Decoder
-
-@pytest.mark.parametrize("count", range(F_MIN, 63))
-def test_state_c_switches_every_cell_not_floated(count):
-    assert switched_lsbs(63, count) == 63 - count
-    assert switched_lsbs(63 - count, count) == 63 - count
+def divider_table(crossing):
+    load = load_for_crossing(crossing)
+    return {count: divider_dbm(count, load) for count in range(F_MIN, 63)}
 
 
-def test_codes_that_name_a_floated_binary_cell():
-    assert [switched_lsbs(code, 42) for code in range(8, 14)] == [8, 9, 9, 9, 12, 13]
-    assert [switched_lsbs(code, 41) for code in range(8, 14)] == [8, 10, 10, 10, 12, 14]
-    assert [switched_lsbs(code, 40) for code in range(8, 14)] == [8, 9, 10, 11, 12, 13]
+def walk(levels, start):
+    """The counts of state C that six_db_step runs from start on a table of levels, and the pair's lower count."""
+    runs = []
+    count = start
+    while True:
+        runs.append((count, levels[count]))
+        verdict, count = six_db_step(runs, PEAK)
+        if verdict == "pair":
+            return [item[0] for item in runs], count
 
 
-def test_each_lsb_count_below_state_c_gets_its_lowest_code():
-    codes = search.codes_below_state_c(42)
-    assert codes[9] == 9
-    assert codes[12] == 12
-    assert 10 not in codes and 11 not in codes
-    assert max(codes) < 63 - 42
+# 0.3 dB a count, 6.7 dBm at 36.6 floated LSBs
+STEEP = {count: round(6.88 - 0.3 * (count - 36), 2) for count in range(F_MIN, 63)}
+# 0.25 dB a count, 6.7 dBm at 44.2 floated LSBs
+SHALLOW = {count: round(7.75 - 0.25 * (count - 40), 2) for count in range(F_MIN, 63)}
 
 
 # 6 dB steps
@@ -98,50 +97,38 @@ def test_state_c_at_62_above_6db_fails():
         six_db_step([(41, 8.0), (62, 7.0)], PEAK)
 
 
-def test_nearer_count_in_both_orders():
-    assert nearer_count([(40, 6.9), (41, 6.6)], PEAK) == 41
-    assert nearer_count([(41, 6.6), (40, 6.9)], PEAK) == 41
-    assert nearer_count([(40, 6.75), (41, 6.4)], PEAK) == 40
-    assert nearer_count([(41, 6.4), (40, 6.75)], PEAK) == 40
+# From a start at 40
+
+def test_pair_from_40_on_a_steep_table():
+    # 40 at 5.68 dBm: the divider puts 6 dB at 36.66, so 37 next. 37 at 6.58 dBm is below
+    # too and the secant puts 6 dB at 36.6, which leaves 36
+    assert walk(STEEP, 40) == ([40, 37, 36], 36)
 
 
-# 12 dB codes
-
-def test_first_code_is_nearest_12db_in_proportion():
-    # state C at 40 switches 23 LSBs; 12 dB lies at 0.7 dBm, 11.29 LSBs in proportion from 6.9 dBm
-    # and 11.66 from 6.6 dBm, which is nearer 12 LSBs in dB
-    assert twelve_db_first(40, 6.9, PEAK) == 11
-    assert twelve_db_first(40, 6.6, PEAK) == 12
-    # 3 dB lower state C wants 16.47 LSBs
-    assert twelve_db_first(40, 3.6, PEAK) == 16
-    # at 42 codes 10 and 11 switch 9 LSBs like 9, so 10.0 LSBs goes to code 9 and 11.2 to code 12
-    assert twelve_db_first(42, PEAK - 12 + 20 * math.log10(21 / 10.0), PEAK) == 9
-    assert twelve_db_first(42, PEAK - 12 + 20 * math.log10(21 / 11.2), PEAK) == 12
+def test_pair_from_40_on_a_shallow_table():
+    # 40 at 7.75 dBm: the divider puts 6 dB at 43.64, so 43 next. The secant then puts it at 44.2
+    # twice, and 45 follows 44 because 44 lies above 6 dB
+    assert walk(SHALLOW, 40) == ([40, 43, 44, 45], 44)
 
 
-def test_second_code_lies_on_the_other_side():
-    # code 11 at 40 lands 0.2 dB above 12 dB: one LSB fewer is 0.8 dB lower
-    assert twelve_db_second(40, 11, PEAK - 11.8, PEAK) == 10
-    # 0.2 dB below: one more LSB is 0.76 dB higher
-    assert twelve_db_second(40, 11, PEAK - 12.2, PEAK) == 12
-    # 1.2 dB below: two more LSBs needed
-    assert twelve_db_second(40, 11, PEAK - 13.2, PEAK) == 13
+@pytest.mark.parametrize("crossing, counts", [(40.4, [40, 41]), (39.5, [40, 39])])
+def test_pair_beside_40_takes_two_states(crossing, counts):
+    assert walk(divider_table(crossing), 40) == (counts, min(counts))
 
 
-def test_second_code_skips_codes_that_switch_the_same_lsbs():
-    # at 42, codes 9 to 11 switch 9 LSBs: from code 12 above 12 dB the next state down is code 9
-    assert twelve_db_second(42, 12, PEAK - 11.9, PEAK) == 9
-    # from code 9 below 12 dB the next state up is code 12
-    assert twelve_db_second(42, 9, PEAK - 12.1, PEAK) == 12
+@pytest.mark.parametrize("levels, pair", [(STEEP, 36), (SHALLOW, 44)])
+@pytest.mark.parametrize("start", [F_MIN, 36, 40, 41, 50, 62])
+def test_pair_does_not_depend_on_the_start(levels, pair, start):
+    assert walk(levels, start)[1] == pair
 
 
 # The whole search with states from a model, and its budget
 
 class ModelSearch(search.Search):
-    """The search with each state's output taken from a divider model instead of ngspice."""
+    """The search with each state's output taken from a table of state C instead of ngspice."""
 
-    def __init__(self, load, cycles=20, peak_cycles=14):
-        self.load = load
+    def __init__(self, levels, cycles=20, peak_cycles=14):
+        self.levels = levels
         self.cycles_each = cycles
         self.peak_cycles = peak_cycles
         self.used = 0
@@ -160,33 +147,32 @@ class ModelSearch(search.Search):
             return None
         self.used += cycles
         self.states.append((index, mode, max(count, F_MIN) if mode else 0, code))
-        if mode == 0:
-            return {"pout_dbm": PEAK}
-        state_c = divider_dbm(count, self.load)
-        return {"pout_dbm": state_c + 20 * math.log10(switched_lsbs(code, count) / (63 - count))}
+        return {"pout_dbm": PEAK if mode == 0 else self.levels[count]}
 
 
-def test_search_runs_at_most_two_states_beyond_the_6db_pair():
-    model = ModelSearch(load_for_crossing(40.4), cycles=14)
+def test_search_ends_at_the_6db_pair():
+    model = ModelSearch(divider_table(40.4), cycles=14)
     model.run()
-    codes = [state for state in model.states if state[1] == 1 and state[3] < 63 - state[2]]
-    counts = sorted(state[2] for state in model.states if state[1] == 1 and state[3] == 63)
-    assert model.states[0] == (0, 0, 0, 63)
-    assert counts == [40, 41]
-    assert len(codes) == 2
-    assert {state[2] for state in codes} == {40}
+    assert model.states == [(0, 0, 0, 63), (1, 1, 40, 63), (2, 1, 41, 63)]
+    assert model.spent is None
+
+
+def test_search_runs_only_state_c():
+    model = ModelSearch(SHALLOW)
+    model.run()
+    assert model.states == [(0, 0, 0, 63), (1, 1, 40, 63), (2, 1, 43, 63), (3, 1, 44, 63), (4, 1, 45, 63)]
     assert model.spent is None
 
 
 def test_search_stops_on_the_budget():
-    model = ModelSearch(load_for_crossing(40.4), cycles=40)
+    # the pair needs 40, 37 and 36, and 36 does not fit in the 36 cycles left after the peak and two states
+    model = ModelSearch(STEEP, cycles=40)
     model.run()
-    assert model.spent is not None
-    assert model.used <= search.BUDGET
-    assert len(model.states) == 3
+    assert model.spent == (search.BUDGET, search.BUDGET, 3)
+    assert [state[2] for state in model.states] == [0, 40, 37]
 
 
 def test_search_fails_when_f_min_lies_below_6db():
-    model = ModelSearch(load_for_crossing(25.0))
+    model = ModelSearch(divider_table(25.0))
     with pytest.raises(MeasurementError, match="F_MIN"):
         model.run()
