@@ -81,7 +81,12 @@ $(CROSSED_RUNS): crossed/%:
 	@signoff sim benches/crossed.toml $(bench) --corner $(corner) --out build/crossed/$* > build/crossed/$*.log 2>&1; \
 	status=$$?; cat build/crossed/$*.log; exit $$status
 
-test: decoder cosim layout pytest signoff
+# pytest runs beside signoff, its output kept for the end, and either one's failure fails the target.
+test: decoder cosim layout
+	mkdir -p build; status=0; \
+	$(PYTHON) -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
+	$(MAKE) signoff || status=1; \
+	wait $$tests || status=1; echo "pytest:"; cat build/pytest.log; exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q tests

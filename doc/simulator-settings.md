@@ -18,7 +18,14 @@ that the bench prints agrees at every corner with the gear runs, within these bo
 
 fullscale and stress would also have to agree at tt and ff_cold with gear at a 2 ps cap. Neither was
 moved: at ff_cold fullscale's overlap of N1 and P1 was 1.95% of the cycle with gear at 1 ps, 1.97% at
-2 ps, 2.05% at 5 ps and 2.37% with trap at 10 ps, which is more than a tenth apart.
+2 ps, 2.05% at 5 ps and 2.37% with trap at 10 ps, which is more than a tenth apart, and stress's
+turn-on peak at tt moved by 11.8 mV with trap at 10 ps and by 15 mV with gear at 10 ps.
+
+| Bench | Setting |
+|---|---|
+| function, backoff, segment, band | trap, 10 ps cap |
+| fullscale, stress, step, cellstates, idle | gear, 5 ps cap |
+| powerup | gear, 50 ps cap (a rail ramp of 120 ns) |
 
 ## Runs
 
@@ -38,6 +45,35 @@ step stays with gear and a 5 ps cap. At ff_cold its settling figure moved by mor
 | ff_cold | 0.00461 / 0.00629 (36% apart) | 1.5997 / 1.5997 | 0 / 0 | 1334 / 1071 |
 
 ss_cold was not run, since ff_cold already decided.
+
+### stress
+
+stress stays with gear and a 5 ps cap. With trap at 10 ps the peak of the ON cells turning on rose by
+11.8 mV at tt, and with gear at 10 ps it fell by 15 mV there, both more than the 10 mV allowed. At
+ff_cold trap agreed within 6 mV on every figure. The gear figures are those of the CI run on commit
+94596e6; each other column is one `signoff sim` of the deck with only its `.tran` line (and for trap
+an `.option method=trap` line) changed, on the same circuits. The comparison with gear at 2 ps was
+started at tt and ff_cold and stopped unfinished once both cheaper settings had failed at tt.
+
+| Figure, V | tt: gear 5 ps / trap 10 ps / gear 10 ps | ss_hot: gear / trap | ss_cold: gear / trap | ff_cold: gear / trap |
+|---|---|---|---|---|
+| vmax_v (floated cells) | 1.8428 / 1.8377 / 1.8406 | 1.4753 / 1.4758 | 1.6392 / 1.6388 | 1.8629 / 1.8610 |
+| off_vmax_v | 1.7879 / 1.7779 / 1.7746 | 1.5700 / 1.5690 | 1.6754 / 1.6768 | 2.0562 / 2.0578 |
+| on_turnon_vmax_v | 1.8166 / 1.8284 / 1.8016 | 1.6217 / 1.6118 | 1.6964 / 1.6963 | 2.0516 / 2.0574 |
+| on_steady_vmax_v | 1.9516 / 1.9426 / 1.9384 | 1.6290 / 1.6318 | 1.6844 / 1.6756 | 2.1276 / 2.1310 |
+| on_state_c_vmax_v | 1.7208 / 1.7245 / 1.7134 | 1.3174 / 1.3151 | 1.3586 / 1.3586 | 2.0226 / 2.0227 |
+| cpu_s | 1959 / 1091 / 1309 | 1862 / 1062 | 1845 / 1039 | 2132 / 1316 |
+
+### band
+
+band moves to trap with a 10 ps cap. It runs at tt only. The output at 2.2, 2.44 and 2.7 GHz moved by
+-0.010, -0.009 and -0.012 dB, and the spread from 0.979 dB to 0.980 dB, against the CI run on commit
+94596e6 (cpu_s 1570 there, 649 for trap on a less loaded machine).
+
+### step at gear with a 10 ps cap
+
+gear at 10 ps gave the same settling figure at ff_cold as trap at 10 ps (0.00628% against 0.00461% at
+5 ps), so step keeps its 5 ps cap.
 
 ### function
 
@@ -73,3 +109,18 @@ from this comparison; user CPU includes the Python search.
 | ff_cold | 14.075 / 14.075 | 21.66 / 21.68 | 39, 40 | 10.84 / 10.85 | 11, 12 | 93 / 93 | 2333 / 1691 |
 
 The two states of each 6 dB pair agreed within 0.02 dB between the settings.
+
+### segment
+
+segment moves to trap with a 10 ps cap. It runs at tt only, in five mismatch samples, and every sample
+gave the same output at codes 3 and 4 within 0.01 dB and the same rise within 0.001 LSB. The gear
+figures are those of the CI run on commit 94596e6; the trap runs are `signoff sim` of the deck with
+`.option method=trap` and `tran 10p`, five samples at tt on a loaded machine, on the same circuits.
+
+| Sample | code3_mv, gear / trap | code4_mv, gear / trap | step_lsb, gear / trap | cpu_s, gear / trap |
+|---|---|---|---|---|
+| 1 | 64.442 / 64.374 | 85.724 / 85.645 | 0.9921 / 0.9925 | 773 / 531 |
+| 2 | 64.390 / 64.327 | 85.962 / 85.892 | 1.0043 / 1.0049 | 784 / 551 |
+| 3 | 64.692 / 64.627 | 85.470 / 85.391 | 0.9686 / 0.9689 | 705 / 383 |
+| 4 | 64.597 / 64.534 | 85.681 / 85.609 | 0.9821 / 0.9825 | 700 / 365 |
+| 5 | 64.628 / 64.571 | 85.670 / 85.601 | 0.9800 / 0.9803 | 760 / 494 |

@@ -152,3 +152,10 @@ takes 4 to 5 units except at ss_cold (6.0 to 7.3). The slow P1 bias mode
 is a circuit matter and is left open. It makes every float-mode figure depend on where its state
 stops, by a few hundredths of a dB for state C (fcount 40 at ss_hot gives 20.87% at cycle 22 and 20.58%
 at cycle 39) and by about 0.1 dB for the 12 dB codes at ss_hot.
+
+**Later change:** the 12 dB search was dropped, because no state is simulated for a stretch row alone
+and it took two of the five or six states at every corner (a third of the bench's CPU at ss_hot in the
+CI run on 94596e6). The bench now runs the peak and state C until it has the adjacent pair around
+6 dB, starting at fcount 40, and the judge refuses any float state below state C. de_float_12db is no
+longer measured on transistors. Its figures from the last run that measured it (94596e6) were 11.1%,
+8.5%, 10.2% and 10.8% at tt, ss_hot, ss_cold and ff_cold.
