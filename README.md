@@ -26,7 +26,7 @@ in [doc/design_review.rst](doc/design_review.rst), and each design failure met s
 ## Results
 
 Every figure below comes from one run, `signoff run signoff/pauflo.toml` (and, for array_float_stress,
-`signoff run signoff/pa_array.toml`) on commit 94596e6 through `.ci/run` in a clean clone, the command
+`signoff run signoff/pa_array.toml`) on commit e2218f7 through `.ci/run` in a clean clone, the command
 that CI runs. "Extracted array" means the drawn pa_array, extracted by Magic with capacitance only,
 with pa_lodrv, pa_bias, the balun and the kit buffers that stand for the decoder's cells as schematics;
 "extracted cell" means the drawn cells alone. Rows marked (project) are the project's own, from the
@@ -34,25 +34,25 @@ design reviews, and rows marked (stretch) gate nothing.
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | Netlist | Run | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| pout_peak | at least 10 | dBm | 12.67 | 9.25 | 9.87 | 14.08 | extracted array | fullscale, CI 94596e6 | unmet at ss_hot, ss_cold |
-| de_peak | at least 30 | % | 41.8 | 40.6 | 45.0 | 38.8 | extracted array | fullscale, CI 94596e6 | met |
-| de_float_6db | at least 20 | % | 22.22 | 18.96 | 22.09 | 21.68 | extracted array | backoff, CI 94596e6 | unmet at ss_hot |
-| band_flatness | at most 1.5 | dB | 0.98 | | | | extracted array | band, CI 94596e6 | met |
-| supply_power | at most 130 | mW | 111.6 | | | | extracted array | fullscale, CI 94596e6 | met |
-| envelope_settling | at most 5 | % | 0.011 | 0.037 | 0.095 | 0.005 | extracted array | step, CI 94596e6 | met |
-| function_typical, function | 0 | order errors | 0 | 0 | 0 | 0 | extracted array | function, CI 94596e6 | met |
-| float_stress | at most 1.6 | V | 1.84 | 1.48 | 1.64 | 1.86 | extracted array | stress, CI 94596e6 | unmet at tt, ss_cold, ff_cold |
-| array_float_stress | at most 1.6 | V | 1.84 | 1.48 | 1.64 | 1.86 | extracted array | stress in signoff/pa_array.toml, CI 94596e6 | unmet at tt, ss_cold, ff_cold |
-| mismatch_monotonic (5 samples at tt) | at least 0 | LSB | 0.969 | | | | extracted array | segment, CI 94596e6 | met |
-| on_stress (project) | at most 1.6 | V | 1.95 | 1.63 | 1.70 | 2.13 | extracted array | stress, CI 94596e6 | unmet at tt, ss_hot, ss_cold, ff_cold |
-| off_stress (project) | at most 1.6 | V | 1.79 | 1.57 | 1.68 | 2.06 | extracted array | stress, CI 94596e6 | unmet at tt, ss_cold, ff_cold |
-| step_reset (project) | 0 | cells on under reset | 0 | 0 | 0 | 0 | extracted array | step, CI 94596e6 | met |
-| mismatch_states (project, 5 samples at tt) | 0 | wrong states | 0 | | | | extracted cell | cellstates, CI 94596e6 | met |
-| weight_b1, weight_b0 (project) | 1.5 to 2.5, 0.5 to 1.5 | LSB | 2.03, 1.03 | 2.03, 1.03 | 2.03, 1.03 | 2.04, 1.04 | extracted cells | cellchar, CI 94596e6 | met |
-| idle_vpb_off, idle_vpb_float (project) | at most 1 | uA | 0.017, 0.007 | 0.001, 0.009 | 0.002, 0.006 | 0.017, 0.006 | extracted cell | idle, CI 94596e6 | met |
-| powerup_stress (project) | at most 1.6 | V | 1.50 | 1.50 | 1.50 | 1.50 | extracted cell | powerup, CI 94596e6 | met |
-| de_float_12db (stretch) | at least 12 | % | 11.1 | 8.5 | 10.2 | 10.8 | extracted array | backoff, CI 94596e6 | unmet at tt, ss_hot, ss_cold, ff_cold |
-| hd3_peak (stretch) | at most -35 | dBc | -21.4 | -27.2 | -28.1 | -19.5 | extracted array | fullscale, CI 94596e6 | unmet at tt, ss_hot, ss_cold, ff_cold |
+| pout_peak | at least 10 | dBm | 12.67 | 9.25 | 9.87 | 14.08 | extracted array | fullscale, CI e2218f7 | unmet at ss_hot, ss_cold |
+| de_peak | at least 30 | % | 41.8 | 40.6 | 45.0 | 38.8 | extracted array | fullscale, CI e2218f7 | met |
+| de_float_6db | at least 20 | % | 22.22 | 18.96 | 22.09 | 21.68 | extracted array | backoff, CI e2218f7 | unmet at ss_hot |
+| band_flatness | at most 1.5 | dB | 0.98 | | | | extracted array | band, CI e2218f7 | met |
+| supply_power | at most 130 | mW | 111.6 | | | | extracted array | fullscale, CI e2218f7 | met |
+| envelope_settling | at most 5 | % | 0.011 | 0.037 | 0.095 | 0.005 | extracted array | step, CI e2218f7 | met |
+| function_typical, function | 0 | order errors | 0 | 0 | 0 | 0 | extracted array | function, CI e2218f7 | met |
+| float_stress | at most 1.6 | V | 1.84 | 1.48 | 1.64 | 1.86 | extracted array | stress, CI e2218f7 | unmet at tt, ss_cold, ff_cold |
+| array_float_stress | at most 1.6 | V | 1.84 | 1.48 | 1.64 | 1.86 | extracted array | stress in signoff/pa_array.toml, CI e2218f7 | unmet at tt, ss_cold, ff_cold |
+| mismatch_monotonic (5 samples at tt) | at least 0 | LSB | 0.969 | | | | extracted array | segment, CI e2218f7 | met |
+| on_stress (project) | at most 1.6 | V | 1.95 | 1.63 | 1.70 | 2.13 | extracted array | stress, CI e2218f7 | unmet at tt, ss_hot, ss_cold, ff_cold |
+| off_stress (project) | at most 1.6 | V | 1.79 | 1.57 | 1.68 | 2.06 | extracted array | stress, CI e2218f7 | unmet at tt, ss_cold, ff_cold |
+| step_reset (project) | 0 | cells on under reset | 0 | 0 | 0 | 0 | extracted array | step, CI e2218f7 | met |
+| mismatch_states (project, 5 samples at tt) | 0 | wrong states | 0 | | | | extracted cell | cellstates, CI e2218f7 | met |
+| weight_b1, weight_b0 (project) | 1.5 to 2.5, 0.5 to 1.5 | LSB | 2.03, 1.03 | 2.03, 1.03 | 2.03, 1.03 | 2.04, 1.04 | extracted cells | cellchar, CI e2218f7 | met |
+| idle_vpb_off, idle_vpb_float (project) | at most 1 | uA | 0.017, 0.007 | 0.001, 0.009 | 0.002, 0.006 | 0.017, 0.006 | extracted cell | idle, CI e2218f7 | met |
+| powerup_stress (project) | at most 1.6 | V | 1.50 | 1.50 | 1.50 | 1.50 | extracted cell | powerup, CI e2218f7 | met |
+| de_float_12db (stretch) | at least 12 | % | | | | | | backoff | not measured: no state is simulated for a stretch row alone (11.1, 8.5, 10.2 and 10.8 in the CI run on 94596e6, the last that ran the 12 dB states) |
+| hd3_peak (stretch) | at most -35 | dBc | -21.4 | -27.2 | -28.1 | -19.5 | extracted array | fullscale, CI e2218f7 | unmet at tt, ss_hot, ss_cold, ff_cold |
 
 Both configurations end SIGNOFF OPEN in that run: DRC, LVS and extraction of the drawn array pass,
 the three planted faults (p1_driver_tied_high, b0_scaled_as_msb, plate_via_left_out) are caught, and

@@ -13,34 +13,61 @@ or more, so each deck is also given in units of fullscale at tt from the same ru
 | The whole `.ci/run` on 8 cores | 60 minutes, 75 once the envelope model, the decoder's bench and its flow are in |
 | The whole `.ci/run` in CPU-minutes | 240 with the cell's next version, which must settle within 8 LO cycles of a change of state |
 
-## The CI run on commit 94596e6
+## The CI run on commit e2218f7
 
-`.ci/run` in a clean clone with an empty HOME took 98 minutes on 8 cores (07:46 to 09:24). signoff
-ran the decks of signoff/pauflo.toml eight at a time and those of signoff/pa_array.toml two at a time
-beside them, so ten runs shared the eight cores. Each cell below is the deck's user CPU in units of
-fullscale at tt from this run, with CPU-minutes in parentheses.
+`.ci/run` in a clean clone with an empty HOME took 62 minutes on 8 cores (11:51 to 12:53). The builds
+took 35 s, pytest ran beside signoff, signoff ran the decks of signoff/pauflo.toml eight at a time and
+those of signoff/pa_array.toml two at a time beside them, so ten runs shared the eight cores, and the
+planted faults took the last 2 minutes. Each cell below is the deck's user CPU in units of fullscale at
+tt from this run (402 s), with CPU-minutes in parentheses.
 
 | Configuration and deck | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| pa_array stress | 3.28 (28.8) | 3.01 (26.4) | 3.13 (27.5) | 3.67 (32.2) |
-| pauflo backoff | 2.84 (24.9) | 3.90 (34.2) | 3.63 (31.9) | 3.89 (34.2) |
-| pauflo band | 2.27 (19.9) |  |  |  |
-| pauflo cellchar | 0.01 (0.1) | 0.01 (0.1) | 0.01 (0.1) | 0.01 (0.1) |
-| pauflo cellstates | 0.15 to 0.15 each of 5 (6.6 in all) |  |  |  |
-| pauflo fullscale | 1.00 (8.8) | 0.96 (8.4) | 0.99 (8.7) | 1.22 (10.7) |
-| pauflo function | 3.21 (28.2) | 3.00 (26.3) | 3.03 (26.6) | 3.87 (33.9) |
-| pauflo idle | 0.13 (1.1) | 0.14 (1.2) | 0.13 (1.2) | 0.16 (1.4) |
-| pauflo powerup | 0.02 (0.2) | 0.02 (0.2) | 0.02 (0.2) | 0.02 (0.2) |
-| pauflo segment | 1.25 to 1.46 each of 5 (59.5 in all) |  |  |  |
-| pauflo step | 1.77 (15.5) | 1.69 (14.8) | 1.72 (15.1) | 2.00 (17.6) |
-| pauflo stress | 3.04 (26.7) | 2.84 (24.9) | 2.91 (25.5) | 3.57 (31.4) |
+| pa_array stress | 3.06 (20.5) | 2.82 (18.9) | 3.11 (20.8) | 3.73 (25.0) |
+| pauflo backoff | 1.59 (10.7) | 2.40 (16.1) | 1.82 (12.2) | 1.84 (12.4) |
+| pauflo band | 1.39 (9.3) |  |  |  |
+| pauflo cellchar | 0.01 (0.0) | 0.00 (0.0) | 0.01 (0.0) | 0.01 (0.0) |
+| pauflo cellstates | 0.11 to 0.13 each of 5 (4.0 in all) |  |  |  |
+| pauflo fullscale | 1.00 (6.7) | 0.98 (6.6) | 1.00 (6.7) | 1.19 (8.0) |
+| pauflo function | 3.17 (21.3) | 2.94 (19.7) | 3.01 (20.2) | 3.93 (26.3) |
+| pauflo idle | 0.10 (0.7) | 0.12 (0.8) | 0.12 (0.8) | 0.13 (0.9) |
+| pauflo powerup | 0.02 (0.1) | 0.02 (0.1) | 0.02 (0.1) | 0.02 (0.1) |
+| pauflo segment | 0.91 to 1.11 each of 5 (33.6 in all) |  |  |  |
+| pauflo step | 1.58 (10.6) | 1.53 (10.2) | 1.55 (10.4) | 1.96 (13.1) |
+| pauflo stress | 3.17 (21.3) | 2.97 (19.9) | 3.08 (20.6) | 3.70 (24.8) |
 
-The simulator runs took 661 CPU-minutes in all, 75.4 units of fullscale at tt (526 s of user CPU in this run). Every deck stays within 4 units at its slowest corner: backoff at ss_hot (3.90) and ff_cold (3.89), function at ff_cold (3.87) and the array's stress at ff_cold (3.67) are the longest. The two planted faults reran short benches only: cellstates for p1_driver_tied_high (0.7 units for five samples, with a layout rebuild) and cellchar for b0_scaled_as_msb (0.04 units for four corners). Before this run the faults reran fullscale and segment's five samples, 5.7 units.
+The simulator runs took 439 CPU-minutes in all, 65.5 units. Every deck stays within 4 units at its
+slowest corner: function at ff_cold (3.93), the array's stress at ff_cold (3.73) and stress at ff_cold
+(3.70) are the longest. The faults reran cellstates (0.6 units for five samples) and cellchar (0.03
+units for four corners).
 
-The whole `.ci/run` took 98 minutes against the 60 asked, so that budget is not met (signoff/pending, ci_time). The simulator runs alone need at least 83 minutes on 8 cores, because the stress deck now runs every change of state the decoder makes and runs twice at each corner, once for each configuration (223 CPU-minutes over both configurations and the four corners, a third of the whole). The rest of the run is pytest (2 minutes), the builds and the layout checks, and the end of the run, when fewer than eight decks are left. The decks are ordered longest first in signoff/pauflo.toml since this run, which shortens that end.
+The unit itself moves from run to run on the same machine: fullscale at tt took 402 s of user CPU here
+and 526 s in the run on 94596e6, with the same deck and circuits. Figures in units compare across runs,
+CPU-minutes and wall time only roughly.
 
-With the envelope model, the decoder's bench and its flow still to come, and a later machine that may have only 2 cores, the budget of 240 CPU-minutes needs the cell's next version, whose changes of state must settle within 8 LO cycles; today a float state takes 15 to 21 cycles (backoff) and the coupled P1 gates set that settling.
+signoff queues the runs in the order of the rows that need them (fullscale, backoff, band, step,
+function, stress, segment, then the short decks), not in the order of the [[bench]] entries, so the
+longest runs start last: stress at ff_cold started 31 minutes into the run and ended at 60. A model of
+the queue with these CPU times (eight cores shared evenly) gives 59 minutes for signoff/pauflo.toml
+with eight runs at a time and 56 to 60 with nine to twelve, so overlapping more runs would not help.
+439 CPU-minutes on eight cores need 55 minutes at best.
+
+## Attempts at the hour
+
+| CI run | Wall time, minutes | Simulator CPU-minutes | What changed before it |
+|---|---|---|---|
+| e9b22a9 | 110 | not sampled | every pa_core and pa_top bench on the extracted array, C-only extraction, decoder co-simulated |
+| 94596e6 | 98 | 661 | function and backoff on trap at 10 ps, faults on short benches, the stress deck of every change of state added (223 CPU-minutes over both configurations) |
+| e2218f7 | 62 | 439 | backoff without the 12 dB states (no state for a stretch row alone), segment and band on trap at 10 ps, pytest beside signoff |
+
+The 60 minutes are not met (signoff/pending, ci_time). Stress on trap at 10 ps and on gear at 10 ps
+moved its turn-on peak at tt by more than the 10 mV allowed (doc/simulator-settings.md), and step on
+either moved its settling figure at ff_cold by a third, so both keep gear at 5 ps. The stress deck
+runs twice at every corner, once in each configuration, and with function it makes up 59% of the
+simulator time. The states of the present cell take 15 to 21 LO cycles to settle after a change
+(backoff), which sets the length of every deck; the cell's next version, whose changes of state must
+settle within 8 LO cycles, is what makes room for the envelope model, the decoder's bench and its flow.
 
 ## make
 
-`make` runs the eleven typical benches at tt, as many at once as `nproc` reports. It was not timed on its own; from the decks' times at tt in the run above, with eight cores free, it takes about as long as its slowest deck at tt (function or backoff, about 25 minutes of user CPU each) plus the builds, so roughly half an hour here.
+`make` runs the eleven typical benches at tt, as many at once as `nproc` reports. It was not timed on its own; from the decks' times at tt in the run above, with eight cores free, it takes about as long as its slowest deck at tt (function, 21 minutes of user CPU in the run on e2218f7, with stress close behind) plus the builds, so roughly half an hour here.

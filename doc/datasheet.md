@@ -108,7 +108,7 @@ These come from `signoff sim signoff/pauflo.toml BENCH --corner tt` on commit d5
 
 ## Performance
 
-The figures below come from `signoff run signoff/pauflo.toml` on commit 94596e6 through `.ci/run` in a
+The figures below come from `signoff run signoff/pauflo.toml` on commit e2218f7 through `.ci/run` in a
 clean clone, the command that CI runs (the array_float_stress line from `signoff run
 signoff/pa_array.toml` in the same run). Every pa_core and pa_top bench runs the extracted array
 (capacitance only) with pa_lodrv, pa_bias, the balun and the decoder's buffers as schematics. The
@@ -130,7 +130,6 @@ powerup, idle, cellchar and cellstates figures come from the extracted cells.
 | Plate in transition (10% to 90%), % of the cycle | 27 | 68 | 61 | 14 |
 | Drain efficiency at 6 dB, float mode, % | 22.22 | 18.96 | 22.09 | 21.68 |
 | Lower float count of the pair that brackets 6 dB | 40 | 36 | 40 | 39 |
-| Drain efficiency at 12 dB, float mode, % | 11.1 | 8.5 | 10.2 | 10.8 |
 | Envelope error from 10 ns after a full-scale step, % | 0.011 | 0.037 | 0.095 | 0.005 |
 | Function order errors | 0 | 0 | 0 | 0 |
 | State C over ground code 27, dB | 2.74 | 2.98 | 2.79 | 2.33 |
@@ -152,9 +151,11 @@ powerup, idle, cellchar and cellstates figures come from the extracted cells.
 | b0 weight, LSB | 1.03 | 1.03 | 1.03 | 1.04 |
 
 The 6 dB efficiency is interpolated between state C at the two adjacent float counts whose output
-brackets 6 dB below the bench's own peak, which is where the trim puts the part, and the 12 dB figure
-comes from at most two float codes at the nearer of the two counts; the search stops at a budget of
-130 LO cycles, which every corner met in this run. Segment gives a rise of at least 0.969 LSB from code 3 to code 4 over five mismatch samples at tt, and the one-cell state run (cellstates) gives no wrong latch, clamp or gate-swing state in any of its five samples.
+brackets 6 dB below the bench's own peak, which is where the trim puts the part. The search stops at a
+budget of 130 LO cycles, and no corner used more than 80 in this run. Drain efficiency at 12 dB is a
+stretch row, and no state is simulated for a stretch row alone, so it is not measured on transistors.
+The last run that measured it (CI run on commit 94596e6, two float codes at the nearer count of the
+pair) gave 11.1%, 8.5%, 10.2% and 10.8% at tt, ss_hot, ss_cold and ff_cold, against at least 12%. Across the band at tt the peak output is 13.02, 12.66 and 12.04 dBm at 2.2, 2.44 and 2.7 GHz, a spread of 0.98 dB (band). Segment gives a rise of at least 0.969 LSB from code 3 to code 4 over five mismatch samples at tt, and the one-cell state run (cellstates) gives no wrong latch, clamp or gate-swing state in any of its five samples.
 
 The stress bench runs every change of state that the decoder makes, as one sequence of clk edges:
 full scale, ground code 62 (b0 OFF at the largest swing that leaves a cell OFF), float mode at fcount
@@ -186,9 +187,9 @@ because its output rings after the load on the drawn array at ss_hot, and loads 
 4.5 ns apart. It measures each dwell over its last three LO cycles, whose amplitudes must agree to 1%.
 The PRE dwell is the exception: its floated plates are still being pulled into the clamp window, so its
 small output droops over the window, by 4.4% at ss_hot, which is printed as pre_spread_pct
-(doc/failures/function-pre-dwell.md). Function and backoff run with trapezoidal integration and a
-10 ps cap on the time step, which gave the same figures as gear with a 5 ps cap at every corner
-(doc/simulator-settings.md).
+(doc/failures/function-pre-dwell.md). Function, backoff, segment and band run with trapezoidal
+integration and a 10 ps cap on the time step, which gave the same figures as gear with a 5 ps cap at
+every corner (doc/simulator-settings.md).
 
 The time of every deck in units of fullscale at tt and in CPU-minutes is in doc/bench-time.md.
 
@@ -253,7 +254,7 @@ leave out, so the plan's r of 0.35 is out of reach with these switches (doc/fail
 
 ## Limitations and open items
 
-Figures here are from the CI run on commit 94596e6 unless named otherwise.
+Figures here are from the CI run on commit e2218f7 unless named otherwise.
 
 - The drain and source junctions of N2 and P2 see up to vdd2 in every state of every cell, because
   the specified stacked rail puts vdd2 on them. The stress rows cover gate-source, gate-drain,
@@ -276,7 +277,7 @@ Figures here are from the CI run on commit 94596e6 unless named otherwise.
   doc/failures/extracted-bench-time.md).
 - An OFF cell draws 4.0 uA from vdd at tt and up to 6.9 uA at ss_hot (idle bench), against a budget of
   10 uA.
-- The whole CI run takes 98 minutes on 8 cores, over the 60 asked (doc/bench-time.md).
+- The whole CI run takes 62 minutes on 8 cores, over the 60 asked (doc/bench-time.md).
 - signoff/pending lists each unmet row with its best figure.
 - ngspice has no periodic noise analysis and its devices make no noise in a transient, so no noise
   figure is given.
