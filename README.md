@@ -75,7 +75,7 @@ python3 -m pytest -q tests
 | Command | What it does |
 |---|---|
 | `make` | Builds the decoder's cell netlist, its two co-simulation libraries and the array's layout, then runs every bench at the typical corner, as many at once as `nproc` reports (`JOBS=N` sets it), each in `build/typical/BENCH` with its output in `build/typical/BENCH.log`; about half an hour here, estimated from the decks' times in the CI run (it was not timed on its own) |
-| `make test` | Runs the pytest suite, then `signoff run` on signoff/pauflo.toml (every corner) and on signoff/pa_array.toml (the drawn array), then prints the user CPU of every simulator run and signoff/pending |
+| `make test` | Runs `signoff run` on signoff/pauflo.toml (every corner) and on signoff/pa_array.toml (the drawn array) with the pytest suite beside them, then prints the user CPU of every simulator run, signoff/pending and pytest's output |
 | `make corners`, `make crossed` | Every bench at the four corners, or the short benches at the crossed corners of benches/crossed.toml, outside CI |
 
 CI runs `.ci/run`, which installs the Python packages from requirements.txt and calls `make test`.

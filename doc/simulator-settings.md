@@ -50,7 +50,9 @@ ss_cold was not run, since ff_cold already decided.
 
 stress stays with gear and a 5 ps cap. With trap at 10 ps the peak of the ON cells turning on rose by
 11.8 mV at tt, and with gear at 10 ps it fell by 15 mV there, both more than the 10 mV allowed. At
-ff_cold trap agreed within 6 mV on every figure. The gear figures are those of the CI run on commit
+ff_cold trap agreed within 6 mV on every figure. A smaller cap did not help: trap at 7 ps raised the
+turn-on peak at tt by 16.9 mV and the OFF cells' peak by 17.6 mV, for the same CPU as at 10 ps (1059 s),
+which suggests that trap's own error control, not the cap, sets most of its steps there. The gear figures are those of the CI run on commit
 94596e6; each other column is one `signoff sim` of the deck with only its `.tran` line (and for trap
 an `.option method=trap` line) changed, on the same circuits. The comparison with gear at 2 ps was
 started at tt and ff_cold and stopped unfinished once both cheaper settings had failed at tt.
@@ -63,6 +65,17 @@ started at tt and ff_cold and stopped unfinished once both cheaper settings had 
 | on_steady_vmax_v | 1.9516 / 1.9426 / 1.9384 | 1.6290 / 1.6318 | 1.6844 / 1.6756 | 2.1276 / 2.1310 |
 | on_state_c_vmax_v | 1.7208 / 1.7245 / 1.7134 | 1.3174 / 1.3151 | 1.3586 / 1.3586 | 2.0226 / 2.0227 |
 | cpu_s | 1959 / 1091 / 1309 | 1862 / 1062 | 1845 / 1039 | 2132 / 1316 |
+
+| Figure, V, trap at 7 ps | tt | ss_hot | ss_cold |
+|---|---|---|---|
+| vmax_v | 1.8454 | 1.4772 | 1.6401 |
+| off_vmax_v | 1.8055 | 1.5721 | 1.6754 |
+| on_turnon_vmax_v | 1.8335 | 1.6259 | 1.6951 |
+| on_steady_vmax_v | 1.9598 | 1.6319 | 1.6895 |
+| on_state_c_vmax_v | 1.7291 | 1.3147 | 1.3597 |
+| cpu_s | 1059 | 1043 | 1062 |
+
+The run at ff_cold was stopped once tt had failed.
 
 ### band
 
