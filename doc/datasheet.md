@@ -269,6 +269,9 @@ Figures here are from the CI run on commit e2218f7 unless named otherwise.
   dips below ground, and after PRE P2's midpoint stays at the plate's peaks.
 - An OFF cell in ground mode pulls its plate below ground, by 0.35 V at ff_cold at code 62, and N2's
   gate-drain voltage reaches 1.86 V there. A cell turning OFF from ON reaches 2.06 V (row off_stress).
+- The stress figures come from gear with a 5 ps cap on the time step. Gear with a 2 ps cap reads the
+  peaks up to 26 mV higher at tt and 16 mV higher at ff_cold (doc/simulator-settings.md), so the
+  stress figures above may be that much low.
 - Cell plates swing below vss, to -0.50 V at tt and -0.35 V at ff_cold in the stress bench, which
   forward-biases N2's drain junction for part of the cycle; no row holds this.
 - Peak output falls short at ss_hot (9.25 dBm) and ss_cold (9.87 dBm), and float-mode efficiency at

@@ -48,34 +48,57 @@ ss_cold was not run, since ff_cold already decided.
 
 ### stress
 
-stress stays with gear and a 5 ps cap. With trap at 10 ps the peak of the ON cells turning on rose by
-11.8 mV at tt, and with gear at 10 ps it fell by 15 mV there, both more than the 10 mV allowed. At
-ff_cold trap agreed within 6 mV on every figure. A smaller cap did not help: trap at 7 ps raised the
-turn-on peak at tt by 16.9 mV and the OFF cells' peak by 17.6 mV, for the same CPU as at 10 ps (1059 s),
-which suggests that trap's own error control, not the cap, sets most of its steps there. The gear figures are those of the CI run on commit
-94596e6; each other column is one `signoff sim` of the deck with only its `.tran` line (and for trap
-an `.option method=trap` line) changed, on the same circuits. The comparison with gear at 2 ps was
-started at tt and ff_cold and stopped unfinished once both cheaper settings had failed at tt.
+stress stays with gear and a 5 ps cap, because no cheaper setting agreed with it within 10 mV at tt.
+With trap at 10 ps the peak of the ON cells turning on rose by 11.8 mV there, with gear at 10 ps it
+fell by 15 mV, and with trap at 7 ps it rose by 16.9 mV and the OFF cells' peak by 17.6 mV. At
+ff_cold trap at 10 ps agreed within 6 mV on every figure.
 
-| Figure, V | tt: gear 5 ps / trap 10 ps / gear 10 ps | ss_hot: gear / trap | ss_cold: gear / trap | ff_cold: gear / trap |
+The comparison with gear at 2 ps shows that the 5 ps cap itself reads the peaks low. At tt gear at
+2 ps gave the turn-on peak 20.6 mV higher, the OFF cells' peak 19.6 mV higher and the ON cells' peak
+at full scale 26 mV higher than gear at 5 ps, and at ff_cold up to 15.6 mV higher. Trap at 7 ps lies
+within 7 mV of gear at 2 ps on every figure at tt but one, at about 0.6 of the CPU of gear at 5 ps.
+The exception is the ON cells' peak at full scale, which every setting but gear at 2 ps reads 26 mV
+to 33 mV lower, which suggests a spike shorter than those steps resolve. At ff_cold trap at 7 ps lies
+within 9 mV of gear at 5 ps but up to 12 mV below gear at 2 ps. The adoption rule asks for agreement with both within 10 mV, which trap at 7 ps misses at
+tt against the present settings and at ff_cold against gear at 2 ps, so it is not adopted. The stress figures in the datasheet and in signoff/pending are
+those of gear at 5 ps and may be up to 26 mV low. Every stress row that they hold is already unmet by
+far more.
+
+The gear figures at 5 ps are those of the CI run on commit 94596e6, which the run on e2218f7 repeated
+exactly. Each other column is one `signoff sim` of the deck with only its `.tran` line (and for trap
+an `.option method=trap` line) changed, on the same circuits.
+
+| Figure, V, at tt | gear 5 ps | gear 2 ps | trap 10 ps | trap 7 ps | gear 10 ps |
+|---|---|---|---|---|---|
+| vmax_v (floated cells) | 1.8428 | 1.8462 | 1.8377 | 1.8454 | 1.8406 |
+| off_vmax_v | 1.7879 | 1.8075 | 1.7779 | 1.8055 | 1.7746 |
+| off_settled_vmax_v | 1.6944 | 1.6978 | 1.6926 | 1.6974 | 1.6871 |
+| on_turnon_vmax_v | 1.8166 | 1.8372 | 1.8284 | 1.8335 | 1.8016 |
+| on_steady_vmax_v | 1.9516 | 1.9615 | 1.9426 | 1.9598 | 1.9384 |
+| on_full_vmax_v | 1.7714 | 1.7974 | 1.7643 | 1.7659 | 1.7655 |
+| on_state_c_vmax_v | 1.7208 | 1.7356 | 1.7245 | 1.7291 | 1.7134 |
+| on_state_c_largest_vmax_v | 1.7861 | 1.7982 | 1.7806 | 1.7971 | 1.7748 |
+| cpu_s | 1959 | 2863 | 1091 | 1059 | 1309 |
+
+| Figure, V, at ff_cold | gear 5 ps | gear 2 ps | trap 10 ps | trap 7 ps |
 |---|---|---|---|---|
-| vmax_v (floated cells) | 1.8428 / 1.8377 / 1.8406 | 1.4753 / 1.4758 | 1.6392 / 1.6388 | 1.8629 / 1.8610 |
-| off_vmax_v | 1.7879 / 1.7779 / 1.7746 | 1.5700 / 1.5690 | 1.6754 / 1.6768 | 2.0562 / 2.0578 |
-| on_turnon_vmax_v | 1.8166 / 1.8284 / 1.8016 | 1.6217 / 1.6118 | 1.6964 / 1.6963 | 2.0516 / 2.0574 |
-| on_steady_vmax_v | 1.9516 / 1.9426 / 1.9384 | 1.6290 / 1.6318 | 1.6844 / 1.6756 | 2.1276 / 2.1310 |
-| on_state_c_vmax_v | 1.7208 / 1.7245 / 1.7134 | 1.3174 / 1.3151 | 1.3586 / 1.3586 | 2.0226 / 2.0227 |
-| cpu_s | 1959 / 1091 / 1309 | 1862 / 1062 | 1845 / 1039 | 2132 / 1316 |
+| vmax_v (floated cells) | 1.8629 | 1.8681 | 1.8610 | 1.8572 |
+| off_vmax_v | 2.0562 | 2.0678 | 2.0578 | 2.0633 |
+| off_settled_vmax_v | 1.8592 | 1.8697 | 1.8628 | 1.8574 |
+| on_turnon_vmax_v | 2.0516 | 2.0672 | 2.0574 | 2.0596 |
+| on_steady_vmax_v | 2.1276 | 2.1378 | 2.1310 | 2.1300 |
+| on_state_c_vmax_v | 2.0226 | 2.0308 | 2.0227 | 2.0187 |
+| on_state_c_largest_vmax_v | 2.0852 | 2.0926 | 2.0852 | 2.0853 |
+| cpu_s | 2132 | 2968 | 1316 | 1306 |
 
-| Figure, V, trap at 7 ps | tt | ss_hot | ss_cold |
-|---|---|---|---|
-| vmax_v | 1.8454 | 1.4772 | 1.6401 |
-| off_vmax_v | 1.8055 | 1.5721 | 1.6754 |
-| on_turnon_vmax_v | 1.8335 | 1.6259 | 1.6951 |
-| on_steady_vmax_v | 1.9598 | 1.6319 | 1.6895 |
-| on_state_c_vmax_v | 1.7291 | 1.3147 | 1.3597 |
-| cpu_s | 1059 | 1043 | 1062 |
-
-The run at ff_cold was stopped once tt had failed.
+| Figure, V | ss_hot: gear 5 ps / trap 10 ps / trap 7 ps | ss_cold: gear 5 ps / trap 10 ps / trap 7 ps |
+|---|---|---|
+| vmax_v (floated cells) | 1.4753 / 1.4758 / 1.4772 | 1.6392 / 1.6388 / 1.6401 |
+| off_vmax_v | 1.5700 / 1.5690 / 1.5721 | 1.6754 / 1.6768 / 1.6754 |
+| on_turnon_vmax_v | 1.6217 / 1.6118 / 1.6259 | 1.6964 / 1.6963 / 1.6951 |
+| on_steady_vmax_v | 1.6290 / 1.6318 / 1.6319 | 1.6844 / 1.6756 / 1.6895 |
+| on_state_c_vmax_v | 1.3174 / 1.3151 / 1.3147 | 1.3586 / 1.3586 / 1.3597 |
+| cpu_s | 1862 / 1062 / 1043 | 1845 / 1039 / 1062 |
 
 ### band
 
