@@ -66,7 +66,8 @@ far more.
 
 The gear figures at 5 ps are those of the CI run on commit 94596e6, which the run on e2218f7 repeated
 exactly. Each other column is one `signoff sim` of the deck with only its `.tran` line (and for trap
-an `.option method=trap` line) changed, on the same circuits.
+an `.option method=trap` line) changed, run in the working tree between commits ba67779 and 76cbb61,
+whose circuits and stress deck are those of 94596e6.
 
 | Figure, V, at tt | gear 5 ps | gear 2 ps | trap 10 ps | trap 7 ps | gear 10 ps |
 |---|---|---|---|---|---|
@@ -104,11 +105,12 @@ an `.option method=trap` line) changed, on the same circuits.
 
 band moves to trap with a 10 ps cap. It runs at tt only. The output at 2.2, 2.44 and 2.7 GHz moved by
 -0.010, -0.009 and -0.012 dB, and the spread from 0.979 dB to 0.980 dB, against the CI run on commit
-94596e6 (cpu_s 1570 there, 649 for trap on a less loaded machine).
+94596e6 (cpu_s 1570 there, 649 for trap on a less loaded machine). The trap run is one `signoff sim`
+at tt in the working tree of commit faed4b7, with band's deck changed as in e2218f7, on the circuits of 94596e6.
 
 ### step at gear with a 10 ps cap
 
-gear at 10 ps gave the same settling figure at ff_cold as trap at 10 ps (0.00628% against 0.00461% at
+One `signoff sim` at ff_cold in the working tree of commit ba67779, on the circuits of 94596e6: gear at 10 ps gave the same settling figure at ff_cold as trap at 10 ps (0.00628% against 0.00461% at
 5 ps), so step keeps its 5 ps cap.
 
 ### function
@@ -151,7 +153,8 @@ The two states of each 6 dB pair agreed within 0.02 dB between the settings.
 segment moves to trap with a 10 ps cap. It runs at tt only, in five mismatch samples, and every sample
 gave the same output at codes 3 and 4 within 0.01 dB and the same rise within 0.001 LSB. The gear
 figures are those of the CI run on commit 94596e6; the trap runs are `signoff sim` of the deck with
-`.option method=trap` and `tran 10p`, five samples at tt on a loaded machine, on the same circuits.
+`.option method=trap` and `tran 10p`, five samples at tt on a loaded machine, in the working tree of
+commit ba67779 on the circuits of 94596e6. The CI run on e2218f7 repeated the trap figures exactly.
 
 | Sample | code3_mv, gear / trap | code4_mv, gear / trap | step_lsb, gear / trap | cpu_s, gear / trap |
 |---|---|---|---|---|
