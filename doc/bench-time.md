@@ -59,8 +59,10 @@ with eight runs at a time and 56 to 60 with nine to twelve, so overlapping more 
 | e9b22a9 | 110 | not sampled | every pa_core and pa_top bench on the extracted array, C-only extraction, decoder co-simulated |
 | 94596e6 | 98 | 661 | function and backoff on trap at 10 ps, faults on short benches, the stress deck of every change of state added (223 CPU-minutes over both configurations) |
 | e2218f7 | 62 | 439 | backoff without the 12 dB states (no state for a stretch row alone), segment and band on trap at 10 ps, pytest beside signoff |
+| f017a84 | 70 | 490 | nothing that runs (docs and pending only); fullscale at tt took 538 s of user CPU, against 402 s on e2218f7, and no deck exceeded 3.02 units |
 
-The 60 minutes are not met (signoff/pending, ci_time). Stress on trap at 10 ps and on gear at 10 ps
+The same benches took 62 minutes on e2218f7 and 70 on f017a84, with the same machine at another load, so the
+wall time moves by about an eighth from run to run. The 60 minutes are not met (signoff/pending, ci_time). Stress on trap at 10 ps and on gear at 10 ps
 moved its turn-on peak at tt by more than the 10 mV allowed (doc/simulator-settings.md), and step on
 either moved its settling figure at ff_cold by a third, so both keep gear at 5 ps. The stress deck
 runs twice at every corner, once in each configuration, and with function it makes up 59% of the
