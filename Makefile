@@ -14,7 +14,7 @@ TYPICAL_RUNS := $(TYPICAL:%=typical/%)
 CORNER_RUNS := $(foreach corner,$(CORNERS),$(TYPICAL:%=corners/%-$(corner)))
 CROSSED_RUNS := $(foreach corner,$(CROSSINGS),$(CROSSED:%=crossed/%-$(corner)))
 
-.PHONY: all decoder cosim layout typical corners crossed test pytest signoff clean
+.PHONY: all decoder cosim layout flow typical corners crossed test pytest signoff clean
 .PHONY: $(TYPICAL_RUNS) $(CORNER_RUNS) $(CROSSED_RUNS)
 
 all: decoder cosim layout typical
@@ -43,6 +43,11 @@ build/decoder_%.so: benches/cosim/decoder_%.v rtl/pa_decoder.sv
 # pa_array and its cells from the kit's PCells, under build/layout/, and the pictures in doc/
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/pa_array.py
+
+# The decoder through the stock ORFS flow into build/flow, with the flow bench's three figures. The
+# netlist is build/flow/results/ihp-sg13g2/pa_decoder/base/6_final.v.
+flow:
+	$(PYTHON) -m benches.flow
 
 # Every bench runs in its own folder under build/, JOBS at a time. A missed row or a failed run fails
 # its bench, and the sub-make's -k lets every other bench run before the target fails. Each run's
