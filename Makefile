@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/pauflo.toml
 ARRAY := signoff/pa_array.toml
 # the slow decks (backoff, function, step, stress) first, so that short ones fill the cores at the end
-TYPICAL := backoff function step stress fullscale band segment cellchar cellstates powerup idle
+TYPICAL := backoff function step stress fullscale band segment cellchar cellstates powerup idle logic
 CORNERS := tt ss_hot ss_cold ff_cold
 CROSSED := cellstates idle fullscale stress
 CROSSINGS := ff_hot_low ss_hot_bcs ff_cold_wcs
@@ -17,7 +17,7 @@ CROSSED_RUNS := $(foreach corner,$(CROSSINGS),$(CROSSED:%=crossed/%-$(corner)))
 .PHONY: all decoder cosim layout flow typical corners crossed test pytest signoff clean
 .PHONY: $(TYPICAL_RUNS) $(CORNER_RUNS) $(CROSSED_RUNS)
 
-all: decoder cosim layout typical
+all: decoder cosim layout flow typical
 
 decoder: build/pa_decoder.spice
 
@@ -44,16 +44,22 @@ build/decoder_%.so: benches/cosim/decoder_%.v rtl/pa_decoder.sv
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/pa_array.py
 
-# The decoder through the stock ORFS flow into build/flow, with the flow bench's three figures. The
-# netlist is build/flow/results/ihp-sg13g2/pa_decoder/base/6_final.v.
-flow:
+# The decoder through the stock ORFS flow into build/flow, printing the flow bench's three figures.
+# The logic bench and the decoder tests read its final netlist.
+FLOW_NETLIST := build/flow/results/ihp-sg13g2/pa_decoder/base/6_final.v
+FLOW_INPUTS := rtl/pa_decoder.sv $(wildcard flow/*.mk flow/*.sdc flow/*.tcl flow/*.sh) benches/flow.py pauflo/flowreport.py
+
+flow: $(FLOW_NETLIST)
+
+$(FLOW_NETLIST): $(FLOW_INPUTS)
 	$(PYTHON) -m benches.flow
+	@test -f $@ || (echo "the flow wrote no $@"; exit 1)
 
 # Every bench runs in its own folder under build/, JOBS at a time. A missed row or a failed run fails
 # its bench, and the sub-make's -k lets every other bench run before the target fails. Each run's
 # output goes to a log beside its folder and is printed whole when the run ends, because the runs'
 # lines would otherwise interleave.
-typical: decoder cosim
+typical: decoder cosim flow
 	$(MAKE) -k -j $(JOBS) $(TYPICAL_RUNS)
 
 $(TYPICAL_RUNS): typical/%:
@@ -87,7 +93,9 @@ $(CROSSED_RUNS): crossed/%:
 	status=$$?; cat build/crossed/$*.log; exit $$status
 
 # pytest runs beside signoff, its output kept for the end, and either one's failure fails the target.
-test: decoder cosim layout
+# The views are built first, the flow beside the rest.
+test:
+	$(MAKE) -j 4 decoder cosim layout flow
 	mkdir -p build; status=0; \
 	$(PYTHON) -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
 	$(MAKE) signoff || status=1; \
@@ -99,7 +107,7 @@ pytest:
 # Both configurations run at once, the array's on two cores beside the product's decks, and either
 # verdict fails the target. The array's report is printed after the product's, then the user CPU of
 # every simulator run, which pauflo.benchtime samples meanwhile.
-signoff: decoder cosim layout
+signoff: decoder cosim layout flow
 	mkdir -p build; status=0; \
 	$(PYTHON) -m pauflo.benchtime record build/benchtime.csv & recorder=$$!; \
 	signoff run $(ARRAY) -j 2 > build/pa_array.signoff.log 2>&1 & array=$$!; \

@@ -36,9 +36,9 @@ RESET_SUMMARY = ("pa_decoder_reset_tb summary:",
 
 def work_folder(arguments):
     if os.environ.get("SIGNOFF_DIR"):
-        return Path(os.environ["SIGNOFF_DIR"])
+        return Path(os.environ["SIGNOFF_DIR"]).resolve()
     if arguments:
-        return Path(arguments[0])
+        return Path(arguments[0]).resolve()
     return ROOT / "build" / "logic"
 
 

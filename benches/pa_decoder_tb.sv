@@ -24,6 +24,12 @@ module pa_decoder_tb;
   pa_decoder dut (.*);
 `endif
 
+  // A gate netlist has F_MIN built in and no parameter to read, so its bench is told the value.
+
+  // Optional trace of every sample, so that two decoders can be compared line by line
+  int    trace = 0;
+  string trace_name;
+
   int    f_min;
   int    checks, failures, cycle_count;
   string phase = "start";
@@ -129,6 +135,9 @@ module pa_decoder_tb;
   endtask
 
   task automatic compare(string when);
+    if (trace != 0)
+      $fdisplay(trace, "%0t %b %0d %b %0d %b %b %b %b", $time, rst_n, code, mode, fcount,
+                en_m, fl_m, en_b, fl_b);
     for (int index = 0; index < CELLS; index++) begin
       checks++;
       if (seen(index) !== expected[index])
@@ -247,8 +256,17 @@ module pa_decoder_tb;
   logic float_mode;
 
   initial begin
+`ifdef DECODER_NETLIST_F_MIN
+    f_min = `DECODER_NETLIST_F_MIN;
+`else
     f_min = dut.F_MIN;
-    $display("pa_decoder_tb: F_MIN %0d from the instance, F_NOM %0d", f_min, F_NOM);
+`endif
+    $display("pa_decoder_tb: F_MIN %0d, F_NOM %0d", f_min, F_NOM);
+    if ($value$plusargs("trace=%s", trace_name)) begin
+      trace = $fopen(trace_name, "w");
+      if (trace == 0)
+        $fatal(1, "cannot open %s", trace_name);
+    end
     for (int index = 0; index < CELLS; index++)
       expected[index] = OFF;
 
@@ -350,6 +368,8 @@ module pa_decoder_tb;
     end
 
     $display("pa_decoder_tb summary: %0d checks, %0d failures", checks, failures);
+    if (trace != 0)
+      $fclose(trace);
     $finish;
   end
 

@@ -59,8 +59,8 @@ benches of ``signoff/pauflo.toml``. A finding whose part is not built yet says s
      - major
      - The floated set is fixed at the top of the array and the code saturates once every other
        cell is ON
-     - function bench float dwells; decoder tests (every code, both modes); monotonic_float waits
-       for the model
+     - function bench float dwells; logic bench (logic_bench: the floated set at the top and every
+       code in both modes); monotonic_float waits for the model
    * - DR-7
      - A staircase through every code on pa_top does not fit in CI
      - major
@@ -76,7 +76,8 @@ benches of ``signoff/pauflo.toml``. A finding whose part is not built yet says s
      - Floating b1 makes the float-mode output fall from code 1 to code 2
      - major
      - A code bit naming a floated binary cell turns on the other binary cell where it is free
-     - decoder tests (ON capacitance never falls with the code, every fcount)
+     - logic bench (logic_bench: ON capacitance never falls with the code, every fcount in float
+       mode); decoder tests
    * - R2-1
      - vdd2 up before vdd puts 2.4 V across the devices of the vdd to vdd2 domain
      - major
@@ -165,8 +166,8 @@ benches of ``signoff/pauflo.toml``. A finding whose part is not built yet says s
      - A co-simulated decoder can hide a broken reset, because Verilator has no unknown state
      - major
      - Each pa_top run holds rst_n low over clk edges with a nonzero code and counts cells not OFF
-     - function (order_errors), step (step_reset); unknown outputs after reset wait for the Icarus
-       reset test (logic_reset, pending)
+     - function (order_errors), step (step_reset); unknown outputs after reset: the logic bench's
+       reset test in Icarus on the RTL and on the flow's netlist (logic_reset)
    * - R4-5
      - The CPU budget has no room on a slower machine or with 2 cores
      - major

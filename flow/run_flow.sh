@@ -13,5 +13,7 @@ mkdir -p "$1"
 out=$(cd "$1" && pwd)
 
 # ORFS is read-only here, so every output goes under WORK_HOME. make lvs is left out because it
-# fails as installed.
+# fails as installed. A calling make's flags are dropped, because ORFS's stages under its -j lost
+# their order (no rule to make 2_1_floorplan.sdc).
+unset MAKEFLAGS MFLAGS MAKELEVEL
 make -C "$FLOW_HOME" DESIGN_CONFIG="$here/config.mk" WORK_HOME="$out" finish

@@ -327,6 +327,137 @@ def test_equivalence_catches_a_changed_rtl(gates, tmp_path):
     assert mismatches(Rtl(tmp_path, f_min=21), gates, every_input_vector())
 
 
+# The flow's final netlist against the RTL
+# The pa_top benches co-simulate the RTL, so it must stand for the routed decoder.
+
+FLOW_NETLIST = REPO / "build" / "flow" / "results" / "ihp-sg13g2" / "pa_decoder" / "base" / "6_final.v"
+LOGIC_BENCH = REPO / "benches" / "pa_decoder_tb.sv"
+
+
+def build_flow_netlist():
+    """make flow reruns the flow when the RTL or the flow's files are newer than its netlist."""
+    result = subprocess.run(["make", "flow"], cwd=REPO, capture_output=True, text=True,
+                            env={**os.environ, "TMPDIR": "/tmp"})
+    assert result.returncode == 0, result.stdout[-3000:] + result.stderr[-2000:]
+    assert FLOW_NETLIST.exists()
+
+
+@pytest.fixture(scope="module")
+def flow_gates(tmp_path_factory):
+    build_flow_netlist()
+    return Rtl(tmp_path_factory.mktemp("flow"), gates=FLOW_NETLIST)
+
+
+def test_flow_netlist_equals_rtl(rtl, flow_gates):
+    vectors = every_input_vector()
+    found = mismatches(rtl, flow_gates, vectors)
+    assert not found, f"{len(found)} vectors differ, first {found[:5]}"
+    _, words = flow_gates.run(vectors)
+    assert all(parse_outputs(after) is not None for _, after in words[1:])
+
+
+def logic_bench_trace(work, sources, flags):
+    """Runs the logic bench's decoder testbench and returns its sample trace and its failures."""
+    from benches.logic import decoder_failures
+
+    image, trace = work / "logic.vvp", work / "logic.trace"
+    result = subprocess.run(["iverilog", "-g2012", *flags, "-o", str(image), "-s", "pa_decoder_tb",
+                             str(LOGIC_BENCH), *[str(path) for path in sources]],
+                            cwd=work, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    result = subprocess.run(["vvp", "-n", str(image), f"+trace={trace}"], cwd=work,
+                            capture_output=True, text=True, check=True)
+    return trace.read_text(), decoder_failures(result.stdout)
+
+
+def test_flow_netlist_on_logic_bench_sequences(rtl, tmp_path):
+    build_flow_netlist()
+    (tmp_path / "rtl").mkdir()
+    (tmp_path / "netlist").mkdir()
+    rtl_trace, rtl_failures = logic_bench_trace(tmp_path / "rtl", [RTL], ["-Wno-timescale"])
+    netlist_trace, netlist_failures = logic_bench_trace(
+        tmp_path / "netlist", [FLOW_NETLIST] + CELL_MODELS,
+        ["-gno-specify", f"-DDECODER_NETLIST_F_MIN={rtl.f_min}"])
+
+    assert rtl_failures == 0 and netlist_failures == 0
+    rtl_lines, netlist_lines = rtl_trace.splitlines(), netlist_trace.splitlines()
+    assert len(rtl_lines) > 10000 and len(rtl_lines) == len(netlist_lines)
+    differ = [(one, other) for one, other in zip(rtl_lines, netlist_lines) if one != other]
+    assert not differ, f"{len(differ)} samples differ, first {differ[:3]}"
+
+
+def test_trace_comparison_catches_a_changed_flow_netlist(rtl, tmp_path):
+    build_flow_netlist()
+    # The drivers of en_m[0] and en_m[1] swapped
+    text = FLOW_NETLIST.read_text()
+    assert text.count(".X(en_m[0])") == 1 and text.count(".X(en_m[1])") == 1
+    changed = tmp_path / "6_final.v"
+    changed.write_text(text.replace(".X(en_m[0])", ".X(swapped)").replace(".X(en_m[1])", ".X(en_m[0])")
+                       .replace(".X(swapped)", ".X(en_m[1])"))
+    (tmp_path / "rtl").mkdir()
+    (tmp_path / "netlist").mkdir()
+    rtl_trace, _ = logic_bench_trace(tmp_path / "rtl", [RTL], ["-Wno-timescale"])
+    netlist_trace, failures = logic_bench_trace(
+        tmp_path / "netlist", [changed] + CELL_MODELS,
+        ["-gno-specify", f"-DDECODER_NETLIST_F_MIN={rtl.f_min}"])
+    assert netlist_trace != rtl_trace and failures > 0
+
+
+# Formal equivalence in Yosys: the kit's Liberty gives the cells their functions, and the reset
+# becomes synchronous on both sides so that induction can run over the registers.
+EQUIVALENCE = """
+read_slang {rtl} --top pa_decoder
+proc
+flatten
+opt_clean
+rename pa_decoder gold
+design -stash gold
+read_liberty -ignore_miss_func {liberty}
+read_verilog {netlist}
+hierarchy -top pa_decoder
+flatten
+opt_clean
+rename pa_decoder gate
+design -stash gate
+design -copy-from gold -as gold gold
+design -copy-from gate -as gate gate
+async2sync
+equiv_make gold gate equiv
+hierarchy -top equiv
+equiv_simple -seq 5
+equiv_induct -seq 5
+equiv_status -assert
+"""
+LIBERTY = KIT / "libs.ref" / "sg13g2_stdcell" / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
+
+
+def prove_equal(netlist, work):
+    script = work / "equiv.ys"
+    script.write_text(EQUIVALENCE.format(rtl=RTL, liberty=LIBERTY, netlist=netlist))
+    result = subprocess.run(["yosys", "-q", "-l", str(work / "equiv.log"), str(script)], cwd=work,
+                            capture_output=True, text=True, timeout=600,
+                            env={**os.environ, "TMPDIR": "/tmp"})
+    log = (work / "equiv.log").read_text()
+    return result.returncode == 0 and "Equivalence successfully proven!" in log, log
+
+
+def test_flow_netlist_proven_equal_to_rtl(tmp_path):
+    build_flow_netlist()
+    proven, log = prove_equal(FLOW_NETLIST, tmp_path)
+    assert proven, log[-3000:]
+    assert re.search(r"Found 34 \$equiv cells", log), "every enable must be compared"
+
+
+def test_equivalence_proof_fails_on_swapped_enables(tmp_path):
+    build_flow_netlist()
+    text = FLOW_NETLIST.read_text()
+    changed = tmp_path / "6_final.v"
+    changed.write_text(text.replace(".X(en_m[0])", ".X(swapped)").replace(".X(en_m[1])", ".X(en_m[0])")
+                       .replace(".X(swapped)", ".X(en_m[1])"))
+    proven, _ = prove_equal(changed, tmp_path)
+    assert not proven
+
+
 # Cell netlist in ngspice
 
 def source(name, node, points, vdd):
