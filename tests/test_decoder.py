@@ -304,14 +304,18 @@ def gates(tmp_path_factory):
     return Rtl(tmp_path_factory.mktemp("gates"), gates=GATES)
 
 
-def test_netlist_equals_rtl(rtl, gates):
+def assert_equal_to_rtl(rtl, netlist):
     vectors = every_input_vector()
-    found = mismatches(rtl, gates, vectors)
+    found = mismatches(rtl, netlist, vectors)
     assert not found, f"{len(found)} vectors differ, first {found[:5]}"
 
     # The netlist must also be free of unknowns after reset
-    _, words = gates.run(vectors)
+    _, words = netlist.run(vectors)
     assert all(parse_outputs(after) is not None for _, after in words[1:])
+
+
+def test_netlist_equals_rtl(rtl, gates):
+    assert_equal_to_rtl(rtl, gates)
 
 
 def test_equivalence_catches_a_changed_netlist(rtl, tmp_path):
@@ -349,11 +353,17 @@ def flow_gates(tmp_path_factory):
 
 
 def test_flow_netlist_equals_rtl(rtl, flow_gates):
-    vectors = every_input_vector()
-    found = mismatches(rtl, flow_gates, vectors)
-    assert not found, f"{len(found)} vectors differ, first {found[:5]}"
-    _, words = flow_gates.run(vectors)
-    assert all(parse_outputs(after) is not None for _, after in words[1:])
+    assert_equal_to_rtl(rtl, flow_gates)
+
+
+def swapped_enables(folder):
+    """A copy of the flow's netlist with the drivers of en_m[0] and en_m[1] swapped."""
+    text = FLOW_NETLIST.read_text()
+    assert text.count(".X(en_m[0])") == 1 and text.count(".X(en_m[1])") == 1
+    changed = folder / "6_final.v"
+    changed.write_text(text.replace(".X(en_m[0])", ".X(swapped)").replace(".X(en_m[1])", ".X(en_m[0])")
+                       .replace(".X(swapped)", ".X(en_m[1])"))
+    return changed
 
 
 def logic_bench_trace(work, sources, flags):
@@ -370,15 +380,18 @@ def logic_bench_trace(work, sources, flags):
     return trace.read_text(), decoder_failures(result.stdout)
 
 
-def test_flow_netlist_on_logic_bench_sequences(rtl, tmp_path):
+def logic_bench_traces(rtl, netlist, folder):
+    """The logic bench's trace and failures on the RTL, then on a gate netlist."""
     build_flow_netlist()
-    (tmp_path / "rtl").mkdir()
-    (tmp_path / "netlist").mkdir()
-    rtl_trace, rtl_failures = logic_bench_trace(tmp_path / "rtl", [RTL], ["-Wno-timescale"])
-    netlist_trace, netlist_failures = logic_bench_trace(
-        tmp_path / "netlist", [FLOW_NETLIST] + CELL_MODELS,
-        ["-gno-specify", f"-DDECODER_NETLIST_F_MIN={rtl.f_min}"])
+    (folder / "rtl").mkdir()
+    (folder / "netlist").mkdir()
+    return (logic_bench_trace(folder / "rtl", [RTL], ["-Wno-timescale"])
+            + logic_bench_trace(folder / "netlist", [netlist] + CELL_MODELS,
+                                ["-gno-specify", f"-DDECODER_NETLIST_F_MIN={rtl.f_min}"]))
 
+
+def test_flow_netlist_on_logic_bench_sequences(rtl, tmp_path):
+    rtl_trace, rtl_failures, netlist_trace, netlist_failures = logic_bench_traces(rtl, FLOW_NETLIST, tmp_path)
     assert rtl_failures == 0 and netlist_failures == 0
     rtl_lines, netlist_lines = rtl_trace.splitlines(), netlist_trace.splitlines()
     assert len(rtl_lines) > 10000 and len(rtl_lines) == len(netlist_lines)
@@ -388,18 +401,7 @@ def test_flow_netlist_on_logic_bench_sequences(rtl, tmp_path):
 
 def test_trace_comparison_catches_a_changed_flow_netlist(rtl, tmp_path):
     build_flow_netlist()
-    # The drivers of en_m[0] and en_m[1] swapped
-    text = FLOW_NETLIST.read_text()
-    assert text.count(".X(en_m[0])") == 1 and text.count(".X(en_m[1])") == 1
-    changed = tmp_path / "6_final.v"
-    changed.write_text(text.replace(".X(en_m[0])", ".X(swapped)").replace(".X(en_m[1])", ".X(en_m[0])")
-                       .replace(".X(swapped)", ".X(en_m[1])"))
-    (tmp_path / "rtl").mkdir()
-    (tmp_path / "netlist").mkdir()
-    rtl_trace, _ = logic_bench_trace(tmp_path / "rtl", [RTL], ["-Wno-timescale"])
-    netlist_trace, failures = logic_bench_trace(
-        tmp_path / "netlist", [changed] + CELL_MODELS,
-        ["-gno-specify", f"-DDECODER_NETLIST_F_MIN={rtl.f_min}"])
+    rtl_trace, _, netlist_trace, failures = logic_bench_traces(rtl, swapped_enables(tmp_path), tmp_path)
     assert netlist_trace != rtl_trace and failures > 0
 
 
@@ -450,11 +452,7 @@ def test_flow_netlist_proven_equal_to_rtl(tmp_path):
 
 def test_equivalence_proof_fails_on_swapped_enables(tmp_path):
     build_flow_netlist()
-    text = FLOW_NETLIST.read_text()
-    changed = tmp_path / "6_final.v"
-    changed.write_text(text.replace(".X(en_m[0])", ".X(swapped)").replace(".X(en_m[1])", ".X(en_m[0])")
-                       .replace(".X(swapped)", ".X(en_m[1])"))
-    proven, _ = prove_equal(changed, tmp_path)
+    proven, _ = prove_equal(swapped_enables(tmp_path), tmp_path)
     assert not proven
 
 
