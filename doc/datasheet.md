@@ -106,9 +106,54 @@ An MSB cell (units = 4) is sized as below; b1 and b0 scale the switch path by 1/
 
 These come from `signoff sim signoff/pauflo.toml BENCH --corner tt` on commit d5b91ab.
 
+## Decoder
+
+pa_decoder registers its 34 enables on the rising clk edge, one flop for each enable line, and each
+flop drives its line through a buffer of its own. Reset is asynchronous and clears every flop, so
+every cell is OFF. It goes through the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform
+ihp-sg13g2, `make flow`), which repairs setup at the slow corner (1.08 V, 125 C) and hold at the fast
+corner (1.32 V, -40 C) under the constraints below.
+
+| Constraint | Value | Basis |
+|---|---|---|
+| clk | 200 MHz | The rated amplitude clock |
+| Derate | 5% early and late, cells and nets | |
+| Inputs (code, mode, fcount, release of rst_n) | 0.2 ns to 2.0 ns after the clk edge, driven by sg13g2_buf_4 | A synchronous host on the same clk |
+| Enable settled at the pin | 1.0 ns after the clk edge at the clk port | Every cell changes state within 2.5 LO cycles of the others, and PRE lasts one period within 1 ns |
+| Load of each enable line | 0.35 pF | The drawn crossing of the array (59 fF for en, 62 fF for fl), a 1.12 mm Metal4 feed from below the array (104 fF, doubled for its neighbours) and the gates of two cells (29 fF for en, 48 fF for fl) |
+
+| Figure | Value | Run |
+|---|---|---|
+| Routing DRC and antenna violations | 0 | flow (flow_violations), CI 9daf6c2 |
+| Worst setup slack at slow | 0.064 ns | flow (flow_setup), CI 9daf6c2 |
+| Worst hold slack at fast | 0.185 ns | flow (flow_hold), CI 9daf6c2 |
+| Worst hold slack at slow, setup slack at fast | 0.291 ns, 0.599 ns | the same run's corner report |
+| Cells | 209 (34 sg13g2_dfrbpq_2, 34 sg13g2_buf_16 line drivers, 9 clock buffers), 4625 um2 in a core of 8404 um2 | the same run |
+
+The violations figure counts the detailed router's DRC errors and the nets that break an antenna
+rule after routing. The flow's own KLayout DRC (`make drc` on the same flow's output, run once by hand
+outside CI) finds 15 errors, each a global density or fill-coverage rule of one layer (Activ, GatPoly,
+Metal1 to Metal5, TopMetal1 and TopMetal2), which a whole chip meets after its fill and a block of
+128 um by 128 um cannot meet alone. The flow's `make lvs` fails as installed and is not run, so the
+routed decoder's layout is not compared with its netlist here.
+
+The setup slack is small because the 1.0 ns output budget counts the clock tree's latency. With the
+flow's default tree of sg13g2_buf_4 it missed by 0.04 ns, and a tree of sg13g2_buf_8 alone closed it.
+
+The logic bench checks the RTL in Icarus against the decoder's rule written apart from it (421039
+checks, 0 failures): every code in float mode at every fcount and in ground mode at fcounts 0, F_MIN - 1,
+F_MIN, F_NOM, 63 and every ninth between, mode changes both ways with exactly one clk of PRE for each
+cell that joins the floated set, reset asserted within a burst and released between clk edges, the
+floated set at the top of the array, the ON capacitance never falling as the code rises, the rule for
+a floated binary cell, and 3000 random cycles from a fixed seed. Its reset test finds no unknown output
+after reset on the RTL or on the flow's netlist with the kit's cell models. The decoder tests show
+the flow's netlist equal to the RTL on every code, mode and fcount with a clk edge each, on the logic
+bench's sequences sample by sample, and by a sequential equivalence proof in Yosys over all 34
+outputs, so the co-simulated RTL of the pa_top benches stands for it.
+
 ## Performance
 
-The figures below come from `signoff run signoff/pauflo.toml` on commit e2218f7 through `.ci/run` in a
+The figures below come from `signoff run signoff/pauflo.toml` on commit 9daf6c2 through `.ci/run` in a
 clean clone, the command that CI runs (the array_float_stress line from `signoff run
 signoff/pa_array.toml` in the same run). Every pa_core and pa_top bench runs the extracted array
 (capacitance only) with pa_lodrv, pa_bias, the balun and the decoder's buffers as schematics. The
@@ -170,9 +215,10 @@ apart), OFF cells, and floated cells from their entry into PRE until they leave 
 Step and function run the decoder RTL in Verilator through ngspice's d_cosim, because its
 transistor cells had set their time at ss_cold (function took 77 CPU-minutes there). Its
 inputs arrive through kit buffers (sg13g2_buf_2) and bridges, and each of its 34 enables drives the
-core through a bridge and a sg13g2_buf_2, as the decoder's output cells would. The decoder tests show
-the RTL and the Yosys cell netlist equal, in Icarus, over every code, mode and fcount with a clk edge
-each. The cell netlist's own timing belongs to the decoder's flow.
+core through a bridge and a sg13g2_buf_2. The routed decoder drives each line with a sg13g2_buf_16
+sized for the whole line with its feed (see Decoder), while the benches' lines carry only the array's
+drawn crossing, so the benches' enable edges are not exactly the part's. The decoder tests show the
+flow's netlist equal to the RTL (see Decoder), and its timing is signed off by the flow.
 
 Each deck opens with clk running, a nonzero code and rst_n held low over the clk edge at 0.5 ns, and
 every cell must stay OFF until reset is released at 1 ns. Flops that ignore reset load the code on that
@@ -254,7 +300,7 @@ leave out, so the plan's r of 0.35 is out of reach with these switches (doc/fail
 
 ## Limitations and open items
 
-Figures here are from the CI run on commit e2218f7 unless named otherwise.
+Figures here are from the CI run on commit 9daf6c2 unless named otherwise.
 
 - The drain and source junctions of N2 and P2 see up to vdd2 in every state of every cell, because
   the specified stacked rail puts vdd2 on them. The stress rows cover gate-source, gate-drain,
@@ -280,7 +326,9 @@ Figures here are from the CI run on commit e2218f7 unless named otherwise.
   doc/failures/extracted-bench-time.md).
 - An OFF cell draws 4.0 uA from vdd at tt and up to 6.9 uA at ss_hot (idle bench), against a budget of
   10 uA.
-- The whole CI run takes 62 minutes on 8 cores, over the 60 asked (doc/bench-time.md).
+- The whole CI run took 54 minutes on 8 cores on commit 9daf6c2, within the 60 asked, but 62 and 70
+  minutes in earlier runs of the same analog benches on a slower day of the same machine
+  (doc/bench-time.md), so the hour is not held with margin.
 - signoff/pending lists each unmet row with its best figure.
 - ngspice has no periodic noise analysis and its devices make no noise in a transient, so no noise
   figure is given.
