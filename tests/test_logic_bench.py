@@ -13,7 +13,7 @@ from pauflo.waveform import MeasurementError
 REPO = Path(__file__).resolve().parents[1]
 GATES = REPO / "build" / "pa_decoder.v"
 
-DECODER_CLEAN = "pa_decoder_tb: F_MIN 30 from the instance, F_NOM 36\npa_decoder_tb summary: 421039 checks, 0 failures\n"
+DECODER_CLEAN = "pa_decoder_tb: F_MIN 30, F_NOM 36\npa_decoder_tb summary: 421039 checks, 0 failures\n"
 RESET_CLEAN = "pa_decoder_reset_tb summary: 622 samples, 0 unknown bits, 0 cells not OFF under reset\n"
 
 
@@ -47,7 +47,7 @@ def test_counts_pass_through():
 
 @pytest.mark.parametrize("text", [
     "",
-    "pa_decoder_tb: F_MIN 30 from the instance, F_NOM 36\n",
+    "pa_decoder_tb: F_MIN 30, F_NOM 36\n",
     "pa_decoder_tb summary: 100 checks, x failures\n",
     "pa_decoder_tb summary: 100 checks\n",
     "pa_decoder_tb summary: 100 checks, -1 failures\n",

@@ -64,8 +64,8 @@ follows.
 | vss | ground | 0 V | |
 | lo_p, lo_n | input | 0 to vdd | LO phases, 2.44 GHz, from a 50 ohm source |
 | clk | input | 0 to vdd, 200 MHz at most | Amplitude sample clock |
-| rst_n | input | active low, asynchronous | Every cell OFF |
-| code[5:0] | input | | Amplitude code, in LSBs of ON capacitance |
+| rst_n | input | active low, asserted asynchronously, released 0.2 ns to 2.0 ns after a clk edge | Every cell OFF |
+| code[5:0] | input | changes 0.2 ns to 2.0 ns after a clk edge, as mode and fcount do | Amplitude code, in LSBs of ON capacitance |
 | mode | input | | 0 ground mode, 1 float mode |
 | fcount[5:0] | input | | Floated LSBs in float mode (the trim pin); F_MIN applies below it |
 | rf_p, rf_n | output | | Summing nodes, to the balun primary |
