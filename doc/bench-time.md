@@ -67,6 +67,7 @@ entries, so the longest runs start last. A model of the queue with the CPU times
 | e2218f7 | 62 | 439 | backoff without the 12 dB states (no state for a stretch row alone), segment and band on trap at 10 ps, pytest beside signoff |
 | f017a84 | 70 | 490 | nothing that runs (docs and pending only); fullscale at tt took 538 s of user CPU, against 402 s on e2218f7, and no deck exceeded 3.02 units |
 | 9daf6c2 | 54 | 373 | the decoder's logic bench and its flow added (about 0.3 units), `make flow` beside the other views; fullscale at tt took 377 s |
+| 06a022e | 54 | 365 | a test's sample string and the datasheet only, the same benches; fullscale at tt took 368 s, and the slowest deck was function at ff_cold at 3.50 units |
 
 The same benches took 62 minutes on e2218f7 and 70 on f017a84, and 54 on 9daf6c2 with the logic bench
 and the flow added, on the same machine at other loads, so the wall time moves by an eighth or more from
