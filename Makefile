@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/pauflo.toml
 ARRAY := signoff/pa_array.toml
 # the slow decks (backoff, function, step, stress) first, so that short ones fill the cores at the end
-TYPICAL := backoff function step stress fullscale band segment cellchar cellstates powerup idle logic
+TYPICAL := backoff function step stress agreement fullscale band segment model cellchar cellstates powerup idle logic
 CORNERS := tt ss_hot ss_cold ff_cold
 CROSSED := cellstates idle fullscale stress
 CROSSINGS := ff_hot_low ss_hot_bcs ff_cold_wcs

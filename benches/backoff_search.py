@@ -89,13 +89,13 @@ def six_db_step(runs, peak_dbm):
 
 # Deck
 
-def deck_text(header, netlist, fixture):
+def deck_text(header, netlist, fixture, title="backoff: peak and state C around 6 dB"):
     """The bench's deck: signoff's header and cells, then the core fixture without its own cells."""
     cells = text_of(netlist)
     defined = {name.lower() for name in re.findall(r"^\.subckt\s+(\S+)", cells, re.MULTILINE | re.IGNORECASE)}
     extracted = re.search(r"\bxmp0_h\b", cells, re.IGNORECASE) is not None
 
-    lines = ["PAUFLO backoff: peak and state C around 6 dB, driven from benches/backoff_search.py",
+    lines = [f"PAUFLO {title}, driven from benches/backoff_search.py",
              f".include {header}",
              f".option method={METHOD}",
              f".include {netlist}",
@@ -133,10 +133,16 @@ def preset_nodes(lines):
 # Running states
 
 class Search:
-    def __init__(self, folder, header, netlist):
+    """States of pa_core run one after another in one ngspice process, each until it settles.
+
+    name prefixes the deck and every file the states write, so that another bench can run states too.
+    """
+
+    def __init__(self, folder, header, netlist, name="backoff", title="backoff: peak and state C around 6 dB"):
         self.folder = Path(folder)
-        self.deck = self.folder / "backoff.sp"
-        self.deck.write_text(deck_text(header, netlist, "benches/core_fixture.inc"))
+        self.name = name
+        self.deck = self.folder / f"{name}.sp"
+        self.deck.write_text(deck_text(header, netlist, "benches/core_fixture.inc", title))
         self.session = Session(self.deck, self.folder / "run.log", self.folder)
         self.session.run("set wr_singlescale", "set wr_vecnames")
         self.used = 0
@@ -146,7 +152,7 @@ class Search:
         return self.session.close()
 
     def spend(self, index):
-        (self.folder / "backoff_budget.txt").write_text(f"{BUDGET} {self.used} {index}\n")
+        (self.folder / f"{self.name}_budget.txt").write_text(f"{BUDGET} {self.used} {index}\n")
 
     def simulate(self, mode, count, code):
         """Run one state until it settles. Returns its figures, or None when the budget ends it."""
@@ -158,7 +164,7 @@ class Search:
             self.spend(index)
             return None
 
-        record = self.folder / f"backoff_{index}.txt"
+        record = self.folder / f"{self.name}_{index}.txt"
         stop = LONGEST / F0 + 2e-12
         self.session.run(f"alterparam fset = {fset}", f"alterparam code = {code}", "reset")
         for cycle in range(EARLIEST, cap + 1):
@@ -192,7 +198,7 @@ class Search:
         self.session.run("rusage time", "destroy all")
         figures = state(data, F0)
         self.states.append((index, mode, fset, code))
-        with open(self.folder / "backoff_states.txt", "a") as states:
+        with open(self.folder / f"{self.name}_states.txt", "a") as states:
             states.write(f"{index} {mode} {fset} {code}\n")
         log(f"state {index} fset {fset} code {code}: {cycle} cycles, {figures['pout_dbm']:.4f} dBm, "
             f"{figures['de_pct']:.2f}%, {self.used} of {BUDGET} cycles used")
@@ -203,8 +209,8 @@ class Search:
         nodes = preset_nodes(text_of(self.deck).splitlines())
         if not nodes:
             raise MeasurementError("the deck sets no latch presets")
-        self.session.run("wrdata backoff_presets.txt " + " ".join(name for name, _ in nodes))
-        data = read_table(self.folder / "backoff_presets.txt", [name for name, _ in nodes])
+        self.session.run(f"wrdata {self.name}_presets.txt " + " ".join(name for name, _ in nodes))
+        data = read_table(self.folder / f"{self.name}_presets.txt", [name for name, _ in nodes])
         rails = {"vdd": float(os.environ["SIGNOFF_VDD"]), "vdd2": float(os.environ["SIGNOFF_VDD2"])}
         wrong = [name for name, rail in nodes if abs(data[name][0] - rails[rail]) > 0.01]
         if wrong:

@@ -149,7 +149,8 @@ module pa_model (
     real det_re, det_im, det2, n1_re, n1_im, n2_re, n2_im;
     real vp_re, vp_im, vn_re, vn_im, out_re, out_im;
     real cell_re, cell_im, i_re, i_im, sources_w, loss_w;
-    real g, v2;
+    real on_re, on_im, rest_re, rest_im, loop_re, loop_im, loop_w;
+    real g, v2, r, source_p;
     int  s;
     logic [1:0] state;
 
@@ -165,6 +166,8 @@ module pa_model (
     c_on = 0.0;
     c_rest = c_node;
     c_plates = 0.0;
+    on_re = 0.0;
+    on_im = 0.0;
     for (int index = 0; index < 17; index++) begin
       s = size_of(index);
       state = state_of(index);
@@ -173,6 +176,8 @@ module pa_model (
           series_admittance(r_on[s], c_unit[s], cell_re, cell_im);
           j_re += cell_re * source;
           j_im += cell_im * source;
+          on_re += cell_re;
+          on_im += cell_im;
           c_on += c_unit[s];
           c_plates += c_bottom[s];
         end
@@ -217,23 +222,37 @@ module pa_model (
     phase_deg = amplitude_v > 0.0 ? $atan2(out_im, out_re) * 180.0 / PI : 0.0;
     pout_w = amplitude_v * amplitude_v / (2.0 * r_load);
 
-    // Sources' power, half a cycle's product of each ON cell's source and current
+    // Sources' power, half a cycle's product of each ON cell's source and current, and the carrier
+    // loss in every cell's switch
     sources_w = 0.0;
     loss_w = 0.0;
     for (int index = 0; index < 17; index++) begin
       s = size_of(index);
-      if (state_of(index) == 2'b10) begin
-        series_admittance(r_on[s], c_unit[s], cell_re, cell_im);
-        // side p: source +source against vp; side n: -source against vn
-        i_re = cell_re * (source - vp_re) + cell_im * vp_im;
-        i_im = cell_im * (source - vp_re) - cell_re * vp_im;
-        sources_w += 0.5 * source * i_re;
-        loss_w += 0.5 * magnitude2(i_re, i_im) * r_on[s];
-        i_re = cell_re * (-source - vn_re) + cell_im * vn_im;
-        i_im = cell_im * (-source - vn_re) - cell_re * vn_im;
-        sources_w += -0.5 * source * i_re;
-        loss_w += 0.5 * magnitude2(i_re, i_im) * r_on[s];
-      end
+      state = state_of(index);
+      case (state)
+        2'b10: begin
+          series_admittance(r_on[s], c_unit[s], cell_re, cell_im);
+          r = r_on[s];
+        end
+        2'b00: begin
+          series_admittance(r_off[s], c_unit[s], cell_re, cell_im);
+          r = r_off[s];
+        end
+        default: begin
+          series_admittance(r_float[s], series_c(c_unit[s], c_bottom[s]), cell_re, cell_im);
+          r = r_float[s];
+        end
+      endcase
+      // side p: source +source (0 unless ON) against vp; side n: -source against vn
+      source_p = state == 2'b10 ? source : 0.0;
+      i_re = cell_re * (source_p - vp_re) + cell_im * vp_im;
+      i_im = cell_im * (source_p - vp_re) - cell_re * vp_im;
+      sources_w += 0.5 * source_p * i_re;
+      loss_w += 0.5 * magnitude2(i_re, i_im) * r;
+      i_re = cell_re * (-source_p - vn_re) + cell_im * vn_im;
+      i_im = cell_im * (-source_p - vn_re) - cell_re * vn_im;
+      sources_w += -0.5 * source_p * i_re;
+      loss_w += 0.5 * magnitude2(i_re, i_im) * r;
     end
 
     // The plates step by vdd2 twice a cycle while the summing node cannot follow at once, so the ON
@@ -243,8 +262,20 @@ module pa_model (
     g = c_on + c_rest > 0.0 ? c_on * c_rest / (c_on + c_rest) : 0.0;
     share_w = 2.0 * v2 * f0 * g;
     plate_w = 2.0 * v2 * f0 * c_plates;
-    switch_w = loss_w;
-    pdc_w = sources_w + share_w + plate_w + p_static;
+
+    // The charge-sharing loss already holds the carrier part of the current that the ON cells drive
+    // into the rest of the node, which the switches' carrier loss counts too. That part is the
+    // source driving the ON cells and the rest of the node in series, so it is taken out once.
+    rest_re = y_re - on_re;
+    rest_im = y_im - on_im;
+    loop_w = 0.0;
+    if (magnitude2(on_re, on_im) > 0.0 && magnitude2(rest_re, rest_im) > 0.0) begin
+      loop_re = on_re / magnitude2(on_re, on_im) + rest_re / magnitude2(rest_re, rest_im);
+      loop_im = -on_im / magnitude2(on_re, on_im) - rest_im / magnitude2(rest_re, rest_im);
+      loop_w = 2.0 * 0.5 * source * source * loop_re / magnitude2(loop_re, loop_im);
+    end
+    switch_w = loss_w - loop_w;
+    pdc_w = sources_w - loop_w + share_w + plate_w + p_static;
     de_pct = pdc_w > 0.0 ? 100.0 * pout_w / pdc_w : 0.0;
   end
 

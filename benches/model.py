@@ -1,0 +1,34 @@
+"""model: monotonic steps in both modes and the trimmed mode step, on the envelope model."""
+
+import os
+import resource
+import time
+
+from pauflo import envelope
+from pauflo.bench import main, run_dir
+
+
+def parameter_figures(parameters):
+    """The cell runs' main figures beside the rows, for the datasheet."""
+    found = {key: value for key, value in parameters.items() if key.startswith(("r_on_", "r_off_", "plate_share_"))}
+    found["c_unit_msb_ff"] = parameters["c_unit_msb"] * 1e15
+    found["c_node_ff"] = parameters["c_node"] * 1e15
+    floated = envelope.series_c(parameters["c_unit_msb"], parameters["c_bottom_msb"])
+    found["r"] = floated / parameters["c_unit_msb"]
+    return found
+
+
+def command():
+    started = time.monotonic()
+    folder = run_dir()
+    parameters, points, found = envelope.run_model(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+    envelope.write_codes(folder / "model_codes.csv", points, found["trimmed_fcount"])
+    found.update(parameter_figures(parameters))
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    found["user_cpu_s"] = os.times().user + children.ru_utime
+    found["wall_s"] = time.monotonic() - started
+    return found
+
+
+if __name__ == "__main__":
+    main(command)
