@@ -1,4 +1,4 @@
-// Self-checking testbench of pa_decoder against the datasheet's rule
+// Self-checking testbench of pa_decoder against the datasheet's rule, with the envelope model on its outputs
 `timescale 1ns / 1ps
 
 module pa_decoder_tb;
@@ -17,12 +17,16 @@ module pa_decoder_tb;
   logic [5:0]  fcount = '0;
   logic [14:0] en_m, fl_m;
   logic [1:0]  en_b, fl_b;
+  real         amplitude_v, phase_deg, pout_w, pdc_w, de_pct, share_w, plate_w, switch_w;
 
 `ifdef DECODER_F_MIN
   pa_decoder #(.F_MIN(`DECODER_F_MIN)) dut (.*);
 `else
   pa_decoder dut (.*);
 `endif
+
+  // Built-in parameters unless +model_parameters=FILE is given
+  pa_model model (.*);
 
   // A gate netlist has F_MIN built in and no parameter to read, so its bench is told the value.
 
@@ -32,6 +36,8 @@ module pa_decoder_tb;
 
   int    f_min;
   int    checks, failures, cycle_count;
+  int    model_checks, trimmed;
+  string model_parameters;
   string phase = "start";
 
   // Cells 0 to 14 are m0 to m14, 15 is b1 and 16 is b0
@@ -251,6 +257,64 @@ module pa_decoder_tb;
     end
   endtask
 
+  // Envelope model
+
+  // Two edges, so that a cell that joined the floated set has left PRE
+  task automatic settle(int value, logic float_mode, int count);
+    cycle(value, float_mode, count);
+    cycle(value, float_mode, count);
+  endtask
+
+  function automatic string mode_name(logic float_mode);
+    return float_mode ? "float mode" : "ground mode";
+  endfunction
+
+  // The float count whose state C (float mode, code 63) lies nearest state B (ground mode, code 32)
+  // in output power, searched from F_MIN up until state C falls below state B
+  task automatic trim_fcount();
+    real state_b, state_c, distance, nearest;
+    settle(32, 1'b0, 0);
+    state_b = pout_w;
+    trimmed = f_min;
+    checks++;
+    model_checks++;
+    if (!(state_b > 0.0)) begin
+      fail($sformatf("model gives state B no output power (%g W)", state_b));
+      return;
+    end
+    nearest = -1.0;
+    for (int count = f_min; count < 64; count++) begin
+      settle(63, 1'b1, count);
+      state_c = pout_w;
+      if (state_c > 0.0) begin
+        distance = state_c > state_b ? $ln(state_c / state_b) : $ln(state_b / state_c);
+        if (nearest < 0.0 || distance < nearest) begin
+          nearest = distance;
+          trimmed = count;
+        end
+      end
+      if (state_c < state_b)
+        break;
+    end
+  endtask
+
+  // The model's output amplitude must never fall as the code rises.
+  task automatic model_sweep(logic float_mode, int count);
+    real last;
+    phase = "model sweep";
+    settle(0, float_mode, count);
+    last = amplitude_v;
+    for (int value = 1; value < 64; value++) begin
+      cycle(value, float_mode, count);
+      checks++;
+      model_checks++;
+      if (amplitude_v < last)
+        fail($sformatf("%s, model amplitude fell from %.6g V to %.6g V", mode_name(float_mode), last,
+                       amplitude_v));
+      last = amplitude_v;
+    end
+  endtask
+
   int seed;
   int draw, value, count;
   logic float_mode;
@@ -269,6 +333,8 @@ module pa_decoder_tb;
     end
     for (int index = 0; index < CELLS; index++)
       expected[index] = OFF;
+    if ($value$plusargs("model_parameters=%s", model_parameters))
+      model.load(model_parameters);
 
     // Start with rst_n high so that reset makes a real falling edge. A reset that is low from
     // time 0 never triggers the flops in Icarus and would leave them at x.
@@ -344,6 +410,13 @@ module pa_decoder_tb;
     #1 clk = 1'b0;
     #1 cycle(45, 1, 40);
     cycle(45, 1, 40);
+
+    // Model in ground mode and in float mode at the trimmed float count
+    phase = "model trim";
+    trim_fcount();
+    model_sweep(1'b0, trimmed);
+    model_sweep(1'b1, trimmed);
+    $display("pa_decoder_tb model: trimmed fcount %0d, %0d checks", trimmed, model_checks);
 
     // Random codes, mode changes, fcounts and resets
     phase = "random walk";

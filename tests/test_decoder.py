@@ -336,6 +336,7 @@ def test_equivalence_catches_a_changed_rtl(gates, tmp_path):
 
 FLOW_NETLIST = REPO / "build" / "flow" / "results" / "ihp-sg13g2" / "pa_decoder" / "base" / "6_final.v"
 LOGIC_BENCH = REPO / "benches" / "pa_decoder_tb.sv"
+MODEL = REPO / "model" / "pa_model.sv"
 
 
 def build_flow_netlist():
@@ -372,7 +373,7 @@ def logic_bench_trace(work, sources, flags):
 
     image, trace = work / "logic.vvp", work / "logic.trace"
     result = subprocess.run(["iverilog", "-g2012", *flags, "-o", str(image), "-s", "pa_decoder_tb",
-                             str(LOGIC_BENCH), *[str(path) for path in sources]],
+                             str(LOGIC_BENCH), str(MODEL), *[str(path) for path in sources]],
                             cwd=work, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
     result = subprocess.run(["vvp", "-n", str(image), f"+trace={trace}"], cwd=work,

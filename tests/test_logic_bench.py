@@ -13,7 +13,8 @@ from pauflo.waveform import MeasurementError
 REPO = Path(__file__).resolve().parents[1]
 GATES = REPO / "build" / "pa_decoder.v"
 
-DECODER_CLEAN = "pa_decoder_tb: F_MIN 30, F_NOM 36\npa_decoder_tb summary: 421039 checks, 0 failures\n"
+DECODER_CLEAN = ("pa_decoder_tb: F_MIN 30, F_NOM 36\npa_decoder_tb model: trimmed fcount 35, 127 checks\n"
+                 "pa_decoder_tb summary: 428654 checks, 0 failures\n")
 RESET_CLEAN = "pa_decoder_reset_tb summary: 622 samples, 0 unknown bits, 0 cells not OFF under reset\n"
 
 
@@ -39,6 +40,11 @@ def test_clean_summaries_give_zero():
     assert logic.reset_counts(RESET_CLEAN) == (0, 0)
 
 
+def test_header_and_model_lines_are_read():
+    assert logic.decoder_f_min(DECODER_CLEAN) == 30
+    assert logic.model_checks(DECODER_CLEAN) == (35, 127)
+
+
 def test_counts_pass_through():
     assert logic.decoder_failures("FAIL ...\npa_decoder_tb summary: 100 checks, 7 failures\n") == 7
     text = "pa_decoder_reset_tb summary: 622 samples, 3 unknown bits, 2 cells not OFF under reset"
@@ -60,6 +66,18 @@ def test_missing_or_garbled_decoder_summary_fails(text):
 
 
 @pytest.mark.parametrize("text", [
+    "pa_decoder_tb: F_MIN 30, F_NOM 36\npa_decoder_tb summary: 428654 checks, 0 failures\n",
+    "pa_decoder_tb model: trimmed fcount 35\n",
+    "pa_decoder_tb model: trimmed fcount x, 127 checks\n",
+    "pa_decoder_tb model: trimmed fcount 35, 0 checks\n",
+    DECODER_CLEAN + DECODER_CLEAN,
+])
+def test_missing_or_garbled_model_line_fails(text):
+    with pytest.raises(MeasurementError):
+        logic.model_checks(text)
+
+
+@pytest.mark.parametrize("text", [
     DECODER_CLEAN,
     "pa_decoder_reset_tb summary: 622 samples, 0 unknown bits\n",
     "pa_decoder_reset_tb summary: 622 samples, 0.5 unknown bits, 0 cells not OFF under reset\n",
@@ -75,6 +93,7 @@ def test_command_prints_two_figures(tmp_path, gates):
     result = run_command(tmp_path, PAUFLO_DECODER_NETLIST=str(gates))
     assert result.returncode == 0, result.stdout + result.stderr
     assert figure_lines(result.stdout) == ["failures = 0", "reset_unknowns = 0"]
+    assert "decoder_netlist on " in result.stdout
 
 
 @pytest.mark.parametrize("case", ["netlist", "tools", "cell models"])
@@ -108,6 +127,17 @@ def test_bench_without_summary_fails(tmp_path, gates, monkeypatch):
         logic.figures(tmp_path / "run", gates)
 
 
+def test_bench_without_model_line_fails(tmp_path, gates, monkeypatch):
+    bench = tmp_path / "no_model_tb.sv"
+    bench.write_text("module pa_decoder_tb;\n  initial begin\n"
+                     '    $display("pa_decoder_tb: F_MIN 30, F_NOM 36");\n'
+                     '    $display("pa_decoder_tb summary: 10 checks, 0 failures");\n'
+                     "    $finish;\n  end\nendmodule\n")
+    monkeypatch.setattr(logic, "DECODER_BENCH", bench)
+    with pytest.raises(MeasurementError, match="no model line"):
+        logic.figures(tmp_path / "run", gates)
+
+
 # Slips in a copy of the RTL or the netlist
 
 def slipped(tmp_path, source, old, new):
@@ -118,10 +148,10 @@ def slipped(tmp_path, source, old, new):
     return copy
 
 
-def decoder_bench(tmp_path, rtl, flags=()):
-    output = logic.simulate(tmp_path, "decoder", "pa_decoder_tb", [logic.DECODER_BENCH, rtl],
-                            logic.RTL_FLAGS + list(flags))
-    return logic.decoder_failures(output)
+def decoder_bench(tmp_path, rtl, flags=(), plusargs=()):
+    output = logic.simulate(tmp_path, "decoder", "pa_decoder_tb", [logic.DECODER_BENCH, logic.MODEL, rtl],
+                            logic.RTL_FLAGS + list(flags), plusargs)
+    return logic.decoder_failures(output), output
 
 
 def reset_test(tmp_path, sources, flags):
@@ -136,12 +166,33 @@ def reset_test(tmp_path, sources, flags):
     pytest.param("i + float_count[5:2] >= 15", "i + float_count[5:2] > 15", id="one_msb_cell_too_few"),
 ])
 def test_decoder_bench_catches_a_slip(tmp_path, old, new):
-    assert decoder_bench(tmp_path, slipped(tmp_path, logic.RTL, old, new)) > 0
+    failures, _ = decoder_bench(tmp_path, slipped(tmp_path, logic.RTL, old, new))
+    assert failures > 0
 
 
 @pytest.mark.parametrize("f_min", [0, 63])
 def test_decoder_bench_follows_f_min(tmp_path, f_min):
-    assert decoder_bench(tmp_path, logic.RTL, [f"-DDECODER_F_MIN={f_min}"]) == 0
+    failures, output = decoder_bench(tmp_path, logic.RTL, [f"-DDECODER_F_MIN={f_min}"])
+    assert failures == 0
+    trimmed, _ = logic.model_checks(output)
+    assert trimmed >= f_min
+
+
+# A model whose b0 weighs as much as an MSB cell, beside one with b0 at its own weight
+
+@pytest.mark.parametrize("unit, bottom, resistance, caught", [
+    pytest.param("14.9e-15", "9.8e-15", 420, False, id="b0_own_weight"),
+    pytest.param("57.8e-15", "38.0e-15", 105, True, id="b0_as_msb"),
+])
+def test_decoder_bench_catches_b0_as_heavy_as_an_msb_cell(tmp_path, unit, bottom, resistance, caught):
+    parameters = tmp_path / "parameters.txt"
+    parameters.write_text(f"c_unit_msb 57.8e-15\nc_unit_b0 {unit}\n"
+                          f"c_bottom_msb 38.0e-15\nc_bottom_b0 {bottom}\n"
+                          f"r_on_msb 105\nr_on_b0 {resistance}\nr_off_b0 {resistance}\n")
+    failures, output = decoder_bench(tmp_path, logic.RTL, plusargs=[f"+model_parameters={parameters}"])
+    ground = [line for line in output.splitlines()
+              if line.startswith("FAIL model sweep") and "ground mode" in line]
+    assert (failures > 0, len(ground) > 0) == (caught, caught)
 
 
 def test_reset_test_catches_a_flop_without_reset(tmp_path):
