@@ -84,7 +84,7 @@ module pa_model (
   endfunction
 
   // Parameter file: one "name value" pair a line, names as the variables above with _msb, _b1 or _b0
-  // after a per-size name. Every name must be known and every per-size value given.
+  // after a per-size name. Every name must be known, and a name left out keeps its default.
   task automatic load(input string path);
     int fd, count, line;
     string name;

@@ -249,21 +249,9 @@ def test_ground_mode_meets_closed_forms(results, case):
     assert close(figures["share_w"], 2 * dynamic, FULL_SCALE), (figures["share_w"], 2 * dynamic)
 
 
-# With switch resistance, the model's ON and OFF cells also dissipate the carrier current that
-# circulates between them, on top of the dynamic power that already covers it, and switch_w holds
-# the ON cells' part alone. These cases stay in as listed misses until the model meets eq. 27 and
-# eq. 29.
-CIRCULATING = ("switch_w holds the ON switches alone, and the supply power adds the carrier current "
-               "circulating between ON and OFF cells to the dynamic power")
-
-
-def losses_case(case):
-    if case.series and case.n < N:
-        return pytest.param(case, marks=pytest.mark.xfail(strict=True, reason=CIRCULATING), id=case.name)
-    return pytest.param(case, id=case.name)
-
-
-@pytest.mark.parametrize("case", [losses_case(case) for case in GROUND_CASES])
+# With switch resistance, the carrier part of the current that circulates between ON and OFF cells
+# is in the charge-sharing loss, so the switches' loss must hold the load current's part alone.
+@pytest.mark.parametrize("case", GROUND_CASES, ids=lambda case: case.name)
 def test_ground_mode_losses_meet_closed_forms(results, case):
     figures = results[case]
     _, _, switch, value = ground_forms(case.n, case.series)
