@@ -100,11 +100,12 @@ An MSB cell (units = 4) is sized as below; b1 and b0 scale the switch path by 1/
 |---|---|---|
 | t | 6.57 | cellchar |
 | r = C_par / C | 0.367 (C 56.7 fF, C_par 20.8 fF) | cellchar |
-| Current of an OFF cell | 10.8 uA from vdd and vdd2 | idle |
 | Current of a FLOAT cell | 1.9 uA | idle |
 | Current from vpb, OFF or FLOAT | below 0.001 uA | idle |
 
-These come from `signoff sim signoff/pauflo.toml BENCH --corner tt` on commit d5b91ab.
+These come from `signoff sim signoff/pauflo.toml BENCH --corner tt` on commit d5b91ab. The current
+that an OFF cell draws from vdd and vdd2 is given once, under Performance, from the idle bench of the
+CI run named there.
 
 ## Decoder
 
@@ -153,54 +154,186 @@ outputs, so the co-simulated RTL of the pa_top benches stands for it.
 
 ## Performance
 
-The figures below come from `signoff run signoff/pauflo.toml` on commit 9daf6c2 through `.ci/run` in a
-clean clone, the command that CI runs (the array_float_stress line from `signoff run
-signoff/pa_array.toml` in the same run). Every pa_core and pa_top bench runs the extracted array
-(capacitance only) with pa_lodrv, pa_bias, the balun and the decoder's buffers as schematics. The
-powerup, idle, cellchar and cellstates figures come from the extracted cells.
+Every figure in the tables and plots below is written by pauflo/datasheet.py from the build folder
+of one CI run, which each block names. Every pa_core and pa_top bench runs the extracted array
+(capacitance only) with pa_lodrv, pa_bias, the balun and the decoder's buffers as schematics, and
+powerup, idle, cellchar and cellstates run the extracted cells. signoff's own values call every run
+"schematic", because signoff/pauflo.toml is of kind models, so the Source column names the netlist
+after the row's bench. The rows are grouped as signoff/pauflo.toml, signoff/pa_array.toml and their
+limits files group them, and stretch rows gate nothing. Every row without a figure and every unmet row
+stands in `signoff/pending` with its reason, and the causes of the misses and the attempts so far are
+in doc/failures/.
 
-| Figure | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| Peak output, dBm | 12.67 | 9.25 | 9.87 | 14.08 |
-| Drain efficiency at peak, % | 41.8 | 40.6 | 45.0 | 38.8 |
-| vdd2 power at peak, mW | 44.2 | 20.7 | 21.6 | 65.9 |
-| vdd power at peak, mW | 67.4 | 48.3 | 49.1 | 85.2 |
-| Total supply power at peak, mW | 111.6 | 69.0 | 70.7 | 151.0 |
-| HD3 at peak, dBc | -21.4 | -27.2 | -28.1 | -19.5 |
-| Load power, mW | 18.5 | 8.4 | 9.7 | 25.6 |
-| Loss in the series inductors, mW | 3.2 | 1.7 | 2.0 | 3.9 |
-| Loss in the lattice inductors, mW | 1.8 | 0.8 | 1.0 | 2.4 |
-| Loss in the array, % of the rail power | 47 | 47 | 41 | 51 |
-| N1 and P1 on together, % of the cycle | 1.78 | 0.00 | 0.00 | 2.05 |
-| Plate in transition (10% to 90%), % of the cycle | 27 | 68 | 61 | 14 |
-| Drain efficiency at 6 dB, float mode, % | 22.22 | 18.96 | 22.09 | 21.68 |
-| Lower float count of the pair that brackets 6 dB | 40 | 36 | 40 | 39 |
-| Envelope error from 10 ns after a full-scale step, % | 0.011 | 0.037 | 0.095 | 0.005 |
-| Function order errors | 0 | 0 | 0 | 0 |
-| State C over ground code 27, dB | 2.74 | 2.98 | 2.79 | 2.33 |
-| Function, largest window spread after PRE, % | 0.22 | 0.66 | 0.71 | 0.06 |
-| Function, PRE dwell spread, % | 0.25 | 4.39 | 2.82 | 0.44 |
-| Largest device voltage in a floated cell, V | 1.84 | 1.48 | 1.64 | 1.86 |
-| Largest device voltage in an ON cell, V | 1.95 | 1.63 | 1.70 | 2.13 |
-|   of which turning on, V | 1.82 | 1.62 | 1.70 | 2.05 |
-|   of which steady, V | 1.95 | 1.63 | 1.68 | 2.13 |
-|   at full scale, turn-on included, V | 1.77 | 1.62 | 1.70 | 2.05 |
-| Largest device voltage in an OFF cell, V | 1.79 | 1.57 | 1.68 | 2.06 |
-|   OFF at code 62, settled cycles, V | 1.69 | 1.46 | 1.46 | 1.86 |
-| Cell plates, lowest, V | -0.50 | -0.25 | -0.31 | -0.35 |
-| Cell plates, highest, V | 1.95 | 1.68 | 1.75 | 2.06 |
-| array_float_stress (pa_array.toml), V | 1.84 | 1.48 | 1.64 | 1.86 |
-| Largest device voltage while vdd2 leads vdd, V | 1.50 | 1.50 | 1.50 | 1.50 |
-| Current of an OFF cell, uA | 4.0 | 6.9 | 5.5 | 4.0 |
-| b1 weight, LSB | 2.03 | 2.03 | 2.03 | 2.04 |
-| b0 weight, LSB | 1.03 | 1.03 | 1.03 | 1.04 |
+<!-- begin generated: performance -->
+
+pauflo/datasheet.py wrote this block from `signoff run signoff/pauflo.toml` and `signoff run signoff/pa_array.toml` on commit 06a022e through `.ci/run`.
+
+A figure in bold misses its limit. A row run under mismatch gives its worst sample and the number of samples, and its typical figure is the mean of the samples.
+
+**Output power and efficiency**
+
+| Row | What it is | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | Min | Typ | Max | Source |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| pout_peak | Peak output power into 50 ohms (code 63, ground mode, 2.44 GHz) | at least 10 | dBm | 12.67 | **9.25** | **9.868** | 14.08 | **9.25** | 12.67 | 14.08 | extracted array |
+| de_peak | Drain efficiency of the output rail at peak output | at least 30 | % | 41.83 | 40.58 | 44.97 | 38.84 | 38.84 | 41.83 | 44.97 | extracted array |
+| de_float_6db | Drain efficiency of the output rail at 6 dB back-off in float mode | at least 20 | % | 22.22 | **18.96** | 22.09 | 21.68 | **18.96** | 22.22 | 22.22 | extracted array |
+| band_flatness | Spread of peak output power across 2.2, 2.44 and 2.7 GHz | at most 1.5 | dB | 0.9802 |  |  |  | 0.9802 | 0.9802 | 0.9802 | extracted array |
+| supply_power | Total power from vdd and vdd2 at full scale | at most 130 | mW | 111.6 |  |  |  | 111.6 | 111.6 | 111.6 | extracted array |
+
+**Envelope**
+
+| Row | What it is | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | Min | Typ | Max | Source |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| envelope_settling | Largest envelope error from 10 ns after a full-scale code step on, as a share of its final value | at most 5 | % | 0.01148 | 0.03698 | 0.09504 | 0.00461 | 0.00461 | 0.01148 | 0.09504 | extracted array |
+
+**Main function of the whole circuit with its decoder**
+
+| Row | What it is | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | Min | Typ | Max | Source |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| function_typical | Code staircase through the decoder in both modes at tt; adjacent dwells within a mode whose output does not rise | at most 0 |  | 0 |  |  |  | 0 | 0 | 0 | extracted array |
+| function | Code staircase through the decoder in both modes; adjacent dwells within a mode whose output does not rise | at most 0 |  | 0 | 0 | 0 | 0 | 0 | 0 | 0 | extracted array |
+
+**Reliability of floated cells**
+
+| Row | What it is | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | Min | Typ | Max | Source |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| float_stress | Largest gate-source, gate-drain, gate-bulk or drain-source voltage of any device in a floated cell (the kit's rating of sg13_lv is 1.6 V) | at most 1.6 | V | **1.843** | 1.475 | **1.639** | **1.863** | 1.475 | **1.843** | **1.863** | extracted array |
+
+**Matching**
+
+| Row | What it is | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | Min | Typ | Max | Source |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| mismatch_monotonic | Output rise from code 3 to code 4 (binary to thermometer hand-over) under mismatch | at least 0 | LSB | 0.9689 (worst of 5) |  |  |  | 0.9689 | 0.9858 | 1.005 | extracted array |
+
+**Envelope model**
+
+| Row | What it is | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | Min | Typ | Max | Source |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| monotonic_ground | Smallest output rise between adjacent codes in ground mode, on the model | at least 0 | LSB | not measured | not measured | not measured | not measured |  |  |  | model |
+| monotonic_float | Smallest output rise between adjacent codes in float mode, on the model | at least 0 | LSB | not measured | not measured | not measured | not measured |  |  |  | model |
+| mode_step | Magnitude of the output step at the mode switch after trim of the float count, on the model | at most 0.5 | dB | not measured | not measured | not measured | not measured |  |  |  | model |
+| mode_step_untrimmed | Output step at the mode switch before trim, on the model (reported) | none (stretch) | dB | not measured | not measured | not measured | not measured |  |  |  | model |
+| model_fullscale | Magnitude of the model's output power error against the transistors at full scale | at most 0.5 | dB | not measured | not measured | not measured | not measured |  |  |  | model and extracted array |
+| model_backoff | Magnitude of the model's output power error against the transistors at 6 dB back-off in float mode | at most 0.5 | dB | not measured | not measured | not measured | not measured |  |  |  | model and extracted array |
+
+**Amplitude decoder**
+
+| Row | What it is | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | Min | Typ | Max | Source |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| logic_bench | Failed checks of the decoder bench around the model | at most 0 |  | 0 |  |  |  | 0 | 0 | 0 | RTL and flow netlist |
+| logic_reset | Unknown decoder outputs after reset | at most 0 |  | 0 |  |  |  | 0 | 0 | 0 | RTL and flow netlist |
+| flow_violations | Routing and DRC violations of the routed decoder | at most 0 |  | 0 |  |  |  | 0 | 0 | 0 | flow netlist |
+| flow_setup | Worst setup slack of the routed decoder at the slow corner with 5% derate | at least 0 | ns | 0.0637 |  |  |  | 0.0637 | 0.0637 | 0.0637 | flow netlist |
+| flow_hold | Worst hold slack of the routed decoder at the fast corner with 5% derate | at least 0 | ns | 0.1848 |  |  |  | 0.1848 | 0.1848 | 0.1848 | flow netlist |
+
+**Stretch**
+
+| Row | What it is | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | Min | Typ | Max | Source |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| de_float_12db | Drain efficiency of the output rail at 12 dB back-off in float mode | at least 12 (stretch) | % | not measured | not measured | not measured | not measured |  |  |  | extracted array |
+| hd3_peak | Third harmonic at peak output | at most -35 (stretch) | dBc | **-21.42** | **-27.22** | **-28.09** | **-19.48** | **-28.09** | **-21.42** | **-19.48** | extracted array |
+
+**Project rows from the design reviews**
+
+| Row | What it is | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | Min | Typ | Max | Source |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| idle_vpb_off | Current that an OFF cell draws from the vpb tap (design review DR-3) | at most 1 | uA | 0.01743 | 0.0006912 | 0.002454 | 0.01672 | 0.0006912 | 0.01743 | 0.01743 | extracted cell |
+| idle_vpb_float | Current that a FLOAT cell draws from the vpb tap (design review DR-3) | at most 1 | uA | 0.006774 | 0.009234 | 0.006381 | 0.006477 | 0.006381 | 0.006774 | 0.009234 | extracted cell |
+| powerup_stress | Largest device voltage in a cell while the rails ramp with vdd2 leading vdd by 1.5 V, the most the ports allow (second review, case 1) | at most 1.6 | V | 1.5 | 1.5 | 1.5 | 1.5 | 1.5 | 1.5 | 1.5 | extracted cell |
+| powerup_on_latch | On latch above vdd after power-up under reset; 0 is OFF (design review DR-4) | at most 0.1 | V | 1e-7 | 1e-7 | 0 | 1e-7 | 0 | 1e-7 | 1e-7 | extracted cell |
+| powerup_hold_latch | Hold latch below vdd2 after power-up under reset; 0 is OFF (design review DR-4) | at most 0.1 | V | 6e-7 | 2e-7 | 1e-7 | 1.6e-6 | 1e-7 | 6e-7 | 1.6e-6 | extracted cell |
+| weight_b1 | Weight of the 2-LSB binary cell: its OFF capacitance seen from the summing node in LSBs of an MSB cell's, which holds 4; half an LSB either way keeps the steps of the binary codes within half an LSB | at least 1.5, at most 2.5 | LSB | 2.031 | 2.026 | 2.027 | 2.035 | 2.026 | 2.031 | 2.035 | extracted cell |
+| weight_b0 | Weight of the 1-LSB binary cell, taken as weight_b1 | at least 0.5, at most 1.5 | LSB | 1.033 | 1.027 | 1.028 | 1.039 | 1.027 | 1.033 | 1.039 | extracted cell |
+| mismatch_states | States that come out wrong in one MSB cell stepped through OFF, ON, PRE, FLOAT, ON, OFF, PRE, FLOAT and OFF, under mismatch: a level-shifter latch or the PRE clamp off its level, or in ON a switch gate that does not follow the LO | at most 0 |  | 0 (worst of 5) |  |  |  | 0 | 0 | 0 | extracted cell |
+| step_reset | Cells not OFF while rst_n is held over a clk edge with code 63 applied, so flops that ignore reset fail (design review R4-4) | at most 0 | cells | 0 | 0 | 0 | 0 | 0 | 0 | 0 | extracted array |
+| on_stress | Largest gate-source, gate-drain, gate-bulk or drain-source voltage of a device in an ON cell, turning on from OFF or FLOAT and steady, at full scale and at state C with fcount F_MIN and with the largest fcount the trim picks (the kit's 1.6 V rating of sg13_lv; review of the first cut R3-2, review of the changed plan R6-4) | at most 1.6 | V | **1.952** | **1.629** | **1.696** | **2.128** | **1.629** | **1.952** | **2.128** | extracted array |
+| off_stress | Largest gate-source, gate-drain, gate-bulk or drain-source voltage of a device in an OFF cell in ground mode, at code 62 and after each exit from ON and FLOAT (the kit's 1.6 V rating of sg13_lv; review of the drawn array R5-3) | at most 1.6 | V | **1.788** | 1.57 | **1.675** | **2.056** | 1.57 | **1.788** | **2.056** | extracted array |
+
+**The drawn array alone (signoff/pa_array.toml)**
+
+| Row | What it is | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | Min | Typ | Max | Source |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| array_float_stress | Largest gate-source, gate-drain, gate-bulk or drain-source voltage of any device in a floated cell of the extracted array, entering FLOAT from ON at both LO phases and from OFF (the kit's 1.6 V rating of sg13_lv) | at most 1.6 | V | **1.837** | 1.476 | **1.643** | **1.863** | 1.476 | **1.837** | **1.863** | extracted array |
+
+<!-- end generated: performance -->
+
+The benches print more figures than the rows hold. Those that explain the rows are below, from the
+same run, each named as its bench prints it.
+
+<!-- begin generated: figures -->
+
+pauflo/datasheet.py wrote this block from `signoff run signoff/pauflo.toml` on commit 06a022e through `.ci/run`.
+
+| Figure | Unit | tt | ss_hot | ss_cold | ff_cold | Printed as |
+|---|---|---|---|---|---|---|
+| Power from vdd2 at peak | mW | 44.23 | 20.73 | 21.57 | 65.88 | fullscale.pvdd2_mw |
+| Power from vdd at peak | mW | 67.39 | 48.27 | 49.09 | 85.17 | fullscale.pvdd_mw |
+| Power into the load at peak | mW | 18.5 | 8.413 | 9.7 | 25.58 | fullscale.pload_mw |
+| Loss in the series inductors at peak | mW | 3.159 | 1.739 | 1.993 | 3.946 | fullscale.loss_series_mw |
+| Loss in the lattice inductors at peak | mW | 1.818 | 0.8239 | 0.9502 | 2.432 | fullscale.loss_lattice_mw |
+| Loss in the array, share of the vdd2 power | % | 46.91 | 47.06 | 41.38 | 51.48 | fullscale.loss_array_pct |
+| N1 and P1 of an ON cell on together, share of the cycle | % | 1.779 | 0 | 0 | 2.051 | fullscale.overlap_pct |
+| Plate in transition (10% to 90%), share of the cycle | % | 26.93 | 68.32 | 61.44 | 14.06 | fullscale.transition_pct |
+| Peak output of the 6 dB search's own full-scale state | dBm | 12.66 | 9.245 | 9.865 | 14.07 | backoff.peak_dbm |
+| Lower float count of the pair that brackets 6 dB | LSB | 40 | 36 | 40 | 39 | backoff.de6_fcount_lower |
+| LO cycles used by the 6 dB search | cycles | 50 | 80 | 61 | 47 | backoff.cycles_used |
+| Peak output at 2.2 GHz | dBm | 13.02 |  |  |  | band.pout_2200_dbm |
+| Peak output at 2.44 GHz | dBm | 12.66 |  |  |  | band.pout_2440_dbm |
+| Peak output at 2.7 GHz | dBm | 12.04 |  |  |  | band.pout_2700_dbm |
+| State C over ground code 27 | dB | 2.74 | 2.981 | 2.792 | 2.325 | function.float_gain_db |
+| Largest window spread after PRE | % | 0.2219 | 0.6592 | 0.7117 | 0.06015 | function.window_spread_pct |
+| Spread over the PRE dwell | % | 0.2536 | 4.386 | 2.82 | 0.4409 | function.pre_spread_pct |
+| Largest device voltage in an ON cell turning on | V | 1.817 | 1.622 | 1.696 | 2.052 | stress.on_turnon_vmax_v |
+| Largest device voltage in a steady ON cell | V | 1.952 | 1.629 | 1.684 | 2.128 | stress.on_steady_vmax_v |
+| Largest device voltage in an ON cell at full scale, turn-on included | V | 1.771 | 1.622 | 1.696 | 2.052 | stress.on_full_vmax_v |
+| Largest device voltage in an ON cell at state C with F_MIN | V | 1.721 | 1.317 | 1.359 | 2.023 | stress.on_state_c_vmax_v |
+| Largest device voltage in an ON cell at state C with the largest fcount | V | 1.786 | 1.437 | 1.465 | 2.085 | stress.on_state_c_largest_vmax_v |
+| Largest device voltage in an OFF cell over settled cycles at code 62 | V | 1.694 | 1.457 | 1.461 | 1.859 | stress.off_settled_vmax_v |
+| Cell plates, lowest | V | -0.4974 | -0.2518 | -0.3093 | -0.3506 | stress.plate_min_v |
+| Cell plates, highest | V | 1.947 | 1.675 | 1.745 | 2.063 | stress.plate_max_v |
+| Current of an OFF cell from vdd and vdd2 | uA | 4.024 | 6.858 | 5.508 | 4.013 | idle.idle_off_ua |
+
+<!-- end generated: figures -->
+
+### Plots
+
+The model's curves show ground mode and float mode at the float count that the trim picks at each
+corner. The transistor points are fullscale's peak, the agreement bench's two points (full scale, and
+state C at the trimmed count) and, against output power, backoff's interpolated 6 dB point, placed 6 dB
+below backoff's own peak. Band runs code 63 in ground mode at 2.2, 2.44 and 2.7 GHz, at tt only.
+
+<!-- begin generated: pout_de_vs_code -->
+
+pauflo/datasheet.py wrote this block from `signoff run signoff/pauflo.toml` on commit 06a022e through `.ci/run`. That run was read with --skip-model-plots, so the plot below was not drawn from it and is not in this revision.
+
+![Output power and drain efficiency against code](pout_de_vs_code.png)
+
+<!-- end generated: pout_de_vs_code -->
+
+<!-- begin generated: de_vs_pout -->
+
+pauflo/datasheet.py wrote this block from `signoff run signoff/pauflo.toml` on commit 06a022e through `.ci/run`. That run was read with --skip-model-plots, so the plot below was not drawn from it and is not in this revision.
+
+![Drain efficiency against output power](de_vs_pout.png)
+
+<!-- end generated: de_vs_pout -->
+
+<!-- begin generated: pout_vs_frequency -->
+
+pauflo/datasheet.py wrote this block from `signoff run signoff/pauflo.toml` on commit 06a022e through `.ci/run`.
+
+![Peak output power across the band](pout_vs_frequency.png)
+
+<!-- end generated: pout_vs_frequency -->
+
+### How the figures are taken
 
 The 6 dB efficiency is interpolated between state C at the two adjacent float counts whose output
 brackets 6 dB below the bench's own peak, which is where the trim puts the part. The search stops at a
-budget of 130 LO cycles, and no corner used more than 80 in this run. Drain efficiency at 12 dB is a
-stretch row, and no state is simulated for a stretch row alone, so it is not measured on transistors.
-The last run that measured it (CI run on commit 94596e6, two float codes at the nearer count of the
-pair) gave 11.1%, 8.5%, 10.2% and 10.8% at tt, ss_hot, ss_cold and ff_cold, against at least 12%. Across the band at tt the peak output is 13.02, 12.66 and 12.04 dBm at 2.2, 2.44 and 2.7 GHz, a spread of 0.98 dB (band). Segment gives a rise of at least 0.969 LSB from code 3 to code 4 over five mismatch samples at tt, and the one-cell state run (cellstates) gives no wrong latch, clamp or gate-swing state in any of its five samples.
+budget of 130 LO cycles. Drain efficiency at 12 dB is a stretch row, and no state is simulated for a
+stretch row alone, so it is not measured on transistors. The last run that measured it (CI run on
+commit 94596e6, two float codes at the nearer count of the pair) gave 11.1%, 8.5%, 10.2% and 10.8% at
+tt, ss_hot, ss_cold and ff_cold, against at least 12%.
 
 The stress bench runs every change of state that the decoder makes, as one sequence of clk edges:
 full scale, ground code 62 (b0 OFF at the largest swing that leaves a cell OFF), float mode at fcount
@@ -232,8 +365,8 @@ keeps the rated 5 ns for the PRE period and the first FLOAT period, holds float 
 because its output rings after the load on the drawn array at ss_hot, and loads its other six dwells
 4.5 ns apart. It measures each dwell over its last three LO cycles, whose amplitudes must agree to 1%.
 The PRE dwell is the exception: its floated plates are still being pulled into the clamp window, so its
-small output droops over the window, by 4.4% at ss_hot, which is printed as pre_spread_pct
-(doc/failures/function-pre-dwell.md). Function, backoff, segment and band run with trapezoidal
+small output droops over the window, which is printed as pre_spread_pct and given above as the spread
+over the PRE dwell (doc/failures/function-pre-dwell.md). Function, backoff, segment and band run with trapezoidal
 integration and a 10 ps cap on the time step, which gave the same figures as gear with a 5 ps cap at
 every corner (doc/simulator-settings.md).
 
@@ -259,7 +392,8 @@ low supply (ff_hot_low: ff, 1.08 V, 85 C), slow transistors with fast passives (
 
 No block stopped working there. The misses are the ones the locked corners already show: peak output
 below 10 dBm with slow transistors and hot, and device stress above 1.6 V with fast transistors and
-cold, where slow passives raise the floated cell's figure from 2.03 V (ff_cold) to 2.19 V.
+cold, where slow passives raise the floated cell's figure to 2.19 V, from 2.03 V at ff_cold on the same
+circuits.
 
 ## Layout
 
