@@ -17,7 +17,7 @@ module pa_decoder_tb;
   logic [5:0]  fcount = '0;
   logic [14:0] en_m, fl_m;
   logic [1:0]  en_b, fl_b;
-  real         amplitude_v, phase_deg, pout_w, pdc_w, de_pct, share_w, plate_w, switch_w;
+  real         amplitude_v, phase_deg, pout_w, pdc_w, de_pct, share_w, plate_w, switch_w, node_v;
 
 `ifdef DECODER_F_MIN
   pa_decoder #(.F_MIN(`DECODER_F_MIN)) dut (.*);

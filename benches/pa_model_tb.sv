@@ -11,7 +11,7 @@ module pa_model_tb;
   logic [5:0]  fcount = '0;
   logic [14:0] en_m, fl_m;
   logic [1:0]  en_b, fl_b;
-  real         amplitude_v, phase_deg, pout_w, pdc_w, de_pct, share_w, plate_w, switch_w;
+  real         amplitude_v, phase_deg, pout_w, pdc_w, de_pct, share_w, plate_w, switch_w, node_v;
 
   pa_decoder decoder (.*);
   pa_model model (.*);
@@ -31,8 +31,8 @@ module pa_model_tb;
     #0.1;
     if ((|(en_m & fl_m)) || (|(en_b & fl_b)))
       $fatal(1, "pa_model_tb: a cell is still in PRE at mode %0d fcount %0d code %0d", float_mode, count, value);
-    $fdisplay(out, "%0d,%0d,%0d,%.9e,%.6f,%.9e,%.9e,%.6f,%.9e,%.9e,%.9e", float_mode, count, value,
-              amplitude_v, phase_deg, pout_w, pdc_w, de_pct, share_w, plate_w, switch_w);
+    $fdisplay(out, "%0d,%0d,%0d,%.9e,%.6f,%.9e,%.9e,%.6f,%.9e,%.9e,%.9e,%.9e", float_mode, count, value,
+              amplitude_v, phase_deg, pout_w, pdc_w, de_pct, share_w, plate_w, switch_w, node_v);
   endtask
 
   initial begin
@@ -44,7 +44,7 @@ module pa_model_tb;
     out = $fopen(output_name, "w");
     if (out == 0)
       $fatal(1, "pa_model_tb: cannot write %s", output_name);
-    $fdisplay(out, "mode,fcount,code,amplitude_v,phase_deg,pout_w,pdc_w,de_pct,share_w,plate_w,switch_w");
+    $fdisplay(out, "mode,fcount,code,amplitude_v,phase_deg,pout_w,pdc_w,de_pct,share_w,plate_w,switch_w,node_v");
 
     #1 rst_n = 1'b1;
     for (int value = 0; value < 64; value++)

@@ -16,7 +16,8 @@ module pa_model (
   output real         de_pct,
   output real         share_w,
   output real         plate_w,
-  output real         switch_w
+  output real         switch_w,
+  output real         node_v
 );
 
   localparam real PI = 3.14159265358979;
@@ -24,22 +25,24 @@ module pa_model (
   // Cell sizes: 0 is an MSB cell, 1 is b1, 2 is b0
   localparam int SIZES = 3;
 
-  // Parameters, set from a cell-run file by load(); the defaults are round figures of the tt corner
+  // Parameters, set from a cell-run file by load(). The defaults are the model bench's cell runs at tt
+  // (signoff sim of bench model at tt on the extracted cells), rounded, for benches that load no file.
   real f0      = 2.44e9;
   real vdd2    = 2.4;
-  real c_unit   [SIZES] = '{57.8e-15, 29.3e-15, 14.9e-15};
-  real c_bottom [SIZES] = '{38.0e-15, 19.3e-15, 9.8e-15};
-  real r_on     [SIZES] = '{105.0, 210.0, 420.0};
-  real r_off    [SIZES] = '{105.0, 210.0, 420.0};
-  real r_float  [SIZES] = '{0.0, 0.0, 0.0};
-  real c_node  = 114e-15;
-  real p_static = 0.0;
+  real c_unit     [SIZES] = '{57.8e-15, 29.4e-15, 14.9e-15};
+  real c_bottom   [SIZES] = '{51.3e-15, 28.8e-15, 17.7e-15};
+  real r_on       [SIZES] = '{182.0, 380.0, 864.0};
+  real r_on_float [SIZES] = '{191.0, 414.0, 1036.0};
+  real r_off      [SIZES] = '{108.0, 212.0, 418.0};
+  real r_float    [SIZES] = '{170.0, 413.0, 966.0};
+  real c_node  = 97.5e-15;
+  real p_static = 0.73e-3;
 
   // Output network seen from rf_p and rf_n: admittance matrix, and the voltage at the load for each
   // summing node with the other one grounded
-  real y_pp_re = 0.02, y_pp_im = 0.0, y_pn_re = 0.0, y_pn_im = 0.0;
-  real y_np_re = 0.0, y_np_im = 0.0, y_nn_re = 0.02, y_nn_im = 0.0;
-  real h_p_re = 0.5, h_p_im = 0.0, h_n_re = -0.5, h_n_im = 0.0;
+  real y_pp_re = 12.46e-3, y_pp_im = -18.05e-3, y_pn_re = 3.757e-3, y_pn_im = -9.925e-3;
+  real y_np_re = 3.757e-3, y_np_im = -9.925e-3, y_nn_re = 6.697e-3, y_nn_im = -18.29e-3;
+  real h_p_re = -0.4343, h_p_im = -0.1165, h_n_re = 0.2006, h_n_im = -0.2052;
   real r_load = 50.0;
 
   // bumped by load() so that the outputs follow new parameters
@@ -113,6 +116,7 @@ module pa_model (
       if (name == {"c_unit_", sizes[s]})   begin c_unit[s] = value;   return 1; end
       if (name == {"c_bottom_", sizes[s]}) begin c_bottom[s] = value; return 1; end
       if (name == {"r_on_", sizes[s]})     begin r_on[s] = value;     return 1; end
+      if (name == {"r_on_float_", sizes[s]}) begin r_on_float[s] = value; return 1; end
       if (name == {"r_off_", sizes[s]})    begin r_off[s] = value;    return 1; end
       if (name == {"r_float_", sizes[s]})  begin r_float[s] = value;  return 1; end
     end
@@ -151,11 +155,17 @@ module pa_model (
     real cell_re, cell_im, i_re, i_im, sources_w, loss_w;
     real on_re, on_im, rest_re, rest_im, loop_re, loop_im, loop_w;
     real g, v2, r, source_p;
+    real switch_on [SIZES];
     int  s;
     logic [1:0] state;
 
     source = 2.0 / PI * vdd2;
     omega = 2.0 * PI * f0;
+
+    // An ON cell's current leads its source in float mode, where the switch loses more, so each mode
+    // has its own switch resistance. Any floated cell (or one in PRE) means float mode.
+    for (int size = 0; size < SIZES; size++)
+      switch_on[size] = (|fl_m || |fl_b) ? r_on_float[size] : r_on[size];
 
     // One half: admittance of every cell and the node to ground, and the ON cells' source current.
     // Both halves hold the same cells in the same states, with sources in antiphase.
@@ -173,7 +183,7 @@ module pa_model (
       state = state_of(index);
       case (state)
         2'b10: begin
-          series_admittance(r_on[s], c_unit[s], cell_re, cell_im);
+          series_admittance(switch_on[s], c_unit[s], cell_re, cell_im);
           j_re += cell_re * source;
           j_im += cell_im * source;
           on_re += cell_re;
@@ -219,6 +229,7 @@ module pa_model (
     out_re = h_p_re * vp_re - h_p_im * vp_im + h_n_re * vn_re - h_n_im * vn_im;
     out_im = h_p_re * vp_im + h_p_im * vp_re + h_n_re * vn_im + h_n_im * vn_re;
     amplitude_v = $sqrt(magnitude2(out_re, out_im));
+    node_v = 0.5 * ($sqrt(magnitude2(vp_re, vp_im)) + $sqrt(magnitude2(vn_re, vn_im)));
     phase_deg = amplitude_v > 0.0 ? $atan2(out_im, out_re) * 180.0 / PI : 0.0;
     pout_w = amplitude_v * amplitude_v / (2.0 * r_load);
 
@@ -231,8 +242,8 @@ module pa_model (
       state = state_of(index);
       case (state)
         2'b10: begin
-          series_admittance(r_on[s], c_unit[s], cell_re, cell_im);
-          r = r_on[s];
+          series_admittance(switch_on[s], c_unit[s], cell_re, cell_im);
+          r = switch_on[s];
         end
         2'b00: begin
           series_admittance(r_off[s], c_unit[s], cell_re, cell_im);

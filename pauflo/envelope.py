@@ -36,6 +36,10 @@ MSB_CELLS = 15
 # coupled P1 gates of a lone cell still drift by 0.1% of the current a cycle after 24 cycles.
 CYCLES = 40
 WINDOW_CYCLES = 8
+
+# A lone cell's coupled P1 gate drifts for tens of cycles at ss_hot, so the cell runs accept 1% of
+# current amplitude over their last 8 cycles, which moves the switch resistance by less than 1%.
+SETTLED = 0.01
 STEP_CAP = "5p"
 
 
@@ -102,14 +106,14 @@ def network_deck(header, netlist):
 # Idle cells are measured in a transient rather than an AC run, because a DC solution may leave a
 # level-shifter latch on the wrong side: in the MSB cell at ss_cold the on latch came up ON in FLOAT,
 # P1 conducted and the floated capacitance read 61% of C against 40% at tt. Here the latches start
-# where each state puts them, as in the array benches, and each summing node is driven with a sine of
-# IDLE_SWING at the carrier for IDLE_CYCLES, the last 8 measured.
-IDLE_SWING = 0.5
+# where each state puts them, as in the array benches, and each summing node is driven with a sine at
+# the carrier for IDLE_CYCLES, the last 8 measured. The first run drives IDLE_SWING.
+IDLE_SWING = {"off": 0.5, "float": 0.5}
 IDLE_CYCLES = 16
 IDLE_STATES = {"off": (0, 0), "float": (0, 1)}
 
 
-def idle_deck(header, netlist):
+def idle_deck(header, netlist, swings=IDLE_SWING, record="model_idle.txt"):
     """Each cell size in OFF and in FLOAT, its summing node driven by a sine."""
     lines = header_lines("cell sizes in OFF and FLOAT at the carrier", header, netlist)
     lines += [
@@ -131,7 +135,7 @@ def idle_deck(header, netlist):
             latch = latch_prefix(cells, subckt)
             cell = f"x{state}_{name}"
             lines += [f"Vsense_{state}_{name} drive_{state}_{name} rf_{state}_{name} 0",
-                      f"Vdrive_{state}_{name} drive_{state}_{name} 0 sin(0 {IDLE_SWING} {{f0}})",
+                      f"Vdrive_{state}_{name} drive_{state}_{name} 0 sin(0 {swings[state]:.6g} {{f0}})",
                       f"X{state}_{name} rf_{state}_{name} plate_{state}_{name} low low {en} {fl} "
                       f"vcasn vcasp vpb vdd vdd2 0 {subckt}",
                       f".ic v({cell}.{latch}h)={on_latch[0]} v({cell}.{latch}hb)={on_latch[1]} "
@@ -146,17 +150,17 @@ def idle_deck(header, netlist):
         "set wr_vecnames",
         f"tran {STEP_CAP} {stop:.6e}",
         "rusage time",
-        f"wrdata model_idle.txt {' '.join(probes)}",
+        f"wrdata {record} {' '.join(probes)}",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-def idle_impedances(folder):
+def idle_impedances(folder, swings=IDLE_SWING, record="model_idle.txt"):
     """Series impedance of each size in OFF and in FLOAT, from the drive's and the current's fundamentals."""
     names = [f"i(vsense_{state}_{name})" for state in IDLE_STATES for name, _, _ in SIZES]
-    data = read_table(folder / "model_idle.txt", names)
+    data = read_table(folder / record, names)
     time = data["time"]
     found = {}
     for state in IDLE_STATES:
@@ -165,19 +169,19 @@ def idle_impedances(folder):
             window = settled_window(time, current, F0, WINDOW_CYCLES, tolerance=0.005)
             bounds = window.boundaries()
             current_fundamental = np.mean(cycle_coefficients(time, current, bounds, 1, F0))
-            drive = IDLE_SWING * np.exp(-0.5j * math.pi)
+            drive = swings[state] * np.exp(-0.5j * math.pi)
             found[f"{state}_{name}"] = complex(drive / current_fundamental)
     return found
 
 
-def large_signal_deck(header, netlist, shares, lo_loads):
-    """One cell of each size ON, each into its share of the full-scale load, from pa_lodrv's side a.
+def large_signal_deck(header, netlist, shares, lo_loads, record_name):
+    """One cell of each size ON, each into its share of a state's load, from pa_lodrv's side a.
 
     shares maps a size to the (ohms, henries or farads) of the series load that stands for the rest
-    of the array and the output network at full scale. lo_loads maps each LO phase (an, ap, bn, bp) to
+    of the array and the output network in that state. lo_loads maps each LO phase (an, ap, bn, bp) to
     the capacitance that stands for the rest of the array's load on it.
     """
-    lines = header_lines("each cell size ON into its share of the full-scale load", header, netlist)
+    lines = header_lines("each cell size ON into its share of a state's load", header, netlist)
     lines += [
         f".param f0={F0} tedge=30p ton=0.3n",
         "Vvdd vdd 0 {vdd}",
@@ -224,7 +228,7 @@ def large_signal_deck(header, netlist, shares, lo_loads):
         "set wr_vecnames",
         f"tran {STEP_CAP} {stop:.6e}",
         "rusage time",
-        f"wrdata model_cells.txt v(vdd2) {record}",
+        f"wrdata {record_name} v(vdd2) {record}",
         ".endc",
         ".end",
     ]
@@ -277,11 +281,10 @@ def need(found, names, source):
 
 # Parameters
 
-def small_signal_parameters(found, idle):
-    """C, bottom-plate C, OFF and FLOAT series resistance of each size, the network and the bias power."""
+def idle_parameters(idle):
+    """C, bottom-plate C and the OFF and FLOAT series resistance of each size."""
     omega = 2 * math.pi * F0
-    parameters = {"f0": F0, "vdd2": float(os.environ["SIGNOFF_VDD2"]), "r_load": LOAD}
-    parameters["p_static"], = need(found, ["p_static"], "the network deck")
+    parameters = {}
     for name, _, _ in SIZES:
         off, floated_z = idle[f"off_{name}"], idle[f"float_{name}"]
         if off.imag >= 0 or floated_z.imag >= 0 or off.real < 0 or floated_z.real < 0:
@@ -295,6 +298,14 @@ def small_signal_parameters(found, idle):
         parameters[f"c_bottom_{name}"] = unit * floated / (unit - floated)
         parameters[f"r_off_{name}"] = off.real
         parameters[f"r_float_{name}"] = floated_z.real
+    return parameters
+
+
+def small_signal_parameters(found, idle):
+    """The idle cells, the network and the bias power."""
+    parameters = {"f0": F0, "vdd2": float(os.environ["SIGNOFF_VDD2"]), "r_load": LOAD}
+    parameters["p_static"], = need(found, ["p_static"], "the network deck")
+    parameters.update(idle_parameters(idle))
     for key in ("pp", "pn", "np", "nn"):
         for part in ("re", "im"):
             parameters[f"y_{key}_{part}"], = need(found, [f"y_{key}_{part}"], "the network deck")
@@ -304,18 +315,31 @@ def small_signal_parameters(found, idle):
     return parameters
 
 
-def full_scale_shares(parameters, c_node):
-    """Series R and L (or C, as a negative number) that one cell of each size sees at full scale.
+def floated_sizes(fcount):
+    """Floated cells of each size in state C at fcount: the top MSB cells, and b1 and b0 by its low bits."""
+    return {"msb": fcount // 4, "b1": (fcount >> 1) & 1, "b0": fcount & 1}
 
-    Both halves switch in antiphase, so each summing node sees the network's admittance from its own
-    port less the cross term, and the two halves' views are averaged. A cell of capacitance C in a half
-    of total C_total carries C/C_total of the node's current, so its share is the node's impedance
-    scaled by C_total/C.
+
+def state_shares(parameters, fcount=0):
+    """Series R and L (or C, as a negative number) that one ON cell of each size sees in a state.
+
+    fcount 0 is full scale, and a nonzero fcount is state C with that many LSBs floated. Both halves
+    switch in antiphase, so each summing node sees the network's admittance from its own port less the
+    cross term, and the two halves' views are averaged. The floated cells load the node. Every ON cell
+    has the same RC, so a cell of capacitance C among ON cells of total C_on carries C/C_on of their
+    current, and its share is the node's impedance scaled by C_on/C.
     """
     omega = 2 * math.pi * F0
     y = {key: complex(parameters[f"y_{key}_re"], parameters[f"y_{key}_im"]) for key in ("pp", "pn", "np", "nn")}
-    node = ((y["pp"] - y["pn"]) + (y["nn"] - y["np"])) / 2 + 1j * omega * c_node
-    total = MSB_CELLS * parameters["c_unit_msb"] + parameters["c_unit_b1"] + parameters["c_unit_b0"]
+    node = ((y["pp"] - y["pn"]) + (y["nn"] - y["np"])) / 2 + 1j * omega * parameters["c_node"]
+    floated = floated_sizes(fcount)
+    total = 0.0
+    for name, _, _ in SIZES:
+        count = MSB_CELLS if name == "msb" else 1
+        unit = parameters[f"c_unit_{name}"]
+        total += (count - floated[name]) * unit
+        series = series_c(unit, parameters[f"c_bottom_{name}"])
+        node += floated[name] / complex(parameters[f"r_float_{name}"], -1 / (omega * series))
     shares = {}
     for name, _, _ in SIZES:
         impedance = (1 / node) * total / parameters[f"c_unit_{name}"]
@@ -340,16 +364,16 @@ def switch_resistance(plate, current, source):
     return (-b + math.sqrt(discriminant)) / a
 
 
-def large_signal_parameters(folder, vdd2):
+def large_signal_parameters(folder, vdd2, record_name):
     """Switch resistance of an ON cell of each size from the settled plate and current fundamentals."""
     names = ["v(vdd2)"] + [f"{kind}" for name, _, _ in SIZES
                            for kind in (f"v(plate_{name})", f"i(vsense_{name})")]
-    data = read_table(folder / "model_cells.txt", names)
+    data = read_table(folder / record_name, names)
     source = 2 / math.pi * vdd2
     found = {}
     for name, _, _ in SIZES:
         window = settled_window(data["time"], data[f"i(vsense_{name})"], F0, WINDOW_CYCLES,
-                                earliest=2e-9, tolerance=0.005)
+                                earliest=2e-9, tolerance=SETTLED)
         bounds = window.boundaries()
         plate = np.mean(cycle_coefficients(data["time"], data[f"v(plate_{name})"], bounds, 1, F0))
         current = np.mean(cycle_coefficients(data["time"], data[f"i(vsense_{name})"], bounds, 1, F0))
@@ -359,7 +383,7 @@ def large_signal_parameters(folder, vdd2):
 
 
 def write_parameters(path, parameters):
-    keys = [key for key in parameters if not key.startswith("plate_share_")]
+    keys = [key for key in parameters if not key.startswith(("plate_share_", "swing_", "lo_loads"))]
     Path(path).write_text("".join(f"{key} {parameters[key]:.9e}\n" for key in keys))
 
 
@@ -371,17 +395,36 @@ def characterise(folder, header, netlist, c_node, array=None):
     if c_node is None:
         c_node = node_capacitance(array, parameters)
     parameters["c_node"] = c_node
-    shares = full_scale_shares(parameters, c_node)
-    lo_loads = rest_of_lo_load(array, found)
-    run_deck(folder, "model_large_signal", large_signal_deck(header, netlist, shares, lo_loads))
-    parameters.update(large_signal_parameters(folder, parameters["vdd2"]))
+    parameters["lo_loads"] = rest_of_lo_load(array, found)
+    on_resistance(folder, header, netlist, parameters, 0)
     return parameters
+
+
+def on_resistance(folder, header, netlist, parameters, fcount):
+    """The ON cells' large-signal switch resistance at full scale (fcount 0) or in state C.
+
+    At full scale the cells' current lags their source by about 10 degrees, and in state C it leads by
+    about 40, and at the slow corners the weak N1 pulse then leaves the plate well above ground. So each
+    mode takes its switch resistance in its own state: r_on at full scale for ground mode, and
+    r_on_float in the trimmed state C for float mode.
+    """
+    label, prefix = ("full_scale", "r_on") if fcount == 0 else ("state_c", "r_on_float")
+    record = f"model_cells_{label}.txt"
+    deck = large_signal_deck(header, netlist, state_shares(parameters, fcount), parameters["lo_loads"], record)
+    run_deck(folder, f"model_{label}", deck)
+    found = large_signal_parameters(folder, parameters["vdd2"], record)
+    for name, _, _ in SIZES:
+        parameters[f"{prefix}_{name}"] = found[f"r_on_{name}"]
+        parameters[f"plate_share_{label}_{name}"] = found[f"plate_share_{name}"]
+    if fcount == 0:
+        for name, _, _ in SIZES:
+            parameters[f"r_on_float_{name}"] = parameters[f"r_on_{name}"]
 
 
 # Icarus sweep
 
 SWEEP_COLUMNS = ["mode", "fcount", "code", "amplitude_v", "phase_deg", "pout_w", "pdc_w", "de_pct",
-                 "share_w", "plate_w", "switch_w"]
+                 "share_w", "plate_w", "switch_w", "node_v"]
 
 
 def run_sweep(folder, parameters_path):
@@ -425,6 +468,21 @@ def run_model(folder, header, netlist):
     """Cell runs, then the sweep through the decoder: the parameters, every point and the figures."""
     array = run_deck(folder, "model_array", array_deck(header, netlist))
     parameters = characterise(folder, header, netlist, None, array)
+
+    # A floated cell's C_par and loss grow with the summing node's swing (r 0.40, 0.44 and 0.48 at
+    # 0.5 V, 1.0 V and 1.5 V at tt), and an OFF cell's loss too. So a first sweep finds the node's
+    # swing in state B and in state C at F_NOM, and the idle cells are measured again there. The ON
+    # cells of float mode are run in state C at F_NOM, where the trim puts the part give or take a few
+    # LSBs, rather than at the first sweep's trim, which the full-scale switch resistance places too low.
+    write_parameters(folder / "model_parameters.txt", parameters)
+    first = run_sweep(folder, folder / "model_parameters.txt")
+    fcount = F_NOM
+    swings = {"off": first[(0, 0, K_SW)]["node_v"], "float": first[(1, fcount, 63)]["node_v"]}
+    run_deck(folder, "model_idle_state", idle_deck(header, netlist, swings, "model_idle_state.txt"))
+    parameters.update(idle_parameters(idle_impedances(folder, swings, "model_idle_state.txt")))
+    parameters.update({f"swing_{state}_v": swing for state, swing in swings.items()})
+    on_resistance(folder, header, netlist, parameters, fcount)
+
     write_parameters(folder / "model_parameters.txt", parameters)
     points = run_sweep(folder, folder / "model_parameters.txt")
     return parameters, points, figures(points)
@@ -525,6 +583,10 @@ def write_codes(path, points, trimmed):
                                  f"{dbm(point['pout_w']):.4f}", f"{point['de_pct']:.4f}"])
 
 
+def series_c(first, second):
+    return first * second / (first + second)
+
+
 # Summing node
 
 ENABLES = [f"{kind}_{group}_{index}" for kind in ("en", "fl")
@@ -588,5 +650,4 @@ def node_capacitance(found, parameters):
     return sum(values) / 2
 
 
-def series_c(first, second):
-    return first * second / (first + second)
+

@@ -188,7 +188,7 @@ def test_decoder_bench_catches_b0_as_heavy_as_an_msb_cell(tmp_path, unit, bottom
     parameters = tmp_path / "parameters.txt"
     parameters.write_text(f"c_unit_msb 57.8e-15\nc_unit_b0 {unit}\n"
                           f"c_bottom_msb 38.0e-15\nc_bottom_b0 {bottom}\n"
-                          f"r_on_msb 105\nr_on_b0 {resistance}\nr_off_b0 {resistance}\n")
+                          f"r_on_msb 105\nr_on_b0 {resistance}\nr_on_float_b0 {resistance}\nr_off_b0 {resistance}\n")
     failures, output = decoder_bench(tmp_path, logic.RTL, plusargs=[f"+model_parameters={parameters}"])
     ground = [line for line in output.splitlines()
               if line.startswith("FAIL model sweep") and "ground mode" in line]

@@ -124,6 +124,7 @@ def parameters(case):
         lines[f"c_unit_{size}"] = weight * C_LSB
         lines[f"c_bottom_{size}"] = case.ratio * weight * C_LSB / (1 - case.ratio)
         lines[f"r_on_{size}"] = case.series / weight
+        lines[f"r_on_float_{size}"] = case.series / weight
         lines[f"r_off_{size}"] = case.series / weight
         lines[f"r_float_{size}"] = 0.0
 

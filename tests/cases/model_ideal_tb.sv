@@ -5,7 +5,7 @@ module model_ideal_tb;
 
   logic [14:0] en_m = '0, fl_m = '0;
   logic [1:0]  en_b = '0, fl_b = '0;
-  real         amplitude_v, phase_deg, pout_w, pdc_w, de_pct, share_w, plate_w, switch_w;
+  real         amplitude_v, phase_deg, pout_w, pdc_w, de_pct, share_w, plate_w, switch_w, node_v;
 
   pa_model model (.*);
 
