@@ -1,7 +1,9 @@
-PAUFLO cellchar: the three cell sizes seen from the summing node at 2.44 GHz, in OFF and in FLOAT
-* OFF gives the unit capacitor C in series with the N stack; FLOAT gives C_par, so r = C_par / C.
+PAUFLO cellchar: the three cell sizes seen from the summing node at 2.44 GHz in OFF
+* OFF gives the unit capacitor C in series with the N stack.
 * t = 50 ohm / (R_stack / 15.75), the load of one side over its switch resistance with every cell ON.
 * The binary cells' weights are their OFF capacitance in LSBs of the MSB cell's, which holds 4.
+* FLOAT is left to the model bench, which measures it in a transient: an operating point alone left
+* the MSB cell's on latch ON in FLOAT at ss_cold and ss_hot, which read r as 0.61 and 0.63.
 .param f0=2.44e9 fl_on=0
 
 
@@ -37,21 +39,12 @@ let b1_weight = 4*coff1/coff
 let b0_weight = 4*coff0/coff
 set b1_value = "$&b1_weight"
 set b0_value = "$&b0_weight"
-alterparam fl_on=1
-reset
-ac lin 1 2.44e9 2.44e9
-let yfl = -i(vprobe)
-let cpar = imag(yfl)/(2*pi*2.44e9)
-let r = cpar/$coff_value
 let cff = $coff_value*1e15
-let cparff = cpar*1e15
 let rstack_ohm = $rstack_value
 let t = 50/($rstack_value/15.75)
 let b1_lsb = $b1_value
 let b0_lsb = $b0_value
 echo "c_ff = $&cff"
-echo "cpar_ff = $&cparff"
-echo "r = $&r"
 echo "rstack_ohm = $&rstack_ohm"
 echo "t = $&t"
 echo "b1_lsb = $&b1_lsb"

@@ -10,7 +10,7 @@ from pauflo.bench import main, run_dir
 
 def parameter_figures(parameters):
     """The cell runs' main figures beside the rows, for the datasheet."""
-    found = {key: value for key, value in parameters.items() if key.startswith(("r_on_", "r_off_", "plate_share_"))}
+    found = {key: value for key, value in parameters.items() if key.startswith(("r_on_", "r_off_", "plate_share_", "swing_"))}
     found["c_unit_msb_ff"] = parameters["c_unit_msb"] * 1e15
     found["c_node_ff"] = parameters["c_node"] * 1e15
     floated = envelope.series_c(parameters["c_unit_msb"], parameters["c_bottom_msb"])

@@ -53,14 +53,16 @@ benches of ``signoff/pauflo.toml``. A finding whose part is not built yet says s
      - blocker
      - Mode II of the switched/floated paper: state B is ground code K_SW = 32, state C is float mode
        with every other cell ON, and the trim picks the fcount whose state C is nearest state B
-     - not yet covered: the envelope model and its trim are not built (signoff/pending)
+     - model bench (mode_step after the trim from F_MIN up, mode_step_untrimmed at F_NOM, every
+       corner); agreement bench (model_backoff, state C at the trimmed fcount on the extracted array)
    * - DR-6
      - Float mode dips near full scale when floated cells turn ON at MSB carries
      - major
      - The floated set is fixed at the top of the array and the code saturates once every other
        cell is ON
      - function bench float dwells; logic bench (logic_bench: the floated set at the top and every
-       code in both modes); monotonic_float waits for the model
+       code in both modes, and the model's output on the decoder's enables); model bench
+       (monotonic_float, every code at every fcount from F_MIN, every corner)
    * - DR-7
      - A staircase through every code on pa_top does not fit in CI
      - major
@@ -70,14 +72,16 @@ benches of ``signoff/pauflo.toml``. A finding whose part is not built yet says s
    * - DR-8
      - The budget left out the plate loss of the ON cells
      - minor
-     - A budget line for it; shared-drain N2 and P2 and a short plate wire in the layout
-     - fullscale (pvdd2_mw, de_pct)
+     - A budget line for it; shared-drain N2 and P2 and a short plate wire in the layout. The
+       envelope model charges each ON plate's bottom-plate capacitance every cycle
+     - fullscale (pvdd2_mw, de_pct); the model's plate_w (tests/test_model.py)
    * - DR-9
      - Floating b1 makes the float-mode output fall from code 1 to code 2
      - major
      - A code bit naming a floated binary cell turns on the other binary cell where it is free
      - logic bench (logic_bench: ON capacitance never falls with the code, every fcount in float
-       mode); decoder tests
+       mode, and the model's output never falls at the trimmed fcount); decoder tests; model bench
+       (monotonic_float)
    * - R2-1
      - vdd2 up before vdd puts 2.4 V across the devices of the vdd to vdd2 domain
      - major
@@ -97,7 +101,7 @@ benches of ``signoff/pauflo.toml``. A finding whose part is not built yet says s
      - major
      - K_SW = 32 and F_MIN = 30, below the float count that puts state C nearest state B at every
        corner; the trim search must apply the decoder's clamp
-     - not yet covered: the trim belongs to the model (signoff/pending)
+     - model bench: the model runs through the decoder's RTL, and the trim searches from F_MIN up
    * - R2-4
      - Keepers returned to vcasn pull it down at code 0, so a full-scale step starts with the
        cascodes off
@@ -270,3 +274,19 @@ benches of ``signoff/pauflo.toml``. A finding whose part is not built yet says s
      - The stress bench runs every change of state that the decoder makes, each counted in the row of
        the cell's state after it
      - stress (vmax_v, on_vmax_v, off_vmax_v)
+   * - R6-3
+     - No model row catches a slip in r or the load: in ground mode the output is the ON capacitance
+       times a transfer, so both monotonic rows hold for any r, switch resistance or load, and an
+       ideal-limit test at r = 0 misses a slip in C_par
+     - major
+     - The model's planted circuit fault is one of cell weight (b0 drawn as an MSB cell), which
+       monotonic_ground catches on the short model bench; the ideal-limit test runs at r = 0 and at
+       r = 0.3, and a slip in r or the load shows in the agreement rows
+     - fault b0_scaled_as_msb (monotonic_ground); tests/test_model.py; agreement bench
+   * - R6-5
+     - The plan said that de_float_6db is taken at the trimmed fcount, while backoff interpolates at
+       exactly 6 dB below its own peak
+     - minor
+     - The plan now says what backoff does; the two points differ by at most the trim's step and the
+       model's error
+     - backoff (de6_fcount_lower) beside the model's trimmed fcount (model bench)

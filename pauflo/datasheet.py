@@ -60,10 +60,28 @@ FIGURES = [
     ("Cell plates, lowest", "V", "stress", "plate_min_v"),
     ("Cell plates, highest", "V", "stress", "plate_max_v"),
     ("Current of an OFF cell from vdd and vdd2", "uA", "idle", "idle_off_ua"),
+    ("t, one side's load over the N stack's resistance with every cell ON", "", "cellchar", "t"),
+    ("Resistance of an MSB cell's N stack, OFF", "ohm", "cellchar", "rstack_ohm"),
+    ("Unit capacitance of an MSB cell, C", "fF", "model", "c_unit_msb_ff"),
+    ("Floated-cell ratio r = C_par / C of an MSB cell, at state C's node swing", "", "model", "r"),
+    ("Summing node's own capacitance, each side", "fF", "model", "c_node_ff"),
+    ("Switch resistance of an MSB cell, ON at full scale", "ohm", "model", "r_on_msb"),
+    ("Switch resistance of an MSB cell, ON in state C", "ohm", "model", "r_on_float_msb"),
+    ("Series resistance of an OFF MSB cell", "ohm", "model", "r_off_msb"),
+    ("Trimmed float count (model)", "LSB", "model", "trimmed_fcount"),
+    ("State B, ground code 32 (model)", "dBm", "model", "state_b_dbm"),
+    ("State C at the trimmed float count (model)", "dBm", "model", "state_c_dbm"),
+    ("Signed mode step after trim, state C less state B (model)", "dB", "model", "mode_step_signed_db"),
+    ("Signed mode step at F_NOM (model)", "dB", "model", "mode_step_raw_signed_db"),
+    ("Peak output (model)", "dBm", "model", "pout_dbm"),
+    ("Drain efficiency at peak (model)", "%", "model", "de_pct"),
+    ("Peak output in the agreement bench (model)", "dBm", "agreement", "model_fullscale_dbm"),
+    ("Peak output in the agreement bench (extracted array)", "dBm", "agreement", "transistor_fullscale_dbm"),
+    ("State C at the model's trimmed count (model)", "dBm", "agreement", "model_backoff6_dbm"),
+    ("State C at the model's trimmed count (extracted array)", "dBm", "agreement", "transistor_backoff6_dbm"),
 ]
 
 PLOTS = ("pout_de_vs_code", "de_vs_pout", "pout_vs_frequency")
-MODEL_PLOTS = ("pout_de_vs_code", "de_vs_pout")
 BAND = ((2.2, "pout_2200_dbm"), (2.44, "pout_2440_dbm"), (2.7, "pout_2700_dbm"))
 CODES = range(64)
 FULL_CODE = 63
@@ -646,12 +664,8 @@ PLOT_TITLES = {
 }
 
 
-def plot_block(run, name, drawn):
-    text = opening(run)
-    if not drawn:
-        text += (" That run was read with --skip-model-plots, so the plot below was not drawn from it and is "
-                 "not in this revision.")
-    return f"{text}\n\n![{PLOT_TITLES[name]}]({name}.png)"
+def plot_block(run, name):
+    return f"{opening(run)}\n\n![{PLOT_TITLES[name]}]({name}.png)"
 
 
 def replace_blocks(text, blocks, path):
@@ -702,18 +716,18 @@ def load(root, build):
     return configs
 
 
-def make_blocks(configs, build, run, skip_model_plots):
-    """The text of every generated block, with the data of the plots to draw (None for skipped ones)."""
+def make_blocks(configs, build, run):
+    """The text of every generated block, with the data of the plots to draw."""
     product = configs[0]
     logs = Logs(build, product)
     blocks = {
         "performance": f"{opening(run, CONFIGS)}\n\n{performance_tables(configs)}",
         "figures": f"{opening(run)}\n\n{figures_table(product, logs)}",
     }
-    model = None if skip_model_plots else model_data(product, logs)
+    model = model_data(product, logs)
     band = band_data(product, logs)
     for name in PLOTS:
-        blocks[name] = plot_block(run, name, model is not None or name not in MODEL_PLOTS)
+        blocks[name] = plot_block(run, name)
     return blocks, model, band
 
 
@@ -723,8 +737,6 @@ def main(argv=None):
                                                  "from one signoff run's build folder.")
     parser.add_argument("build", help="the build folder of signoff run, normally build/signoff")
     parser.add_argument("--run", required=True, help="the commit that the run was made on")
-    parser.add_argument("--skip-model-plots", action="store_true",
-                        help="leave out the two plots that read the model and agreement benches")
     parser.add_argument("--root", default=".", help="the project's root")
     args = parser.parse_args(argv)
     if not re.fullmatch(r"[0-9a-f]{7,40}", args.run):
@@ -733,7 +745,7 @@ def main(argv=None):
 
     # every block is made before anything is written
     configs = load(root, build)
-    blocks, model, band = make_blocks(configs, build, args.run, args.skip_model_plots)
+    blocks, model, band = make_blocks(configs, build, args.run)
     datasheet = root / DATASHEET
     try:
         text = datasheet.read_text()
@@ -743,14 +755,8 @@ def main(argv=None):
 
     folder = datasheet.parent
     draw_band_plot(folder / "pout_vs_frequency.png", *band)
-    if model is None:
-        # a plot left from an earlier run would show under a block that names this one
-        for name in MODEL_PLOTS:
-            (folder / f"{name}.png").unlink(missing_ok=True)
-        print(f"datasheet: skipped {' and '.join(f'{name}.png' for name in MODEL_PLOTS)} (--skip-model-plots)")
-    else:
-        draw_code_plot(folder / "pout_de_vs_code.png", model)
-        draw_efficiency_plot(folder / "de_vs_pout.png", model)
+    draw_code_plot(folder / "pout_de_vs_code.png", model)
+    draw_efficiency_plot(folder / "de_vs_pout.png", model)
     datasheet.write_text(text)
     print(f"datasheet: wrote {datasheet} and its plots from {build} on commit {args.run}")
 

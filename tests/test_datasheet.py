@@ -106,17 +106,10 @@ def test_blocks_and_plots_written(project):
     assert write_blocks(project) == text
 
 
-def test_model_plots_skipped_only_when_asked(project, capsys):
+def test_missing_model_run_fails(project):
     shutil.rmtree(project / SPEC / "model")
     with pytest.raises(MeasurementError, match="model/tt: missing run folder"):
         write_blocks(project)
-
-    text = write_blocks(project, "--skip-model-plots")
-    assert "skipped pout_de_vs_code.png and de_vs_pout.png" in capsys.readouterr().out
-    assert text.count("was not drawn from it") == 2
-    assert "![Output power and drain efficiency against code](pout_de_vs_code.png)" in text
-    assert png_size(project / "doc" / "pout_vs_frequency.png") == (800, 500)
-    assert not (project / "doc" / "de_vs_pout.png").exists()
 
 
 # Failures
@@ -140,7 +133,7 @@ def test_missing_marker_fails(project, marker):
     edit(project / "doc" / "datasheet.md", marker + "\n", "")
     before = (project / "doc" / "datasheet.md").read_text()
     with pytest.raises(MeasurementError, match="datasheet.md"):
-        write_blocks(project, "--skip-model-plots")
+        write_blocks(project)
     assert (project / "doc" / "datasheet.md").read_text() == before
 
 
@@ -171,7 +164,7 @@ def test_garbled_figure_line_fails(project):
 def test_missing_plot_folder_fails(project):
     shutil.rmtree(project / SPEC / "band" / "tt")
     with pytest.raises(MeasurementError, match="band/tt: missing run folder"):
-        write_blocks(project, "--skip-model-plots")
+        write_blocks(project)
 
 
 def test_model_table_with_a_gap_fails(project):

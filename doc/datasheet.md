@@ -35,9 +35,14 @@ bias resistor and hold P2's midpoint sit in the vdd to vdd2 domain. They are dri
 cell, whose NMOS sit in an isolated p-well tied to vdd. The latches are flipped by MIM kicks from the
 vdd-domain decode and come up OFF at power-up.
 
-The decoder registers every enable on the rising clk edge. In float mode it floats the top
-F = max(fcount, F_MIN) LSBs of the array whatever the code, and the code fills the other cells from the
-bottom until it saturates at 63 - F. A cell joining the floated set spends one clk period in PRE.
+The decoder registers every enable on the rising clk edge. In ground mode code[5:2] turns on MSB cells
+from the bottom, code[1] turns on b1 and code[0] b0. In float mode it floats the top
+F = max(fcount, F_MIN) LSBs of the array whatever the code: the top F[5:2] MSB cells, b1 if F[1] is set
+and b0 if F[0] is set. The code fills the other cells from the bottom until it saturates at 63 - F, where
+every cell that is not floated is ON. A code bit that names a floated binary cell turns on the other
+binary cell instead where that one is free, so the ON capacitance never falls as the code rises (with
+F = 2, code 2 turns on b0 rather than the floated b1). A cell joining the floated set spends one clk
+period in PRE. Reset turns every cell OFF.
 
 ## Changes from the published design
 
@@ -79,8 +84,8 @@ and 0.1 V is left for ringing on the rails).
 | Constant | Value | Reason |
 |---|---|---|
 | K_SW | 32 | Ground code 6 dB below full scale, the mode switch (state B) |
-| F_NOM | 36 | Float count whose state C lies nearest state B at tt (backoff bench: state_b_dbm and state_c_fnom_dbm) |
-| F_MIN | 30 | Lies under the float count that places state C nearest state B at every corner (about 32 at ss_hot), so the trim is never overridden |
+| F_NOM | 36 | Float count of the untrimmed part, used by function's state C dwell and for the untrimmed mode step. It came from the schematic's backoff runs at tt; on the extracted array the 6 dB pairs lie between 36 and 41 floated LSBs (backoff) |
+| F_MIN | 30 | Lies under every float count of a 6 dB pair on the extracted array (36 at ss_hot is the lowest, backoff), so the trim is not overridden there |
 
 ## Cell
 
@@ -96,16 +101,9 @@ An MSB cell (units = 4) is sized as below; b1 and b0 scale the switch path by 1/
 | S_vpb, the bias resistor's switch to vpb | 12 um / 0.13 um PMOS | its gate drive is only vpb - vdd (0.63 V at ss_hot); narrower, it let the resistor's far end swing and the coupled gate drift for tens of LO cycles on the drawn array |
 | Keeper | rhigh, 150 kOhm to vdd | 8 uA in OFF |
 
-| Figure at tt | Value | Run |
-|---|---|---|
-| t | 6.57 | cellchar |
-| r = C_par / C | 0.367 (C 56.7 fF, C_par 20.8 fF) | cellchar |
-| Current of a FLOAT cell | 1.9 uA | idle |
-| Current from vpb, OFF or FLOAT | below 0.001 uA | idle |
-
-These come from `signoff sim signoff/pauflo.toml BENCH --corner tt` on commit d5b91ab. The current
-that an OFF cell draws from vdd and vdd2 is given once, under Performance, from the idle bench of the
-CI run named there.
+The cell's switch resistance, unit capacitance and floated-cell ratio r at each corner, as the model
+bench measures them, are under Performance (the second table), with t and the binary weights from
+cellchar. The current that an OFF cell draws from vdd and vdd2 is there too, from the idle bench.
 
 ## Decoder
 
@@ -123,13 +121,13 @@ corner (1.32 V, -40 C) under the constraints below.
 | Enable settled at the pin | 1.0 ns after the clk edge at the clk port | Every cell changes state within 2.5 LO cycles of the others, and PRE lasts one period within 1 ns |
 | Load of each enable line | 0.35 pF | The drawn crossing of the array (59 fF for en, 62 fF for fl), a 1.12 mm Metal4 feed from below the array (104 fF, doubled for its neighbours) and the gates of two cells (29 fF for en, 48 fF for fl) |
 
-| Figure | Value | Run |
-|---|---|---|
-| Routing DRC and antenna violations | 0 | flow (flow_violations), CI 9daf6c2 |
-| Worst setup slack at slow | 0.064 ns | flow (flow_setup), CI 9daf6c2 |
-| Worst hold slack at fast | 0.185 ns | flow (flow_hold), CI 9daf6c2 |
-| Worst hold slack at slow, setup slack at fast | 0.291 ns, 0.599 ns | the same run's corner report |
-| Cells | 209 (34 sg13g2_dfrbpq_2, 34 sg13g2_buf_16 line drivers, 9 clock buffers), 4625 um2 in a core of 8404 um2 | the same run |
+The flow's rows (violations, setup slack at slow, hold slack at fast) are under Performance. Its
+corner report and cell count in the CI run on commit 9daf6c2 gave:
+
+| Figure | Value |
+|---|---|
+| Worst hold slack at slow, setup slack at fast | 0.291 ns, 0.599 ns |
+| Cells | 209 (34 sg13g2_dfrbpq_2, 34 sg13g2_buf_16 line drivers, 9 clock buffers), 4625 um2 in a core of 8404 um2 |
 
 The violations figure counts the detailed router's DRC errors and the nets that break an antenna
 rule after routing. The flow's own KLayout DRC (`make drc` on the same flow's output, run once by hand
@@ -141,16 +139,75 @@ routed decoder's layout is not compared with its netlist here.
 The setup slack is small because the 1.0 ns output budget counts the clock tree's latency. With the
 flow's default tree of sg13g2_buf_4 it missed by 0.04 ns, and a tree of sg13g2_buf_8 alone closed it.
 
-The logic bench checks the RTL in Icarus against the decoder's rule written apart from it (421039
-checks, 0 failures): every code in float mode at every fcount and in ground mode at fcounts 0, F_MIN - 1,
+The logic bench checks the RTL and the flow's netlist in Icarus against the decoder's rule written
+apart from it: every code in float mode at every fcount and in ground mode at fcounts 0, F_MIN - 1,
 F_MIN, F_NOM, 63 and every ninth between, mode changes both ways with exactly one clk of PRE for each
 cell that joins the floated set, reset asserted within a burst and released between clk edges, the
 floated set at the top of the array, the ON capacitance never falling as the code rises, the rule for
-a floated binary cell, and 3000 random cycles from a fixed seed. Its reset test finds no unknown output
+a floated binary cell, 3000 random cycles from a fixed seed, and the envelope model's output on the
+decoder's enables (see Envelope model). Its reset test finds no unknown output
 after reset on the RTL or on the flow's netlist with the kit's cell models. The decoder tests show
 the flow's netlist equal to the RTL on every code, mode and fcount with a clk edge each, on the logic
 bench's sequences sample by sample, and by a sequential equivalence proof in Yosys over all 34
 outputs, so the co-simulated RTL of the pa_top benches stands for it.
+
+## Envelope model
+
+model/pa_model.sv is a real-number SystemVerilog model of the array and its output network at the
+carrier. It takes the decoder's enables, so every code, mode and fcount reaches it through the
+decoder's own rule, and it gives the output's amplitude and phase, the output power, the power from
+vdd2 and the drain efficiency. Each half is one summing node. Both halves hold the same cells in the
+same states and switch in antiphase, and they are solved together through the output network's
+admittance matrix.
+
+| Cell state | Element between the summing node and ground |
+|---|---|
+| ON | a source of (2/pi) vdd2 behind the switch resistance and C |
+| OFF | C in series with the switch resistance of the N stack |
+| FLOAT or PRE | C in series with the bottom-plate capacitance C_b, and a loss resistance |
+
+The supply power is the ON sources' carrier power, plus the charge shared at each edge between the ON
+capacitance and the rest of the node (C_on C_rest / (C_on + C_rest) vdd2^2 f, each half), plus the ON
+plates' own bottom-plate capacitance charged every cycle (C_b vdd2^2 f each), plus the bias ladder. The
+carrier part of the current that the ON cells drive into the rest of the node is in the charge-sharing
+term already, so it is taken out of the switches' loss once. With no switch resistance and a lossless
+network tuned to the state, the model gives the closed forms of the switched/floated capacitor paper
+(Yang, Qian and Luo, Section II-A, eq. 8 to 11, with r = C_b / (C + C_b) = C_par / C) and of its
+Appendix (eq. 25 to 29), and tests/test_model.py checks that at r = 0 and at r = 0.3. The paper's eq. 9
+as printed is four times the dynamic power that its eq. 8 and eq. 11 imply, so the test uses the latter.
+
+The model bench (`signoff sim signoff/pauflo.toml model`) takes every parameter from short runs at the
+corner, on the extracted cells and array:
+
+| Parameter | Run |
+|---|---|
+| Output network: admittance matrix seen from rf_p and rf_n, and the voltage at the 50 ohm load for each | AC of the balun with 50 ohms, driven from either side |
+| Summing node's own capacitance | AC of the extracted array with every cell OFF, less its cells |
+| LO load of the rest of the array | AC of the extracted array's four LO phases, less one cell of each size |
+| C, C_b, OFF and FLOAT loss of each cell size | Transient of each size in OFF and in FLOAT, its summing node driven by a sine at the carrier, first at 0.5 V and then at the node's swing in state B and in state C at F_NOM |
+| ON switch resistance of each size, full scale (ground mode) and state C at F_NOM (float mode) | Transient of one cell of each size ON, driven by pa_lodrv with the rest of the LO load, each into its share of that state's load; the resistance that gives the plate's settled fundamental from (2/pi) vdd2 |
+| Bias ladder's power | Operating point of pa_bias |
+
+An idle cell is measured in a transient, because an operating point alone left the MSB cell's on latch
+ON in FLOAT at ss_cold, which read r as 0.61. A floated cell's C_par and loss grow with the node's swing
+(r of 0.40, 0.44 and 0.48 at 0.5 V, 1.0 V and 1.5 V at tt), so the idle cells are measured again at the
+swing that a first sweep gives. The ON cells' current lags their source by about 10 degrees at full
+scale and leads it by about 40 in state C, which costs a weak N1 pulse much more, so float mode has a
+switch resistance of its own.
+
+The model then runs in Icarus through rtl/pa_decoder.sv over every code in both modes, in float mode at
+every fcount from F_MIN to 63. The trim searches from F_MIN up for the fcount whose state C lies nearest
+state B and stops at the first state C below state B. The bench prints the smallest rise between
+adjacent codes in each mode (steps of exactly zero, between codes that the decoder gives the same
+enables, are left out), the mode step after trim and at F_NOM as magnitudes and signed, the trimmed
+fcount, and the parameters, and it writes the AM-AM and AM-PM of every code in ground mode and in float
+mode at the trimmed fcount (model_codes.csv). The agreement bench makes the same runs and trim, then
+runs the extracted array at code 63 in ground mode and in state C at the trimmed fcount, each until it
+settles, and prints the two differences in output power.
+
+The logic bench runs the decoder's self-checking testbench with the model on its outputs, with the
+model's built-in parameters (the tt cell runs), and checks that the output never falls as the code
+rises in ground mode and in float mode at the fcount that the model trims there.
 
 ## Performance
 
