@@ -40,6 +40,9 @@ WINDOW_CYCLES = 8
 # A lone cell's coupled P1 gate drifts for tens of cycles at ss_hot, so the cell runs accept 1% of
 # current amplitude over their last 8 cycles, which moves the switch resistance by less than 1%.
 SETTLED = 0.01
+
+# passes of the node-swing and state C runs
+PASSES = 2
 STEP_CAP = "5p"
 
 
@@ -345,7 +348,7 @@ def state_shares(parameters, fcount=0):
         impedance = (1 / node) * total / parameters[f"c_unit_{name}"]
         if impedance.real <= 0:
             raise MeasurementError(f"the network gives the summing node no resistance ({impedance:.4g} ohm)")
-        reactive = impedance.imag / omega if impedance.imag >= 0 else -1 / (omega * impedance.imag)
+        reactive = impedance.imag / omega if impedance.imag >= 0 else 1 / (omega * impedance.imag)
         shares[name] = (impedance.real, reactive)
     return shares
 
@@ -458,7 +461,15 @@ def read_sweep(path):
             raise MeasurementError(f"{path} line {number}: cannot read {row}") from None
         if len(values) != len(SWEEP_COLUMNS) - 3 or not all(math.isfinite(value) for value in values):
             raise MeasurementError(f"{path} line {number}: {row}")
+        if (mode, fcount, code) in points:
+            raise MeasurementError(f"{path} line {number}: a second line for mode {mode}, fcount {fcount}, code {code}")
         points[(mode, fcount, code)] = dict(zip(SWEEP_COLUMNS[3:], values))
+    expected = {(0, 0, code) for code in range(64)} | {(1, fcount, code) for fcount in range(F_MIN, 64)
+                                                       for code in range(64)}
+    missing = sorted(expected - set(points))
+    if missing:
+        raise MeasurementError(f"{path}: {len(missing)} points missing, the first mode {missing[0][0]}, "
+                               f"fcount {missing[0][1]}, code {missing[0][2]}")
     return points
 
 
@@ -470,18 +481,20 @@ def run_model(folder, header, netlist):
     parameters = characterise(folder, header, netlist, None, array)
 
     # A floated cell's C_par and loss grow with the summing node's swing (r 0.40, 0.44 and 0.48 at
-    # 0.5 V, 1.0 V and 1.5 V at tt), and an OFF cell's loss too. So a first sweep finds the node's
-    # swing in state B and in state C at F_NOM, and the idle cells are measured again there. The ON
-    # cells of float mode are run in state C at F_NOM, where the trim puts the part give or take a few
-    # LSBs, rather than at the first sweep's trim, which the full-scale switch resistance places too low.
-    write_parameters(folder / "model_parameters.txt", parameters)
-    first = run_sweep(folder, folder / "model_parameters.txt")
-    fcount = F_NOM
-    swings = {"off": first[(0, 0, K_SW)]["node_v"], "float": first[(1, fcount, 63)]["node_v"]}
-    run_deck(folder, "model_idle_state", idle_deck(header, netlist, swings, "model_idle_state.txt"))
-    parameters.update(idle_parameters(idle_impedances(folder, swings, "model_idle_state.txt")))
-    parameters.update({f"swing_{state}_v": swing for state, swing in swings.items()})
-    on_resistance(folder, header, netlist, parameters, fcount)
+    # 0.5 V, 1.0 V and 1.5 V at tt), and an OFF cell's loss too. So a sweep finds the node's swing in
+    # state B and in state C at F_NOM, and the idle cells are measured again there. The ON cells of
+    # float mode are then run in state C at F_NOM, where the trim puts the part give or take a few
+    # LSBs. The full-scale switch resistance overstates state C's swing at the slow corners, so the
+    # swings and the state C run are taken twice, the second time from the first pass's model.
+    for index in range(PASSES):
+        write_parameters(folder / "model_parameters.txt", parameters)
+        sweep = run_sweep(folder, folder / "model_parameters.txt")
+        swings = {"off": sweep[(0, 0, K_SW)]["node_v"], "float": sweep[(1, F_NOM, 63)]["node_v"]}
+        record = f"model_idle_pass{index + 1}.txt"
+        run_deck(folder, f"model_idle_pass{index + 1}", idle_deck(header, netlist, swings, record))
+        parameters.update(idle_parameters(idle_impedances(folder, swings, record)))
+        parameters.update({f"swing_{state}_v": swing for state, swing in swings.items()})
+        on_resistance(folder, header, netlist, parameters, F_NOM)
 
     write_parameters(folder / "model_parameters.txt", parameters)
     points = run_sweep(folder, folder / "model_parameters.txt")
@@ -546,6 +559,8 @@ def figures(points):
     # at fcount 63 every cell floats, so no code changes the output
     float_steps = [(step, fcount) for fcount in float_counts(points)
                    if (step := smallest_step(points, 1, fcount, lsb)) is not None]
+    if not float_steps:
+        raise MeasurementError("no code changes the model's output in float mode at any fcount")
     (float_step, float_code), float_fcount = min(float_steps)
     trimmed, step, raw = trim(points)
     full = points[(0, 0, 63)]
@@ -603,22 +618,23 @@ def array_deck(header, netlist):
         "Vbench vdd_bench 0 {vdd}",
         "Xbias vcasn vcasp vpb vdd2 0 pa_bias",
         "Xdoff off 0 vdd_bench 0 sg13g2_buf_2",
+        "* the two sides in antiphase, as they switch",
         "Vprobe_p rf_p 0 dc 0 ac 1",
-        "Vprobe_n rf_n 0 dc 0 ac 1",
+        "Vprobe_n rf_n 0 dc 0 ac 1 180",
         "Vlo_an lo_an 0 dc 0 ac 1",
         "Vlo_ap lo_ap 0 dc 0 ac 1",
-        "Vlo_bn lo_bn 0 dc 0 ac 1",
-        "Vlo_bp lo_bp 0 dc 0 ac 1",
+        "Vlo_bn lo_bn 0 dc 0 ac 1 180",
+        "Vlo_bp lo_bp 0 dc 0 ac 1 180",
         "Xdut rf_p rf_n lo_an lo_ap lo_bn lo_bp " + " ".join("off" for _ in ENABLES) + " vcasn vcasp vpb vdd vdd2 0 pa_array",
         ".control",
         f"ac lin 1 {F0} {F0}",
         "rusage time",
     ]
     for side in ("p", "n"):
-        lines += [f"let y = -i(vprobe_{side})", "let yr = real(y)", "let yi = imag(y)",
+        lines += [f"let y = -i(vprobe_{side})/v(rf_{side})", "let yr = real(y)", "let yi = imag(y)",
                   f'echo "array_{side}_re = $&yr"', f'echo "array_{side}_im = $&yi"']
     for phase in ("an", "ap", "bn", "bp"):
-        lines += [f"let c = imag(-i(vlo_{phase}))/(2*pi*{F0})", f'echo "lo_{phase}_f = $&c"']
+        lines += [f"let c = imag(-i(vlo_{phase})/v(lo_{phase}))/(2*pi*{F0})", f'echo "lo_{phase}_f = $&c"']
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -250,8 +250,6 @@ def test_state_shares_without_resistance_fail(conductance):
         envelope.state_shares(network(conductance=conductance), 0)
 
 
-@pytest.mark.xfail(strict=True, reason="state_shares returns a capacitive share's C as a positive number, "
-                                       "which large_signal_deck then writes as an inductor")
 def test_capacitive_share_becomes_a_capacitor(tmp_path):
     parameters = network(inductance=1.0, c_node=400e-15)
     shares = envelope.state_shares(parameters, 0)
@@ -344,8 +342,6 @@ def test_missing_sweep_fails(tmp_path):
         envelope.read_sweep(tmp_path / "absent.csv")
 
 
-@pytest.mark.xfail(strict=True, reason="read_sweep accepts a sweep that lacks a point or repeats one, and "
-                                       "figures then stops on a KeyError or takes the later line")
 @pytest.mark.parametrize("case", ["point missing", "point repeated"])
 def test_incomplete_sweep_fails(tmp_path, case):
     path = tmp_path / "sweep.csv"
@@ -445,7 +441,6 @@ def test_no_ground_output_fails():
         envelope.figures(points)
 
 
-@pytest.mark.xfail(strict=True, reason="figures stops on min() of an empty list when no float count gives a step")
 def test_flat_float_mode_fails():
     points = sweep()
     for key in points:
