@@ -49,3 +49,15 @@ figure = "idle.vpb_off_ua"
 max = 1
 unit = "uA"
 about = "Current that an OFF cell draws from the vpb tap"
+
+[[bench]]
+name = "cellchar"
+deck = "benches/cellchar.sp"
+
+[[spec]]
+name = "weight_b0"
+figure = "cellchar.b0_lsb"
+min = 0.5
+max = 1.5
+unit = "LSB"
+about = "Weight of the 1-LSB binary cell"
