@@ -17,6 +17,7 @@ from .waveform import MeasurementError
 
 CONFIGS = ("pauflo", "pa_array")
 DATASHEET = Path("doc") / "datasheet.md"
+README = Path("README.md")
 PENDING = Path("signoff") / "pending"
 
 # signoff's netlist column says "schematic" for every row of a configuration of kind models, so a
@@ -447,6 +448,38 @@ def performance_tables(configs):
     return "\n".join(lines)
 
 
+def status(row, config):
+    """Met, missed at the corners that miss, not measured, or measured for a stretch row."""
+    values = row.values
+    if not values:
+        return "not measured"
+    missed = []
+    for where, value in values.items():
+        corner = WHERE.match(where)["corner"]
+        if misses(row, value) and corner not in missed:
+            missed.append(corner)
+    if row.stretch:
+        return f"stretch, missed at {', '.join(missed)}" if missed else "stretch, met"
+    return f"missed at {', '.join(missed)}" if missed else "met"
+
+
+def results_table(configs):
+    """One line a row for the README: limit, unit, the figure at each corner, source and status."""
+    corners = configs[0].corners
+    header = ["Row", "Limit", "Unit", *corners, "Source", "Status"]
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    for config in configs:
+        source_of = (lambda row: ARRAY_SOURCE) if config.name != CONFIGS[0] else (lambda row: SOURCES.get(row.bench))
+        for row in config.rows:
+            expected = expected_wheres(row, config)
+            cells = [row.name if config.name == CONFIGS[0] else f"{row.name} ({config.path})", limit_text(row),
+                     row.unit]
+            cells += [corner_cell(row, corner, expected) if corner in config.corners else "" for corner in corners]
+            cells += [source_of(row) or "", status(row, config)]
+            lines.append("| " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
 def figures_table(config, logs):
     header = ["Figure", "Unit", *config.corners, "Printed as"]
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
@@ -733,8 +766,8 @@ def make_blocks(configs, build, run):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m pauflo.datasheet",
-                                     description="Writes the generated blocks and plots of doc/datasheet.md "
-                                                 "from one signoff run's build folder.")
+                                     description="Writes the generated blocks and plots of doc/datasheet.md, "
+                                                 "and README.md's results, from one signoff run's build folder.")
     parser.add_argument("build", help="the build folder of signoff run, normally build/signoff")
     parser.add_argument("--run", required=True, help="the commit that the run was made on")
     parser.add_argument("--root", default=".", help="the project's root")
@@ -746,19 +779,23 @@ def main(argv=None):
     # every block is made before anything is written
     configs = load(root, build)
     blocks, model, band = make_blocks(configs, build, args.run)
-    datasheet = root / DATASHEET
-    try:
-        text = datasheet.read_text()
-    except OSError as error:
-        raise MeasurementError(f"{datasheet}: cannot read ({error.strerror or error})") from None
-    text = replace_blocks(text, blocks, datasheet)
+    datasheet, readme = root / DATASHEET, root / README
+    texts = {}
+    for path, wanted in ((datasheet, blocks), (readme, {"results": f"{opening(args.run, CONFIGS)}\n\n"
+                                                                   f"{results_table(configs)}"})):
+        try:
+            text = path.read_text()
+        except OSError as error:
+            raise MeasurementError(f"{path}: cannot read ({error.strerror or error})") from None
+        texts[path] = replace_blocks(text, wanted, path)
 
     folder = datasheet.parent
     draw_band_plot(folder / "pout_vs_frequency.png", *band)
     draw_code_plot(folder / "pout_de_vs_code.png", model)
     draw_efficiency_plot(folder / "de_vs_pout.png", model)
-    datasheet.write_text(text)
-    print(f"datasheet: wrote {datasheet} and its plots from {build} on commit {args.run}")
+    for path, text in texts.items():
+        path.write_text(text)
+    print(f"datasheet: wrote {datasheet}, its plots and {readme}'s results from {build} on commit {args.run}")
 
 
 if __name__ == "__main__":

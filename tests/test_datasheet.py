@@ -171,3 +171,18 @@ def test_model_table_with_a_gap_fails(project):
     edit(project / SPEC / "model" / "ss_hot" / "model_codes.csv", "1,36,17,", "1,36,71,")
     with pytest.raises(MeasurementError, match="model_codes.csv, line 83"):
         write_blocks(project)
+
+
+def test_readme_results_give_status_by_corner(project):
+    write_blocks(project)
+    text = (project / "README.md").read_text()
+    assert "| pout_peak | at least 10 | dBm | 12.67 | **9.25** | extracted array | missed at ss_hot |" in text
+    assert "| band_flatness | at most 1.5 | dB | 0.9802 |  | extracted array | met |" in text
+    assert "| hd3_peak | at most -35 (stretch) | dBc | **-21.42** | **-27.22** | extracted array | stretch, missed at tt, ss_hot |" in text
+    assert "| model_fullscale | at most 0.5 | dB | not measured | not measured | model and extracted array | not measured |" in text
+
+
+def test_readme_without_marker_fails(project):
+    (project / "README.md").write_text("# Miniature\n")
+    with pytest.raises(MeasurementError, match="README.md"):
+        write_blocks(project)

@@ -487,39 +487,48 @@ long as the schematic with wire estimates did. The transistors alone hold r near
 and N2 have drain-source capacitance between their fingers in the extraction that the device models
 leave out, so the plan's r of 0.35 is out of reach with these switches (doc/failures/plate-wiring-drawn.md).
 
+![pa_array](pa_array.png)
+
 ![pa_cell](pa_cell.png)
+
+Both pictures are written by layout/pa_array.py (`make layout`), the array's in the same CI run as the
+tables above.
 
 ## Limitations and open items
 
-Figures here are from the CI run on commit 9daf6c2 unless named otherwise.
+Every figure of a row is in the generated tables under Performance. This list gives the mechanisms
+behind the misses and what no row holds.
 
 - The drain and source junctions of N2 and P2 see up to vdd2 in every state of every cell, because
   the specified stacked rail puts vdd2 on them. The stress rows cover gate-source, gate-drain,
   gate-bulk and drain-source voltages only.
-- While a cell is ON, N2's drain-source voltage peaks above the 1.6 V rating: 1.95 V at tt and 2.13 V at
-  ff_cold (row on_stress). N1 turns on while the plate is still at vdd2, so the peak is largest with few
-  cells ON (state B, state C, other cells in PRE); at full scale it is 1.77 V at tt.
-- N1 and P1 of an ON cell conduct together for 1.78% of the cycle at tt and 2.05% at ff_cold on the
-  extracted array, because pa_lodrv's N1 phase was made stronger for N1's gate pulse at ss_hot.
-- A floated cell's devices reach 1.84 V at tt and 1.86 V at ff_cold (rows float_stress and
+- While a cell is ON, N2's drain-source voltage peaks above the 1.6 V rating (row on_stress). N1 turns
+  on while the plate is still at vdd2, so the peak is largest with few cells ON (state B, state C,
+  other cells in PRE).
+- N1 and P1 of an ON cell conduct together for part of the cycle at tt and ff_cold (fullscale's
+  overlap figure), because pa_lodrv's N1 phase was made stronger for N1's gate pulse at ss_hot.
+- A floated cell's devices exceed the rating at tt, ss_cold and ff_cold (rows float_stress and
   array_float_stress). The worst is a cell entering PRE from OFF at a large swing, whose plate still
   dips below ground, and after PRE P2's midpoint stays at the plate's peaks.
-- An OFF cell in ground mode pulls its plate below ground, by 0.35 V at ff_cold at code 62, and N2's
-  gate-drain voltage reaches 1.86 V there. A cell turning OFF from ON reaches 2.06 V (row off_stress).
+- An OFF cell in ground mode pulls its plate below ground, and N2's gate-drain voltage then exceeds the
+  rating. A cell turning OFF from ON reaches more (row off_stress).
 - The stress figures come from gear with a 5 ps cap on the time step. Gear with a 2 ps cap reads the
   peaks up to 26 mV higher at tt and 16 mV higher at ff_cold (doc/simulator-settings.md), so the
-  stress figures above may be that much low.
-- Cell plates swing below vss, to -0.50 V at tt and -0.35 V at ff_cold in the stress bench, which
-  forward-biases N2's drain junction for part of the cycle; no row holds this.
-- Peak output falls short at ss_hot (9.25 dBm) and ss_cold (9.87 dBm), and float-mode efficiency at
-  6 dB at ss_hot (18.96%), where N1's gate pulse is weak on the extracted array: the plate of an ON
-  MSB cell falls only to 0.15 V at full scale, and in state C to 0.70 V (scratch run with probes,
-  doc/failures/extracted-bench-time.md).
-- An OFF cell draws 4.0 uA from vdd at tt and up to 6.9 uA at ss_hot (idle bench), against a budget of
-  10 uA.
-- The whole CI run took 54 minutes on 8 cores on commit 9daf6c2, within the 60 asked, but 62 and 70
-  minutes in earlier runs of the same analog benches on a slower day of the same machine
-  (doc/bench-time.md), so the hour is not held with margin.
-- signoff/pending lists each unmet row with its best figure.
+  stress figures may be that much low.
+- Cell plates swing below vss (the stress bench's lowest plate figure), which forward-biases N2's drain
+  junction for part of the cycle. No row holds this.
+- Peak output falls short at ss_hot and ss_cold, and float-mode efficiency at 6 dB at ss_hot, where
+  N1's gate pulse is weak on the extracted array: the plate of an ON MSB cell falls only to 0.15 V at
+  full scale, and in state C to 0.70 V (scratch run with probes, doc/failures/extracted-bench-time.md).
+- The envelope model meets the extracted array at full scale at every corner, but reads state C low at
+  ss_hot and ss_cold (row model_backoff), because the weak N1 pulse costs an ON cell more as its current
+  turns from lagging to leading, and the model takes one switch resistance for each mode
+  (doc/failures/model-state-c-slow-corners.md). At ss_hot its trim therefore clamps at F_MIN, while the
+  extracted array's 6 dB pair lies at 36 and 37 floated LSBs (backoff).
+- The model's drain efficiency reads low at the slow corners, because its large-signal switch
+  resistance carries the plate's short swing as loss, while the transistors' short swing costs output
+  but little rail power. No row holds the model's efficiency.
+- signoff/pending lists each unmet row with its best figure, and the time of the whole CI run is in
+  doc/bench-time.md.
 - ngspice has no periodic noise analysis and its devices make no noise in a transient, so no noise
   figure is given.

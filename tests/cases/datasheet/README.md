@@ -1,0 +1,6 @@
+# Miniature
+
+## Results
+
+<!-- begin generated: results -->
+<!-- end generated: results -->
