@@ -2,12 +2,11 @@
 
 import csv
 import os
-import resource
 import time
 
 from benches.backoff_search import Search
 from pauflo import envelope
-from pauflo.bench import main, run_dir
+from pauflo.bench import command_times, main, run_dir
 from pauflo.waveform import MeasurementError
 
 POINTS = [("fullscale", 0, 63), ("backoff6", 1, 63)]
@@ -59,9 +58,7 @@ def command():
     found["error_fs_db"] = abs(found["model_fullscale_dbm"] - found["transistor_fullscale_dbm"])
     found["error_bo6_db"] = abs(found["model_backoff6_dbm"] - found["transistor_backoff6_dbm"])
     found["cycles_used"] = search.used
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    found["user_cpu_s"] = os.times().user + children.ru_utime
-    found["wall_s"] = time.monotonic() - started
+    found.update(command_times(started))
     return found
 
 

@@ -1,11 +1,10 @@
 """model: monotonic steps in both modes and the trimmed mode step, on the envelope model."""
 
 import os
-import resource
 import time
 
 from pauflo import envelope
-from pauflo.bench import main, run_dir
+from pauflo.bench import command_times, main, run_dir
 
 
 def parameter_figures(parameters):
@@ -24,9 +23,7 @@ def command():
     parameters, points, found = envelope.run_model(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
     envelope.write_codes(folder / "model_codes.csv", points, found["trimmed_fcount"])
     found.update(parameter_figures(parameters))
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    found["user_cpu_s"] = os.times().user + children.ru_utime
-    found["wall_s"] = time.monotonic() - started
+    found.update(command_times(started))
     return found
 
 

@@ -86,6 +86,27 @@ module pa_model (
     return index == 15 ? {en_b[1], fl_b[1]} : {en_b[0], fl_b[0]};
   endfunction
 
+  // A cell's branch from the summing node to ground: its admittance and series resistance
+  task automatic branch(input int index, input real on_resistance, output real re, output real im,
+                        output real r);
+    int s;
+    s = size_of(index);
+    case (state_of(index))
+      2'b10: begin
+        r = on_resistance;
+        series_admittance(r, c_unit[s], re, im);
+      end
+      2'b00: begin
+        r = r_off[s];
+        series_admittance(r, c_unit[s], re, im);
+      end
+      default: begin
+        r = r_float[s];
+        series_admittance(r, series_c(c_unit[s], c_bottom[s]), re, im);
+      end
+    endcase
+  endtask
+
   // Parameter file: one "name value" pair a line, names as the variables above with _msb, _b1 or _b0
   // after a per-size name. Every name must be known, and a name left out keeps its default.
   task automatic load(input string path);
@@ -181,9 +202,9 @@ module pa_model (
     for (int index = 0; index < 17; index++) begin
       s = size_of(index);
       state = state_of(index);
+      branch(index, switch_on[s], cell_re, cell_im, r);
       case (state)
         2'b10: begin
-          series_admittance(switch_on[s], c_unit[s], cell_re, cell_im);
           j_re += cell_re * source;
           j_im += cell_im * source;
           on_re += cell_re;
@@ -191,14 +212,10 @@ module pa_model (
           c_on += c_unit[s];
           c_plates += c_bottom[s];
         end
-        2'b00: begin
-          series_admittance(r_off[s], c_unit[s], cell_re, cell_im);
+        2'b00:
           c_rest += c_unit[s];
-        end
-        default: begin
-          series_admittance(r_float[s], series_c(c_unit[s], c_bottom[s]), cell_re, cell_im);
+        default:
           c_rest += series_c(c_unit[s], c_bottom[s]);
-        end
       endcase
       y_re += cell_re;
       y_im += cell_im;
@@ -240,20 +257,7 @@ module pa_model (
     for (int index = 0; index < 17; index++) begin
       s = size_of(index);
       state = state_of(index);
-      case (state)
-        2'b10: begin
-          series_admittance(switch_on[s], c_unit[s], cell_re, cell_im);
-          r = switch_on[s];
-        end
-        2'b00: begin
-          series_admittance(r_off[s], c_unit[s], cell_re, cell_im);
-          r = r_off[s];
-        end
-        default: begin
-          series_admittance(r_float[s], series_c(c_unit[s], c_bottom[s]), cell_re, cell_im);
-          r = r_float[s];
-        end
-      endcase
+      branch(index, switch_on[s], cell_re, cell_im, r);
       // side p: source +source (0 unless ON) against vp; side n: -source against vn
       source_p = state == 2'b10 ? source : 0.0;
       i_re = cell_re * (source_p - vp_re) + cell_im * vp_im;

@@ -2,7 +2,9 @@
 
 import os
 import re
+import resource
 import sys
+import time
 from pathlib import Path
 
 from .measure import dbm, drain_efficiency, hd3_dbc, output_power, supply_power
@@ -120,6 +122,12 @@ def cpu_seconds():
         return sum(float(value) for value in found)
     except ValueError:
         raise MeasurementError(f"run.log: cannot read the analysis times {found}") from None
+
+
+def command_times(started):
+    """User CPU of a command bench with its simulators, and its wall time from started (time.monotonic)."""
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return {"user_cpu_s": os.times().user + children.ru_utime, "wall_s": time.monotonic() - started}
 
 
 def report(figures):

@@ -56,6 +56,12 @@ def header_lines(title, header, netlist):
     return [f"PAUFLO model: {title}", f".include {header}", f".include {netlist}"]
 
 
+def rails():
+    """The carrier, the supplies with the enable buffers' own, and the bias ladder."""
+    return [f".param f0={F0}", "Vvdd vdd 0 {vdd}", "Vvdd2 vdd2 0 {vdd2}", "Vbench vdd_bench 0 {vdd}",
+            "Xbias vcasn vcasp vpb vdd2 0 pa_bias"]
+
+
 def network_deck(header, netlist):
     """The output network driven from either side at the carrier, and the bias ladder's rail power."""
     lines = header_lines("output network at the carrier and the bias ladder", header, netlist)
@@ -118,13 +124,8 @@ IDLE_STATES = {"off": (0, 0), "float": (0, 1)}
 
 def idle_deck(header, netlist, swings=IDLE_SWING, record="model_idle.txt"):
     """Each cell size in OFF and in FLOAT, its summing node driven by a sine."""
-    lines = header_lines("cell sizes in OFF and FLOAT at the carrier", header, netlist)
+    lines = header_lines("cell sizes in OFF and FLOAT at the carrier", header, netlist) + rails()
     lines += [
-        f".param f0={F0}",
-        "Vvdd vdd 0 {vdd}",
-        "Vvdd2 vdd2 0 {vdd2}",
-        "Vbench vdd_bench 0 {vdd}",
-        "Xbias vcasn vcasp vpb vdd2 0 pa_bias",
         "Xdlow low 0 vdd_bench 0 sg13g2_buf_2",
         "Xdhigh high vdd_bench vdd_bench 0 sg13g2_buf_2",
     ]
@@ -610,13 +611,8 @@ ENABLES = [f"{kind}_{group}_{index}" for kind in ("en", "fl")
 
 def array_deck(header, netlist):
     """The extracted array with every cell OFF, each summing node driven at the carrier."""
-    lines = header_lines("the extracted array's summing nodes with every cell OFF", header, netlist)
+    lines = header_lines("the extracted array's summing nodes with every cell OFF", header, netlist) + rails()
     lines += [
-        f".param f0={F0}",
-        "Vvdd vdd 0 {vdd}",
-        "Vvdd2 vdd2 0 {vdd2}",
-        "Vbench vdd_bench 0 {vdd}",
-        "Xbias vcasn vcasp vpb vdd2 0 pa_bias",
         "Xdoff off 0 vdd_bench 0 sg13g2_buf_2",
         "* the two sides in antiphase, as they switch",
         "Vprobe_p rf_p 0 dc 0 ac 1",
