@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .ngspice import text_of
+from .ngspice import Session, text_of
 from .waveform import MeasurementError, cycle_coefficients, read_table, settled_window
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -31,18 +31,17 @@ K_SW = 32
 SIZES = [("msb", "pa_cell", 4), ("b1", "pa_cell_b1", 2), ("b0", "pa_cell_b0", 1)]
 MSB_CELLS = 15
 
-# The large-signal run: each cell drives its share of the full-scale load from pa_lodrv's side a.
-# The run lasts 40 LO cycles and is measured over its last 8, which must have settled. At ss_hot the
-# coupled P1 gates of a lone cell still drift by 0.1% of the current a cycle after 24 cycles.
+# The large-signal run: each cell drives its share of a state's load from pa_lodrv's side a. It runs
+# until every cell's current amplitude varies by less than SETTLED over its last 8 cycles, tried at
+# each cycle end from FIRST_CYCLE up to CYCLES. A lone cell's coupled P1 gate drifts for tens of cycles
+# at ss_hot, by about 0.1% a cycle after 24, so 1% is asked, which moves the switch resistance by less
+# than 1%.
+FIRST_CYCLE = 16
 CYCLES = 40
 WINDOW_CYCLES = 8
-
-# A lone cell's coupled P1 gate drifts for tens of cycles at ss_hot, so the cell runs accept 1% of
-# current amplitude over their last 8 cycles, which moves the switch resistance by less than 1%.
+STEP_CAP = "5p"
 SETTLED = 0.01
 
-# passes of the node-swing and state C runs
-PASSES = 2
 STEP_CAP = "5p"
 
 
@@ -178,12 +177,13 @@ def idle_impedances(folder, swings=IDLE_SWING, record="model_idle.txt"):
     return found
 
 
-def large_signal_deck(header, netlist, shares, lo_loads, record_name):
+def large_signal_deck(header, netlist, shares, lo_loads):
     """One cell of each size ON, each into its share of a state's load, from pa_lodrv's side a.
 
     shares maps a size to the (ohms, henries or farads) of the series load that stands for the rest
     of the array and the output network in that state. lo_loads maps each LO phase (an, ap, bn, bp) to
-    the capacitance that stands for the rest of the array's load on it.
+    the capacitance that stands for the rest of the array's load on it. The deck has no analysis of
+    its own: run_until_settled drives it.
     """
     lines = header_lines("each cell size ON into its share of a state's load", header, netlist)
     lines += [
@@ -223,19 +223,7 @@ def large_signal_deck(header, netlist, shares, lo_loads, record_name):
             lines.append(f"Lshare_{name} tank_{name} 0 {reactive:.6e}")
         else:
             lines.append(f"Cshare_{name} tank_{name} 0 {-reactive:.6e}")
-    stop = CYCLES / F0
-    record = " ".join(f"v(plate_{name}) i(vsense_{name})" for name, _, _ in SIZES)
-    lines += [
-        "",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"tran {STEP_CAP} {stop:.6e}",
-        "rusage time",
-        f"wrdata {record_name} v(vdd2) {record}",
-        ".endc",
-        ".end",
-    ]
+    lines.append(".end")
     return "\n".join(lines) + "\n"
 
 
@@ -274,6 +262,53 @@ def run_deck(folder, name, text):
             except ValueError:
                 raise MeasurementError(f"{name}.log: cannot read {line.strip()!r}") from None
     return found
+
+
+LARGE_SIGNAL_RECORD = ["v(vdd2)"] + [kind for name, _, _ in SIZES for kind in (f"v(plate_{name})", f"i(vsense_{name})")]
+
+
+def settled_cells(data):
+    """The window of each cell size's current, which must have settled."""
+    return {name: settled_window(data["time"], data[f"i(vsense_{name})"], F0, WINDOW_CYCLES, earliest=2e-9,
+                                 tolerance=SETTLED)
+            for name, _, _ in SIZES}
+
+
+def run_until_settled(folder, name, text, record):
+    """Runs a large-signal deck in one ngspice process, pausing at each cycle end until every cell settles."""
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    log_path = folder / f"{name}.log"
+    session = Session(deck, log_path, folder)
+    stop = CYCLES / F0 + 2e-12
+    try:
+        session.run("set wr_singlescale", "set wr_vecnames")
+        for cycle in range(FIRST_CYCLE, CYCLES + 1):
+            pause = ["delete all", f"stop when time > {cycle / F0 + 1e-12:.6e}"]
+            session.run(*pause, f"tran {STEP_CAP} {stop:.6e}" if cycle == FIRST_CYCLE else "resume")
+            session.run(f"wrdata {record} {' '.join(LARGE_SIGNAL_RECORD)}")
+            data = read_table(folder / record, LARGE_SIGNAL_RECORD)
+            if data["time"][-1] < cycle / F0:
+                raise MeasurementError(f"{name}: the transient ended at {data['time'][-1]:.6g} s, short of "
+                                       f"cycle {cycle}; see {log_path.name}")
+            try:
+                settled_cells(data)
+            except MeasurementError as error:
+                last_error = error
+                continue
+            log(f"{name}: settled after {cycle} LO cycles")
+            break
+        else:
+            raise MeasurementError(f"{name}: not settled in {CYCLES} LO cycles: {last_error}")
+        session.run("rusage time")
+    finally:
+        code = session.close()
+    if code != 0:
+        raise MeasurementError(f"ngspice on {deck.name} exited with {code}; see {log_path.name}")
+    text = text_of(log_path)
+    for message in ("Error", "error:", "Timestep too small"):
+        if message in text:
+            raise MeasurementError(f"ngspice on {deck.name} reports '{message}'; see {log_path.name}")
 
 
 def need(found, names, source):
@@ -370,15 +405,12 @@ def switch_resistance(plate, current, source):
 
 def large_signal_parameters(folder, vdd2, record_name):
     """Switch resistance of an ON cell of each size from the settled plate and current fundamentals."""
-    names = ["v(vdd2)"] + [f"{kind}" for name, _, _ in SIZES
-                           for kind in (f"v(plate_{name})", f"i(vsense_{name})")]
-    data = read_table(folder / record_name, names)
+    data = read_table(folder / record_name, LARGE_SIGNAL_RECORD)
     source = 2 / math.pi * vdd2
+    windows = settled_cells(data)
     found = {}
     for name, _, _ in SIZES:
-        window = settled_window(data["time"], data[f"i(vsense_{name})"], F0, WINDOW_CYCLES,
-                                earliest=2e-9, tolerance=SETTLED)
-        bounds = window.boundaries()
+        bounds = windows[name].boundaries()
         plate = np.mean(cycle_coefficients(data["time"], data[f"v(plate_{name})"], bounds, 1, F0))
         current = np.mean(cycle_coefficients(data["time"], data[f"i(vsense_{name})"], bounds, 1, F0))
         found[f"r_on_{name}"] = switch_resistance(complex(plate), complex(current), source)
@@ -414,8 +446,8 @@ def on_resistance(folder, header, netlist, parameters, fcount):
     """
     label, prefix = ("full_scale", "r_on") if fcount == 0 else ("state_c", "r_on_float")
     record = f"model_cells_{label}.txt"
-    deck = large_signal_deck(header, netlist, state_shares(parameters, fcount), parameters["lo_loads"], record)
-    run_deck(folder, f"model_{label}", deck)
+    deck = large_signal_deck(header, netlist, state_shares(parameters, fcount), parameters["lo_loads"])
+    run_until_settled(folder, f"model_{label}", deck, record)
     found = large_signal_parameters(folder, parameters["vdd2"], record)
     for name, _, _ in SIZES:
         parameters[f"{prefix}_{name}"] = found[f"r_on_{name}"]
@@ -481,21 +513,20 @@ def run_model(folder, header, netlist):
     array = run_deck(folder, "model_array", array_deck(header, netlist))
     parameters = characterise(folder, header, netlist, None, array)
 
-    # A floated cell's C_par and loss grow with the summing node's swing (r 0.40, 0.44 and 0.48 at
-    # 0.5 V, 1.0 V and 1.5 V at tt), and an OFF cell's loss too. So a sweep finds the node's swing in
-    # state B and in state C at F_NOM, and the idle cells are measured again there. The ON cells of
-    # float mode are then run in state C at F_NOM, where the trim puts the part give or take a few
-    # LSBs. The full-scale switch resistance overstates state C's swing at the slow corners, so the
-    # swings and the state C run are taken twice, the second time from the first pass's model.
-    for index in range(PASSES):
-        write_parameters(folder / "model_parameters.txt", parameters)
-        sweep = run_sweep(folder, folder / "model_parameters.txt")
-        swings = {"off": sweep[(0, 0, K_SW)]["node_v"], "float": sweep[(1, F_NOM, 63)]["node_v"]}
-        record = f"model_idle_pass{index + 1}.txt"
-        run_deck(folder, f"model_idle_pass{index + 1}", idle_deck(header, netlist, swings, record))
-        parameters.update(idle_parameters(idle_impedances(folder, swings, record)))
-        parameters.update({f"swing_{state}_v": swing for state, swing in swings.items()})
-        on_resistance(folder, header, netlist, parameters, F_NOM)
+    # The ON cells of float mode are run in state C at F_NOM, where the trim puts the part give or take
+    # a few LSBs. A floated cell's C_par and loss grow with the summing node's swing (r 0.40, 0.44 and
+    # 0.48 at 0.5 V, 1.0 V and 1.5 V at tt), and an OFF cell's loss too. So a sweep with that first
+    # state C run finds the node's swing in state B and in state C at F_NOM, the idle cells are
+    # measured again there, and state C is run again with them. The full-scale switch resistance
+    # alone would overstate state C's swing at the slow corners.
+    on_resistance(folder, header, netlist, parameters, F_NOM)
+    write_parameters(folder / "model_parameters.txt", parameters)
+    sweep = run_sweep(folder, folder / "model_parameters.txt")
+    swings = {"off": sweep[(0, 0, K_SW)]["node_v"], "float": sweep[(1, F_NOM, 63)]["node_v"]}
+    run_deck(folder, "model_idle_state", idle_deck(header, netlist, swings, "model_idle_state.txt"))
+    parameters.update(idle_parameters(idle_impedances(folder, swings, "model_idle_state.txt")))
+    parameters.update({f"swing_{state}_v": swing for state, swing in swings.items()})
+    on_resistance(folder, header, netlist, parameters, F_NOM)
 
     write_parameters(folder / "model_parameters.txt", parameters)
     points = run_sweep(folder, folder / "model_parameters.txt")

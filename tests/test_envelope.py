@@ -3,6 +3,7 @@
 import csv
 import math
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -11,7 +12,7 @@ import pytest
 
 from pauflo import envelope
 from pauflo.envelope import F_MIN, F_NOM, K_SW, SIZES, SWEEP_COLUMNS
-from pauflo.waveform import MeasurementError
+from pauflo.waveform import MeasurementError, read_table
 from tables import write_table
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -259,7 +260,7 @@ def test_capacitive_share_becomes_a_capacitor(tmp_path):
 
     netlist = tmp_path / "cells.spice"
     netlist.write_text(HIERARCHICAL)
-    deck = envelope.large_signal_deck("corner.inc", netlist, shares, LO_LOADS, "cells.txt")
+    deck = envelope.large_signal_deck("corner.inc", netlist, shares, LO_LOADS)
     assert f"Cshare_msb tank_msb 0 {farads:.6e}" in deck.splitlines()
     assert shares["msb"][1] == pytest.approx(-farads, rel=1e-9, abs=0)
 
@@ -763,14 +764,13 @@ def test_large_signal_deck(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(HIERARCHICAL)
     shares = {"msb": (892.0, 2.89e-8), "b1": (1754.0, 5.68e-8), "b0": (3461.0, -2.5e-13)}
-    text = envelope.large_signal_deck("corner.inc", netlist, shares, LO_LOADS, "cells.txt")
+    text = envelope.large_signal_deck("corner.inc", netlist, shares, LO_LOADS)
     lines = check_deck(text, "corner.inc", netlist, [subckt for _, subckt, _ in SIZES] + ["pa_lodrv", "pa_bias"])
 
-    assert stop_time(lines) == pytest.approx(envelope.CYCLES / F0, rel=1e-6, abs=0)
-    record, = [line.split() for line in lines if line.startswith("wrdata")]
-    assert record[1] == "cells.txt"
-    assert sorted(record[2:]) == sorted(["v(vdd2)"] + [f"{kind}_{name})" for name, _, _ in SIZES
-                                                        for kind in ("v(plate", "i(vsense")])
+    # run_until_settled drives the deck, and records what large_signal_parameters reads
+    assert not any(line.startswith((".control", "tran", "wrdata")) for line in lines)
+    assert sorted(envelope.LARGE_SIGNAL_RECORD) == sorted(["v(vdd2)"] + [f"{kind}_{name})" for name, _, _ in SIZES
+                                                                        for kind in ("v(plate", "i(vsense")])
 
     assert "Rshare_msb load_msb tank_msb 8.920000e+02" in lines
     assert "Lshare_msb tank_msb 0 2.890000e-08" in lines
@@ -789,3 +789,34 @@ def test_array_deck():
     assert dut[7:41] == ["off"] * 34
     assert sorted(echoed(lines)) == sorted([f"array_{side}_{part}" for side in ("p", "n") for part in ("re", "im")]
                                            + [f"lo_{phase}_f" for phase in ("an", "ap", "bn", "bp")])
+
+
+# run_until_settled on a small deck whose currents are sines: one that settles, one that grows
+
+def sine_deck(damping):
+    """Each cell's current a sine at the carrier whose start fades by damping (1/s), or grows if negative."""
+    lines = ["PAUFLO model: sines standing for the cells", ".param f0=2.44e9", "Vrail vdd2 0 2.4"]
+    for name, _, _ in SIZES:
+        lines += [f"Vplate_{name} plate_{name} 0 sin(0 1.2 2.44e9)",
+                  f"Vsteady_{name} steady_{name} 0 sin(0 1 2.44e9)",
+                  f"Vstart_{name} start_{name} steady_{name} sin(0 0.5 2.44e9 0 {damping})",
+                  f"Vsense_{name} start_{name} load_{name} 0",
+                  f"Rload_{name} load_{name} 0 1k"]
+    return "\n".join(lines + [".end"]) + "\n"
+
+
+def test_run_until_settled_stops_once_every_cell_settles(tmp_path, capsys):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice must be on PATH for this test")
+    envelope.run_until_settled(tmp_path, "sines", sine_deck(1e9), "sines.txt")
+    data = read_table(tmp_path / "sines.txt", envelope.LARGE_SIGNAL_RECORD)
+    cycles = round(data["time"][-1] * F0)
+    assert envelope.FIRST_CYCLE <= cycles < envelope.CYCLES
+    assert f"settled after {cycles} LO cycles" in capsys.readouterr().err
+
+
+def test_run_until_settled_fails_on_a_growing_current(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice must be on PATH for this test")
+    with pytest.raises(MeasurementError, match="not settled in 40 LO cycles"):
+        envelope.run_until_settled(tmp_path, "sines", sine_deck(-5e7), "sines.txt")
