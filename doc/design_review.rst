@@ -176,13 +176,14 @@ benches of ``signoff/pauflo.toml``. A finding whose part is not built yet says s
      - The CPU budget has no room on a slower machine or with 2 cores
      - major
      - Decks are budgeted by user CPU in runs of fullscale at tt timed in the same run, 4 a deck at
-       its slowest corner, and the whole .ci/run at 60 minutes on 8 cores. function, step, band and
+       its slowest corner, and the whole .ci/run at 60 minutes on 8 cores (75 with the envelope
+       model). function, step, band and
        segment were shortened to the settling that their checks need, backoff runs each state only
        until it settles, within a budget of 130 LO cycles counted rather than timed, and no state for
        a stretch row alone, function and backoff run with trap and a 10 ps cap, and the planted faults
-       rerun short benches (cellstates, cellchar)
-     - user CPU of every simulator run, sampled by make signoff (doc/bench-time.md); signoff/pending,
-       ci_time
+       rerun short benches (cellstates, the model bench)
+     - user CPU of every simulator run, sampled by make signoff, and the wall time of each CI run
+       (doc/bench-time.md: 46 minutes on commit 991ff11)
    * - R5-1
      - fullscale at ss_hot on the extracted array gives 9.25 dBm against 12.67 dBm at tt. The plate
        swings only from 0.15 V to 2.04 V and is in transition for 68% of the cycle, because N1's gate

@@ -449,10 +449,12 @@ def performance_tables(configs):
 
 
 def status(row, config):
-    """Met, missed at the corners that miss, not measured, or measured for a stretch row."""
+    """Met, missed at the corners that miss, not measured, or reported for a row without a limit."""
     values = row.values
     if not values:
         return "not measured"
+    if row.low is None and row.high is None:
+        return "reported"
     missed = []
     for where, value in values.items():
         corner = WHERE.match(where)["corner"]

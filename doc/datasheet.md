@@ -58,7 +58,7 @@ follows.
 | A 4-bit thermometer segment and a 2-bit binary segment a side, instead of a 6-bit thermometer segment and one LSB cell | 63 levels from 17 cells a side keep the array and its decoder small |
 | Floating only at and below about 6 dB back-off, with a floor F_MIN | A floated plate follows the summing node by 1 - r, which thin-oxide devices survive only near and below 6 dB back-off |
 | PRE state, keeper, and the bias resistor switched between vpb and vdd2 through level shifters | Plate centring on entry into FLOAT, and no current from vpb in idle cells |
-| Floated-cell ratio r of about 0.36 | The bottom-plate capacitance of cap_cmim and the drain capacitance of the wide sg13_lv switches that the switch resistance needs |
+| Floated-cell ratio r of 0.38 to 0.50 at state C's swing, depending on the corner (model bench) | The bottom-plate capacitance of cap_cmim and the drain capacitance of the wide sg13_lv switches that the switch resistance needs, which grows with the floated plate's swing |
 
 ## Ports
 
@@ -185,7 +185,7 @@ corner, on the extracted cells and array:
 | Summing node's own capacitance | AC of the extracted array with every cell OFF, less its cells |
 | LO load of the rest of the array | AC of the extracted array's four LO phases, less one cell of each size |
 | C, C_b, OFF and FLOAT loss of each cell size | Transient of each size in OFF and in FLOAT, its summing node driven by a sine at the carrier, first at 0.5 V and then at the node's swing in state B and in state C at F_NOM |
-| ON switch resistance of each size, full scale (ground mode) and state C at F_NOM (float mode) | Transient of one cell of each size ON, driven by pa_lodrv with the rest of the LO load, each into its share of that state's load; the resistance that gives the plate's settled fundamental from (2/pi) vdd2 |
+| ON switch resistance of each size, full scale (ground mode) and state C at F_NOM (float mode) | Transient of one cell of each size ON, driven by pa_lodrv with the rest of the LO load, each into its share of that state's load, until every cell's current varies by less than 1% over 8 LO cycles (16 to 40 cycles); the resistance that gives the plate's settled fundamental from (2/pi) vdd2. State C runs twice, before and after the idle cells are measured at its swing |
 | Bias ladder's power | Operating point of pa_bias |
 
 An idle cell is measured in a transient, because an operating point alone left the MSB cell's on latch
@@ -223,7 +223,7 @@ in doc/failures/.
 
 <!-- begin generated: performance -->
 
-pauflo/datasheet.py wrote this block from `signoff run signoff/pauflo.toml` and `signoff run signoff/pa_array.toml` on commit 06a022e through `.ci/run`.
+pauflo/datasheet.py wrote this block from `signoff run signoff/pauflo.toml` and `signoff run signoff/pa_array.toml` on commit 991ff11 through `.ci/run`.
 
 A figure in bold misses its limit. A row run under mismatch gives its worst sample and the number of samples, and its typical figure is the mean of the samples.
 
@@ -266,12 +266,12 @@ A figure in bold misses its limit. A row run under mismatch gives its worst samp
 
 | Row | What it is | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | Min | Typ | Max | Source |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| monotonic_ground | Smallest output rise between adjacent codes in ground mode, on the model | at least 0 | LSB | not measured | not measured | not measured | not measured |  |  |  | model |
-| monotonic_float | Smallest output rise between adjacent codes in float mode, on the model | at least 0 | LSB | not measured | not measured | not measured | not measured |  |  |  | model |
-| mode_step | Magnitude of the output step at the mode switch after trim of the float count, on the model | at most 0.5 | dB | not measured | not measured | not measured | not measured |  |  |  | model |
-| mode_step_untrimmed | Output step at the mode switch before trim, on the model (reported) | none (stretch) | dB | not measured | not measured | not measured | not measured |  |  |  | model |
-| model_fullscale | Magnitude of the model's output power error against the transistors at full scale | at most 0.5 | dB | not measured | not measured | not measured | not measured |  |  |  | model and extracted array |
-| model_backoff | Magnitude of the model's output power error against the transistors at 6 dB back-off in float mode | at most 0.5 | dB | not measured | not measured | not measured | not measured |  |  |  | model and extracted array |
+| monotonic_ground | Smallest output rise between adjacent codes in ground mode, on the model | at least 0 | LSB | 0.9408 | 0.707 | 0.7781 | 0.9437 | 0.707 | 0.9408 | 0.9437 | model |
+| monotonic_float | Smallest output rise between adjacent codes in float mode, on the model | at least 0 | LSB | 1.214 | 0.5168 | 0.7058 | 1.209 | 0.5168 | 1.214 | 1.214 | model |
+| mode_step | Magnitude of the output step at the mode switch after trim of the float count, on the model | at most 0.5 | dB | 0.1252 | 0.3839 | 0.09781 | 0.04994 | 0.04994 | 0.1252 | 0.3839 | model |
+| mode_step_untrimmed | Output step at the mode switch before trim, on the model (reported) | none (stretch) | dB | 1.214 | 1.512 | 0.1612 | 0.8494 | 0.1612 | 1.214 | 1.512 | model |
+| model_fullscale | Magnitude of the model's output power error against the transistors at full scale | at most 0.5 | dB | 0.03389 | 0.04212 | 0.04705 | 0.0508 | 0.03389 | 0.03389 | 0.0508 | model and extracted array |
+| model_backoff | Magnitude of the model's output power error against the transistors at 6 dB back-off in float mode | at most 0.5 | dB | 0.1944 | **1.412** | **0.7488** | 0.02896 | 0.02896 | 0.1944 | **1.412** | model and extracted array |
 
 **Amplitude decoder**
 
@@ -319,7 +319,7 @@ same run, each named as its bench prints it.
 
 <!-- begin generated: figures -->
 
-pauflo/datasheet.py wrote this block from `signoff run signoff/pauflo.toml` on commit 06a022e through `.ci/run`.
+pauflo/datasheet.py wrote this block from `signoff run signoff/pauflo.toml` on commit 991ff11 through `.ci/run`.
 
 | Figure | Unit | tt | ss_hot | ss_cold | ff_cold | Printed as |
 |---|---|---|---|---|---|---|
@@ -349,6 +349,25 @@ pauflo/datasheet.py wrote this block from `signoff run signoff/pauflo.toml` on c
 | Cell plates, lowest | V | -0.4974 | -0.2518 | -0.3093 | -0.3506 | stress.plate_min_v |
 | Cell plates, highest | V | 1.947 | 1.675 | 1.745 | 2.063 | stress.plate_max_v |
 | Current of an OFF cell from vdd and vdd2 | uA | 4.024 | 6.858 | 5.508 | 4.013 | idle.idle_off_ua |
+| t, one side's load over the N stack's resistance with every cell ON |  | 7.515 | 5.287 | 6.316 | 9.433 | cellchar.t |
+| Resistance of an MSB cell's N stack, OFF | ohm | 104.8 | 149 | 124.7 | 83.48 | cellchar.rstack_ohm |
+| Unit capacitance of an MSB cell, C | fF | 57.82 | 62.8 | 63.08 | 52.4 | model.c_unit_msb_ff |
+| Floated-cell ratio r = C_par / C of an MSB cell, at state C's node swing |  | 0.469 | 0.3811 | 0.3814 | 0.5039 | model.r |
+| Summing node's own capacitance, each side | fF | 97.45 | 95.23 | 96.32 | 96.41 | model.c_node_ff |
+| Switch resistance of an MSB cell, ON at full scale | ohm | 181.9 | 614.1 | 497.1 | 104.5 | model.r_on_msb |
+| Switch resistance of an MSB cell, ON in state C | ohm | 191 | 1142 | 753 | 106.7 | model.r_on_float_msb |
+| Series resistance of an OFF MSB cell | ohm | 107.7 | 152.1 | 129.1 | 85.56 | model.r_off_msb |
+| Trimmed float count (model) | LSB | 40 | 30 | 35 | 39 | model.trimmed_fcount |
+| State B, ground code 32 (model) | dBm | 7.047 | 4.279 | 4.775 | 8.305 | model.state_b_dbm |
+| State C at the trimmed float count (model) | dBm | 7.172 | 3.895 | 4.873 | 8.255 | model.state_c_dbm |
+| Signed mode step after trim, state C less state B (model) | dB | 0.1252 | -0.3839 | 0.09781 | -0.04994 | model.mode_step_signed_db |
+| Signed mode step at F_NOM (model) | dB | 1.214 | -1.512 | -0.1612 | 0.8494 | model.mode_step_raw_signed_db |
+| Peak output (model) | dBm | 12.7 | 9.203 | 9.818 | 14.13 | model.pout_dbm |
+| Drain efficiency at peak (model) | % | 34.58 | 24.57 | 27.27 | 37.89 | model.de_pct |
+| Peak output in the agreement bench (model) | dBm | 12.7 | 9.203 | 9.818 | 14.13 | agreement.model_fullscale_dbm |
+| Peak output in the agreement bench (extracted array) | dBm | 12.66 | 9.245 | 9.865 | 14.07 | agreement.transistor_fullscale_dbm |
+| State C at the model's trimmed count (model) | dBm | 7.172 | 3.895 | 4.873 | 8.255 | agreement.model_backoff6_dbm |
+| State C at the model's trimmed count (extracted array) | dBm | 6.978 | 5.306 | 5.622 | 8.226 | agreement.transistor_backoff6_dbm |
 
 <!-- end generated: figures -->
 
@@ -361,7 +380,7 @@ below backoff's own peak. Band runs code 63 in ground mode at 2.2, 2.44 and 2.7 
 
 <!-- begin generated: pout_de_vs_code -->
 
-pauflo/datasheet.py wrote this block from `signoff run signoff/pauflo.toml` on commit 06a022e through `.ci/run`. That run was read with --skip-model-plots, so the plot below was not drawn from it and is not in this revision.
+pauflo/datasheet.py wrote this block from `signoff run signoff/pauflo.toml` on commit 991ff11 through `.ci/run`.
 
 ![Output power and drain efficiency against code](pout_de_vs_code.png)
 
@@ -369,7 +388,7 @@ pauflo/datasheet.py wrote this block from `signoff run signoff/pauflo.toml` on c
 
 <!-- begin generated: de_vs_pout -->
 
-pauflo/datasheet.py wrote this block from `signoff run signoff/pauflo.toml` on commit 06a022e through `.ci/run`. That run was read with --skip-model-plots, so the plot below was not drawn from it and is not in this revision.
+pauflo/datasheet.py wrote this block from `signoff run signoff/pauflo.toml` on commit 991ff11 through `.ci/run`.
 
 ![Drain efficiency against output power](de_vs_pout.png)
 
@@ -377,7 +396,7 @@ pauflo/datasheet.py wrote this block from `signoff run signoff/pauflo.toml` on c
 
 <!-- begin generated: pout_vs_frequency -->
 
-pauflo/datasheet.py wrote this block from `signoff run signoff/pauflo.toml` on commit 06a022e through `.ci/run`.
+pauflo/datasheet.py wrote this block from `signoff run signoff/pauflo.toml` on commit 991ff11 through `.ci/run`.
 
 ![Peak output power across the band](pout_vs_frequency.png)
 
