@@ -1,6 +1,5 @@
 """The envelope model's parameters from runs of the extracted cells, its sweep in Icarus, and the trim."""
 
-import cmath
 import csv
 import math
 import os
@@ -41,8 +40,6 @@ CYCLES = 40
 WINDOW_CYCLES = 8
 STEP_CAP = "5p"
 SETTLED = 0.01
-
-STEP_CAP = "5p"
 
 
 def log(message):
@@ -97,8 +94,7 @@ def network_deck(header, netlist):
         'echo "p_static = $&bias_w"',
         f"ac lin 1 {F0} {F0}",
     ]
-    for drive, node in (("p", "pp"), ("n", "nn")):
-        first = "1" if drive == "p" else "2"
+    for drive, first in (("p", "1"), ("n", "2")):
         for port, source in (("p", f"vdrive_{drive}p"), ("n", f"vdrive_{drive}n")):
             # current into the network at each port per volt at the driven port
             lines += [f"let y = -i({source})", "let yr = real(y)", "let yi = imag(y)",
