@@ -189,11 +189,13 @@ corner, on the extracted cells and array:
 | Bias ladder's power | Operating point of pa_bias |
 
 An idle cell is measured in a transient, because an operating point alone left the MSB cell's on latch
-ON in FLOAT at ss_cold, which read r as 0.61. A floated cell's C_par and loss grow with the node's swing
-(r of 0.40, 0.44 and 0.48 at 0.5 V, 1.0 V and 1.5 V at tt), so the idle cells are measured again at the
-swing that a first sweep gives. The ON cells' current lags their source by about 10 degrees at full
-scale and leads it by about 40 in state C, which costs a weak N1 pulse much more, so float mode has a
-switch resistance of its own.
+ON in FLOAT at ss_cold, which read r as 0.61 (model bench, scratch run before commit 8c64b8d; cellchar
+in the CI run on commit 06a022e read 0.63 at ss_hot the same way). A floated cell's C_par and loss grow
+with the node's swing (r of 0.40, 0.44 and 0.48 at 0.5 V, 1.0 V and 1.5 V at tt, idle deck in scratch
+runs between commits 8c64b8d and 76a6317), so the idle cells are measured again at the swing that a
+first sweep gives. With the tt parameters of those runs, an ON MSB cell's current lags its source by
+about 10 degrees at full scale and leads it by about 40 in state C at fcount 42, which costs a weak N1
+pulse much more, so float mode has a switch resistance of its own.
 
 The model then runs in Icarus through rtl/pa_decoder.sv over every code in both modes, in float mode at
 every fcount from F_MIN to 63. The trim searches from F_MIN up for the fcount whose state C lies nearest

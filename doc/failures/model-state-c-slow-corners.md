@@ -10,8 +10,10 @@ sim` at each corner on commit 76a6317). After the attempts below the CI run on c
 by how much depends on the phase of the cell's current. At full scale the current lags its source by
 about 10 degrees and carries the plate across the dead time. In state C the floated cells take
 capacitance out of the tank and the current leads by about 40 degrees, which drives the plate the
-wrong way during the dead time. A lone MSB cell at ss_hot gave 0.65 of (2/pi) vdd2 at its plate at the
-full-scale load and 0.43 at the load of state C at fcount 40. The model takes one large-signal switch
+wrong way during the dead time (phases from the model's tt parameters, fcount 42, scratch run between
+commits 8c64b8d and 76a6317). A lone MSB cell at ss_hot gave 0.65 of (2/pi) vdd2 at its plate at the
+full-scale load and 0.43 at the load of state C at fcount 40 (model bench, scratch run of attempt 3
+below). The model takes one large-signal switch
 resistance for each mode, so it cannot follow the loss between those two phases: with the full-scale
 resistance it overstates state C, with the state C one it understates it at lower float counts.
 
