@@ -72,7 +72,7 @@ follows.
 | rst_n | input | active low, asserted asynchronously, released 0.2 ns to 2.0 ns after a clk edge | Every cell OFF |
 | code[5:0] | input | changes 0.2 ns to 2.0 ns after a clk edge, as mode and fcount do | Amplitude code, in LSBs of ON capacitance |
 | mode | input | | 0 ground mode, 1 float mode |
-| fcount[5:0] | input | | Floated LSBs in float mode (the trim pin); F_MIN applies below it |
+| fcount[5:0] | input | | Floated LSBs in float mode (the trim pin); F_MIN applies below it. The trim holds only at the supply and temperature at which it was made, so the host trims again when either moves. |
 | rf_p, rf_n | output | | Summing nodes, to the balun primary |
 
 The supplies must keep vdd2 - vdd between 0 V and 1.5 V while they ramp up or down. The level shifters
@@ -198,14 +198,15 @@ about 10 degrees at full scale and leads it by about 40 in state C at fcount 42,
 pulse much more, so float mode has a switch resistance of its own.
 
 The model then runs in Icarus through rtl/pa_decoder.sv over every code in both modes, in float mode at
-every fcount from F_MIN to 63. The trim searches from F_MIN up for the fcount whose state C lies nearest
-state B and stops at the first state C below state B. The bench prints the smallest rise between
-adjacent codes in each mode (steps of exactly zero, between codes that the decoder gives the same
-enables, are left out), the mode step after trim and at F_NOM as magnitudes and signed, the trimmed
-fcount, and the parameters, and it writes the AM-AM and AM-PM of every code in ground mode and in float
-mode at the trimmed fcount (model_codes.csv). The agreement bench makes the same runs and trim, then
-runs the extracted array at code 63 in ground mode and in state C at the trimmed fcount, each until it
-settles, and prints the two differences in output power.
+every fcount from F_MIN to 63. The trim searches from F_MIN up for the fcount whose state C lies
+nearest state B and stops at the first state C below state B. The trim is made at each corner, and the
+mode_step figures hold for a part trimmed at the supply and temperature where it runs. The bench prints
+the smallest rise between adjacent codes in each mode (steps of exactly zero, between codes that the
+decoder gives the same enables, are left out), the mode step after trim and at F_NOM as magnitudes and
+signed, the trimmed fcount, and the parameters, and it writes the AM-AM and AM-PM of every code in
+ground mode and in float mode at the trimmed fcount (model_codes.csv). The agreement bench makes the
+same runs and trim, then runs the extracted array at code 63 in ground mode and in state C at the
+trimmed fcount, each until it settles, and prints the two differences in output power.
 
 The logic bench runs the decoder's self-checking testbench with the model on its outputs, with the
 model's built-in parameters (the tt cell runs), and checks that the output never falls as the code
