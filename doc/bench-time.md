@@ -77,6 +77,7 @@ entries, so the longest runs start last. A model of the queue with the CPU times
 | 6bd411f | 49 | 319 | the envelope model's bench (2.2 units at the four corners) and its agreement bench (6.6) added, the b0 fault moved to the model bench; fullscale at tt took 258 s |
 | 991ff11 | 46 | 305 | the model bench's lone-cell runs stop once settled (1.5 units at the four corners, 0.7 less); fullscale at tt took 253 s |
 | 14dce4c | 43 | 288 | the datasheet and its generator only, the same benches; fullscale at tt took 229 s, and function at ff_cold took 921 s, 4.03 units |
+| 15b312d | 44 | 297 | the datasheet's words on the float-count trim only, the same benches; fullscale at tt took 230 s, and function at ff_cold took 960 s, 4.17 units, with both stress decks at ff_cold at 3.94 and 3.96 |
 
 The same benches took 62 minutes on e2218f7 and 70 on f017a84, and 54 on 9daf6c2 with the logic bench
 and the flow added, on the same machine at other loads, so the wall time moves by an eighth or more from
@@ -87,7 +88,7 @@ of the run on 991ff11 would be about 485 CPU-minutes, and the wall time, scaled 
 minutes, which is inside 75 with little to spare and over the 60 asked before the model. The run on
 14dce4c, with the same benches, took 43 minutes, but its unit was shorter still (229 s) while function
 at ff_cold was not (921 s), so that deck read 4.03 units, over the 4 allowed (3.82 on 991ff11, 3.77 on
-6bd411f, 3.42 to 3.50 before the model). It stands in signoff/pending (function_time). Stress on
+6bd411f, 3.42 to 3.50 before the model), and 4.17 units on 15b312d (960 s against 230 s). It stands in signoff/pending (function_time). Stress on
 trap at 10 ps and on gear at 10 ps moved its turn-on peak at tt by more than the 10 mV allowed
 (doc/simulator-settings.md), and step on either moved its settling figure at ff_cold by a third, so
 both keep gear at 5 ps. The stress deck runs twice at every corner, once in each configuration, and
